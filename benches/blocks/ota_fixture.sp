@@ -1,0 +1,116 @@
+* ota_fixture: the bench around hosta_int1 and hosta_int2 shared by the AC benches
+* (benches/ota1.sp, ota2.sp, psrr.sp). Bench elements only: sources with real impedances
+* and edges, DC-only fixtures, and stand-ins for the blocks that feed the integrators
+* (phases, DAC select, bias lines, the summer's load), to be replaced by hosta_clkgen,
+* hosta_quant and hosta_bias through hosta_mod once those cells run.
+*
+* The including deck defines the supply source on node vdds, the input X on nodes
+* inp/inn (50 ohm + 10 pF a side) and the DAC select lines dp dpb dn dnb
+* (benches/blocks/ota_drive.sp for the AC benches).
+* Nodes it reads: v1p v1n v2p v2n, xint1.gp/gn (OTA1 inputs), xint1.xota.cmc (CMFB node),
+* and likewise for xint2.
+.param tclk = {1/5.12e6}
+.param tr = 0.5n
+* Supply wiring: 1 ohm from the bench source to the pin.
+RVDD vdds vdd 1
+* Reference 1.40 / 0.40 V through 10 ohm each.
+VRP vrps 0 1.4
+RRP vrps vrefp 10
+VRN vrns 0 0.4
+RRN vrns vrefn 10
+* Stand-in phases (hosta_clkgen's timing: P1 and P2 about 90 ns, 3 ns non-overlap gap,
+* delayed phases 3 ns later), 50 ohm sources, 0.5 ns edges. The dc values set the static
+* configuration that the deck's .op and .ac use (altered there); all start low.
+VP1 p1s 0 dc 0 pulse(0 {vdd} 2n {tr} {tr} 88n {tclk})
+VP1B p1bs 0 dc {vdd} pulse({vdd} 0 2n {tr} {tr} 88n {tclk})
+VP1D p1ds 0 dc 0 pulse(0 {vdd} 2n {tr} {tr} 91n {tclk})
+VP1DB p1dbs 0 dc {vdd} pulse({vdd} 0 2n {tr} {tr} 91n {tclk})
+VP2 p2s 0 dc 0 pulse(0 {vdd} 97.6n {tr} {tr} 88n {tclk})
+VP2B p2bs 0 dc {vdd} pulse({vdd} 0 97.6n {tr} {tr} 88n {tclk})
+VP2D p2ds 0 dc 0 pulse(0 {vdd} 97.6n {tr} {tr} 91n {tclk})
+VP2DB p2dbs 0 dc {vdd} pulse({vdd} 0 97.6n {tr} {tr} 91n {tclk})
+RP1 p1s p1 50
+RP1B p1bs p1b 50
+RP1D p1ds p1d 50
+RP1DB p1dbs p1db 50
+RP2 p2s p2 50
+RP2B p2bs p2b 50
+RP2D p2ds p2d 50
+RP2DB p2dbs p2db 50
+* Stand-in bias (hosta_bias's interface, cells/hosta_ota.sp header): 10 uA bench currents
+* with 10 Mohm beside them into replicas of the OTA's devices; 5 pF on each line.
+IBP vbp 0 10u
+RIBP vbp 0 10Meg
+XRBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+CBP vbp 0 5p
+IBN vdd vbn 10u
+RIBN vdd vbn 10Meg
+XRBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=15 L=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+CBN vbn 0 5p
+* VCN: cascode replica over a triode device that holds about 0.25 V (the sinks' Vds).
+ICN vdd vcn 10u
+RICN vdd vcn 10Meg
+XRCN1 vcn vcn rcn 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRCN2 rcn vcn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CCN vcn 0 5p
+* VCP: cascode replica under a triode device that holds about 0.3 V (the sources' Vsd).
+ICP vcp 0 10u
+RICP vcp 0 10Meg
+XRCP1 vcp vcp rcp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRCP2 rcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CCP vcp 0 5p
+* VCMO and VCMI: 0.80 / 0.55 V through 1 kohm, 20 pF at the line.
+VCMOS vcmos 0 0.8
+RCMO vcmos vcmo 1k
+CCMO vcmo 0 20p
+VCMIS vcmis 0 0.55
+RCMI vcmis vcmi 1k
+CCMI vcmi 0 20p
+
+* The integrators.
+XINT1 vdd 0 inp inn vrefp vrefn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
++ dp dpb dn dnb v1p v1n vbp vcp vcn vbn hosta_int1
+XINT2 vdd 0 v1p v1n vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
++ v2p v2n vbp vcp vcn vbn hosta_int2
+
+* Stand-in summer load: 400 fF kit MIM a side on V1 and on V2 during P1 (hosta_quant's
+* C1 = C2), through a transmission gate, far plate on the comparator-side CM.
+.subckt ota_sumload VDD VSS IN CM P1 P1B
+XSN IN P1 A VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP IN P1B A VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC CM A sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+CBA A VSS 40f
+.ends ota_sumload
+XL1P vdd 0 v1p vcmo p1 p1b ota_sumload
+XL1N vdd 0 v1n vcmo p1 p1b ota_sumload
+XL2P vdd 0 v2p vcmo p1 p1b ota_sumload
+XL2N vdd 0 v2n vcmo p1 p1b ota_sumload
+
+* DC-only fixtures (no effect in .ac; L = 1 GH carries no current in the transient).
+* 1) Each OTA's inputs: a DC path to 0.1 x its own output + 0.9 x VCMI closes the
+*    differential loop at DC with gain 0.1 (a mismatch offset moves the output by 10x
+*    the offset, not to a rail) and holds the input CM at 0.55 + 0.1 x 0.25 = 0.575 V.
+*    The resistors are open in .ac (ac=1e15); the inductor is open in the transient.
+.subckt ota_dcfix G OUT CMI
+LF G M 1e9
+RF1 OUT M 9Meg ac=1e15
+RF2 M CMI 1Meg ac=1e15
+.ends ota_dcfix
+XF1P xint1.gp v1p vcmis ota_dcfix
+XF1N xint1.gn v1n vcmis ota_dcfix
+XF2P xint2.gp v2p vcmis ota_dcfix
+XF2N xint2.gn v2n vcmis ota_dcfix
+* 2) Each CMFB node (capacitors and gates only): tied through 1 GH to a source that
+*    the deck sets (alter) to the voltage the transient settled across the Castello
+*    capacitor, CMC - output CM. This is the DC equivalent of the settled Castello loop:
+*    the output CM stays at the value the clocked loop had, where a CMC pinned to an
+*    absolute voltage would leave the output CM at the mercy of the CM gain (about 60 dB).
+*    The CM sense resistors are open in .ac.
+.subckt ota_cmfix CMC OUTP OUTN
+LC CMC K 1e9
+VSH K S dc -0.12
+RS1 OUTP S 1Meg ac=1e15
+RS2 OUTN S 1Meg ac=1e15
+.ends ota_cmfix
+XC1 xint1.xota.cmc v1p v1n ota_cmfix
+XC2 xint2.xota.cmc v2p v2n ota_cmfix

@@ -1,0 +1,147 @@
+Hosta psrr: OTA1 differential supply rejection at 100 kHz in the first integrator
+* Runs hosta_int1 (OTA1) and hosta_int2 (load) in benches/blocks/ota_fixture.sp.
+* Definition: psrr_db = 20 log10( |H_in(100 kHz)| / |H_vdd(100 kHz)| ), in the static
+* integrating configuration (P2 held, Y = +1: Cs1's bottom plates on VREFP/VREFN, top
+* plates on OTA1's virtual grounds), where
+*   H_in  = (V1P - V1N) / (VREFP - VREFN): the differential signal gain from Cs1's bottom
+*           plates (the DAC/input side) to V1 (about Cs1/Ci1 = 0.2, flat in this band),
+*   H_vdd = (V1P - V1N) / VDD: the differential output for a supply ripple at the pin.
+* An input-referred ratio: a supply ripple reads as an input of VDD / 10^(psrr_db/20).
+* It is set by mismatch (the deck's circuit is symmetric; signoff runs it on fixed-seed
+* mismatch samples), so a symmetric run prints a large number, capped at 200 dB by a
+* 1e-10 floor on |H_vdd|.
+* Steps: 32 clocked cycles settle the CMFB loops; the clock sources are held in P2; each
+* CMFB node is tied through 1 GH to the voltage the transient settled across its Castello
+* capacitor; DC-only input loops (ota_dcfix); .op checks OTA1 (output CM within 50 mV of
+* VCMO, every device with |Vds| > Vdsat) and fails without a figure otherwise; then two
+* .ac runs (supply ripple on the bench source before its 1 ohm; differential reference
+* ripple, +-0.5 on VREFP/VREFN's sources before their 10 ohm).
+* Prints: psrr_db.
+.include ../cells/hosta_int1.sp
+.include ../cells/hosta_int2.sp
+.include blocks/ota_fixture.sp
+.include blocks/ota_drive.sp
+VDD vdds 0 dc {vdd} ac 0
+.control
+set num_threads=1
+save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.xota.cmc) v(xint2.xota.cmc) v(vdds)
+tran 0.5n 6.25u
+* A transient that stopped early fails the bench.
+let tend = time[length(time) - 1]
+if tend lt 6.24u
+  echo "ERROR: psrr: the settling transient did not finish"
+  quit 1
+end
+let cs1 = v(xint1.xota.cmc) - (v(v1p) + v(v1n))/2
+let cs2 = v(xint2.xota.cmc) - (v(v2p) + v(v2n))/2
+meas tran vh find v(vdds) at=1n
+meas tran s1p1 find cs1 at=6.1437u
+meas tran s2p1 find cs2 at=6.1437u
+meas tran s1p2 find cs1 at=6.2397u
+meas tran s2p2 find cs2 at=6.2397u
+set vh = "$&vh"
+set s1p1 = "$&s1p1"
+set s2p1 = "$&s2p1"
+set s1p2 = "$&s1p2"
+set s2p2 = "$&s2p2"
+set cfg = 2
+alter vp1 dc = 0
+alter vp1b dc = $vh
+alter vp1d dc = 0
+alter vp1db dc = $vh
+alter vp2 dc = $vh
+alter vp2b dc = 0
+alter vp2d dc = $vh
+alter vp2db dc = 0
+alter vdp1 dc = $vh
+alter vdpb1 dc = 0
+alter vdn1 dc = 0
+alter vdnb1 dc = $vh
+set sh1 = $s1p2
+set sh2 = $s2p2
+alter v.xc1.vsh dc = $sh1
+alter v.xc2.vsh dc = $sh2
+save all
+op
+* Operating-point check of OTA1.
+let ocm = (v(v1p) + v(v1n))/2
+let ocmerr = abs(ocm - v(vcmo))
+echo "psrr: P1 $&v(p1) V, P2 $&v(p2) V, DP $&v(dp) V, DN $&v(dn) V, CMFB shifts $sh1 $sh2 V"
+echo "psrr: output CM $&ocm V, VCMO $&v(vcmo) V, V1 $&v(v1p) $&v(v1n) V"
+let bad = 0
+let mg = 0
+let mg = abs(@m.xint1.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XMT  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XM1  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XM2  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XM3  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XM4  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XM5  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "  XM6  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  XM7  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  XM8  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  XM9  sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  XM10 sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  XM11 sat margin $&mg V"
+let bad = bad + (mg lt 0)
+let mg = abs(@m.xint1.xota.xm12.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]
+echo "  XM12 sat margin $&mg V"
+let bad = bad + (mg lt 0)
+if ocmerr gt 0.05
+  echo "ERROR: psrr: OTA1 output CM more than 50 mV from VCMO"
+  quit 1
+end
+if bad gt 0
+  echo "ERROR: psrr: an OTA1 device is out of saturation"
+  quit 1
+end
+* Run S: supply ripple.
+alter vdd acmag = 1
+save v(v1p) v(v1n)
+ac dec 10 1k 100meg
+let hs = abs(v(v1p) - v(v1n))
+meas ac hvdd find hs at=100k
+set hvdd = "$&hvdd"
+* Run R: differential reference ripple.
+alter vdd acmag = 0
+alter vrp acmag = 0.5
+alter vrn acmag = 0.5
+alter vrn acphase = 180
+ac dec 10 1k 100meg
+let hr = abs(v(v1p) - v(v1n))
+meas ac hin find hr at=100k
+let hv = $hvdd
+if hv lt 1e-10
+  let hv = 1e-10
+end
+if hin lt 0.1
+  echo "ERROR: psrr: the signal gain H_in is $&hin, not about 0.2 (broken integrator)"
+  quit 1
+end
+let psrr = db(hin/hv)
+echo "psrr: H_in $&hin, H_vdd $hvdd at 100 kHz"
+echo "psrr_db = $&psrr"
+.endc
+.end

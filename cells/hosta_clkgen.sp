@@ -1,0 +1,137 @@
+* hosta_clkgen: non-overlapping two-phase clock generator (cross-coupled NOR with delay
+* chains), delayed phases for bottom-plate sampling, complements, comparator clock PC.
+*
+* Ports (all rail to rail, VDD 1.62 .. 1.98 V):
+*   VDD VSS   supply, ground
+*   CLK       5.12 MHz, 50% duty (bench: 50 ohm source, 0.2 ns edges)
+*   P1 P1B    sampling phase and complement. P1 is the phase while CLK is high: it rises
+*             after P2D has fallen (6.2 / 7.0 / 9.5 ns after CLK rises at ff_hot / tt /
+*             ss_cold) and falls 1.4 / 1.7 / 2.5 ns after CLK falls; high 91 to 93 ns.
+*   P1D P1DB  delayed P1: falls 1.10 / 1.37 / 1.88 ns after P1 (bottom-plate sampling)
+*   P2 P2B    integration phase (CLK low), rises 1.52 / 1.96 / 2.99 ns after P1D falls
+*   P2D P2DB  delayed P2 with a deliberately slow driver: 3.3 to 4.3 ns edges (10-90%) at
+*             every corner; its fall starts (90%) 1.3 / 1.35 / 1.48 ns after P2 falls and
+*             crosses 50% 2.8 ns after; P1 rises 1.89 / 2.47 / 4.06 ns after P2D's 50% fall
+*   PC        comparator clock, PC = not P1D taken from the P1D line: rises 0.24 / 0.31 /
+*             0.47 ns after P1D falls (evaluate), falls as the next P1D rises (reset)
+*   (figures ff_hot / tt / ss_cold, 50% crossings, from benches/blocks/clkgen.sp)
+*
+* Loads sized for (and present in the bench): each phase line 10 switch gates of W = 5 um
+* (nfet_01v8_lvt L 0.15 on P1 P1D P2 P2D, pfet_01v8_lvt L 0.35 on the complements), about
+* 90 to 160 fF, plus 30 fF of wire; PC the StrongARM's clock gates plus 30 fF.
+* Sizes: phase drivers x3 (nfet 3 / pfet 6 um) give 0.15 to 0.25 ns edges into that load
+* (build/gmid/delay_*.csv: x4 into 100 fF, 0.19 / 0.30 ns at tt). Non-overlap gaps and the
+* P1D delay come from starved inverters (L 0.6 and 0.5 um, W 0.5 / 1): their ss_cold to
+* ff_hot delay ratio is about 1.7, which fits 1..2 ns for P1 -> P1D. The slow P2D/P2DB
+* drivers pull down through nfet_01v8 L 1.6..1.7 um and up through pfet_01v8_lvt L 2 um:
+* the long nfet's current is nearly flat over corners (mobility falls as overdrive rises),
+* and the lvt pfet spreads 1.4x against 1.8x for pfet_01v8 (build/dev/quant/weak.sp).
+* The NORs take the P1D and P2D lines themselves, so each phase waits for the other's
+* delayed line to fall through the NOR's threshold, whatever the load.
+* Supply current with the bench loads: 9.3 / 11.5 / 17.2 uA (ss_cold / tt / ff_hot).
+.subckt hosta_clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PC
+* input buffer: one x2 gate on the 50 ohm clock line
+XI0N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1P CK CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NOR A: A1 high only while CLK is high and the P2D line itself is low (non-overlap)
+XNAN1 A1 CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN2 A1 P2D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAP1 NAS CKB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAP2 A1 P2D NAS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NOR B: B1 high only while CLK is low and the P1D line itself is low
+XNBN1 B1 CK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBN2 B1 P1D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBP1 NBS CK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBP2 B1 P1D NBS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gap delay: long-L starved inverters set the non-overlap gap
+XAG1N A2B A1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAG1P A2B A1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAG2N A2 A2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAG2P A2 A2B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* early phase: predriver, then x3/x6 driver into the switch-gate load
+XAE1N A3B A2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAE1P A3B A2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAE2N P1 A3B VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAE2P P1 A3B VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* always-on TG matches the predriver's delay for the complement
+XAE3N A3 VDD A2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAE3P A3 VSS A2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAE4N P1B A3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAE4P P1B A3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* bottom-plate delay
+XAD1N A4B A2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAD1P A4B A2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAD2N A4 A4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAD2P A4 A4B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAD3N A5B A4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAD3P A5B A4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAD5N A5 VDD A4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAD5P A5 VSS A4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAD4N P1D A5B VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAD4P P1D A5B VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XAD6N P1DB A5 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAD6P P1DB A5 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* gap delay: long-L starved inverters set the non-overlap gap
+XBG1N B2B B1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBG1P B2B B1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBG2N B2 B2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBG2P B2 B2B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* early phase: predriver, then x3/x6 driver into the switch-gate load
+XBE1N B3B B2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBE1P B3B B2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBE2N P2 B3B VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBE2P P2 B3B VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* always-on TG matches the predriver's delay for the complement
+XBE3N B3 VDD B2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBE3P B3 VSS B2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBE4N P2B B3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBE4P P2B B3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* bottom-plate delay
+XBD1N B4B B2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBD1P B4B B2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBD2N B4 B4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBD2P B4 B4B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBD3N B5B B4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBD3P B5B B4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBD5N B5 VDD B4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBD5P B5 VSS B4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* slow P2D driver
+XBD4N P2D B5B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBD4P P2D B5B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=2 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XBD6N P2DB B5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBD6P P2DB B5 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.4 L=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* PC = not P1D, taken from the P1D line itself
+XC1N C1B P1D VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC1P C1B P1D VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2N C2 C1B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC2P C2 C1B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC3N PC C2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC3P PC C2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Estimated wire loads of the undrawn cell: 10 fF on each local net (ports get theirs above).
+CWA1 A1 VSS 10f
+CWA2 A2 VSS 10f
+CWA2B A2B VSS 10f
+CWA3 A3 VSS 10f
+CWA3B A3B VSS 10f
+CWA4 A4 VSS 10f
+CWA4B A4B VSS 10f
+CWA5 A5 VSS 10f
+CWA5B A5B VSS 10f
+CWB1 B1 VSS 10f
+CWB2 B2 VSS 10f
+CWB2B B2B VSS 10f
+CWB3 B3 VSS 10f
+CWB3B B3B VSS 10f
+CWB4 B4 VSS 10f
+CWB4B B4B VSS 10f
+CWB5 B5 VSS 10f
+CWB5B B5B VSS 10f
+CWC1B C1B VSS 10f
+CWC2 C2 VSS 10f
+CWCK CK VSS 10f
+CWCKB CKB VSS 10f
+CWNAS NAS VSS 10f
+CWNBS NBS VSS 10f
+.ends hosta_clkgen

@@ -1,0 +1,133 @@
+* hosta_int1: first integrator of the modulator. Fully differential delaying SC integrator
+* with a shared input/DAC sampling capacitor: OTA1 (hosta_ota), Cs1 = 1 pF a side,
+* Ci1 = 5 pF a side, bottom-plate transmission-gate switches, DAC reference switches.
+*
+*   V1[n+1] = V1[n] + k1 (X[n] - Y[n]),  k1 = Cs1/Ci1 = 1/5,  X = INP - INN,
+*   Y = +-(VREFP - VREFN) = +-1.0 V,  V1 = V1P - V1N.
+* Sign: in P2 the P-side top plate TP gives its virtual ground GP the charge
+* Cs1 (VCMI - VREF) - Cs1 (VCMI - INP); GP's charge balance moves V1P, the plate of Ci1
+* across from GP, by +k1 (INP - VREFP). So Ci1P runs from GP to V1P, and GP drives OTA1's
+* inverting input INN (OUTP = V1P falls when GP rises: negative feedback).
+*
+* Ports (levels):
+*   VDD VSS          1.62 .. 1.98 V supply, ground
+*   INP INN          input X, CM 0.9 V, +-1.0 V differential full scale (bench: 50 ohm + 10 pF)
+*   VREFP VREFN      1.40 / 0.40 V DAC levels
+*   VCMI             0.55 V, top plates in P1 (OTA1 input CM)
+*   VCMO             0.80 V, OTA1 output CM target (its CMFB reference)
+*   P1 P1B           sampling phase (top plates to VCMI) and complement
+*   P1D P1DB         delayed sampling phase (bottom plates on X; opens after P1)
+*   P2 P2B           integration phase (top plates to OTA1's virtual grounds)
+*   P2D P2DB         delayed integration phase: not used here, DP/DN already carry it
+*   DP DPB DN DNB    DAC select during P2: DP = Y and P2D (P-side bottom plate to VREFP,
+*                    N-side to VREFN), DN = not Y and P2D (the reverse); 3 to 5 ns edges
+*   V1P V1N          outputs, CM 0.80 V, sampled V1 within +-0.5 V differential
+*   VBP VCP VCN VBN  OTA bias lines (hosta_ota header)
+*
+* Sizes:
+*   Cs1 4 x 0.25 pF units, Ci1 20 units a side (unit MIM 11.03 um square, 0.250 pF; the
+*   layout's common-centroid unit): k1 = 1/5 from unit counts, so it holds over corners.
+*   kT/C: Cs1 = 1 pF gives 1.5e-10 V^2 in band at 85 C (architecture budget).
+*   Bottom-plate and DAC switches: lvt TG nfet 8/0.15 + pfet 16/0.35: 1.44 kohm at a
+*   0.9 V channel, ss_cold 1.62 V (build/dev/ota/ron.cir), so R Cs1 = 1.4 ns, 6 tau in the
+*   gap of each phase; 0.3 to 0.35 kohm at 0.4 and 1.4 V (VREFN, VREFP).
+*   P2 top-plate switch 8/16 too: it sits inside OTA1's feedback loop; 200 ohm x 1 pF is a
+*   0.2 ns zero, far past the 43 MHz loop UGF. P1 top-plate switch 4/8 (at 0.55 V the
+*   nfet alone gives about 0.3 kohm), half the charge to inject.
+.include hosta_ota.sp
+.subckt hosta_int1 VDD VSS INP INN VREFP VREFN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
++ DP DPB DN DNB V1P V1N VBP VCP VCN VBN
+
+* OTA1: GP (P-side virtual ground, Ci1P to V1P) on the inverting input.
+XOTA VDD VSS GN GP V1P V1N VBP VCP VCN VBN VCMO P1 P1B P2 P2B hosta_ota
+
+* Sampling capacitors Cs1, top plate (c0) on the OTA side, bottom plate on the switches.
+XCS1P1 TP BP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1P2 TP BP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1P3 TP BP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1P4 TP BP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1N1 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1N2 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1N3 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS1N4 TN BN sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+* Integrating capacitors Ci1, top plate on the virtual ground (its bottom-plate parasitic
+* then loads the driven output, not the summing node).
+XCI1P1 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P2 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P3 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P4 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P5 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P6 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P7 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P8 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P9 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P10 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P11 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P12 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P13 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P14 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P15 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P16 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P17 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P18 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P19 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1P20 GP V1P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N1 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N2 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N3 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N4 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N5 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N6 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N7 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N8 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N9 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N10 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N11 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N12 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N13 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N14 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N15 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N16 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N17 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N18 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N19 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCI1N20 GN V1N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+
+* P1D: bottom plates sample X (opens after P1: bottom-plate sampling).
+XSXPN BP P1D INP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSXPP BP P1DB INP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSXNN BN P1D INN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSXNP BN P1DB INN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* P1: top plates to VCMI.
+XSTP1N TP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTP1P TP P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSTN1N TN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSTN1P TN P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* P2: top plates to the virtual grounds (inside the loop: low resistance).
+XSTP2N TP P2 GP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSTP2P TP P2B GP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSTN2N TN P2 GN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSTN2P TN P2B GN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* DAC: DP (Y = +1) puts VREFP on the P side and VREFN on the N side; DN the reverse.
+XSDPPN BP DP VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDPPP BP DPB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSDPNN BN DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDPNP BN DPB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSDNPN BP DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDNPP BP DNB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSDNNN BN DN VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDNNP BN DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Estimated wire loads (undrawn): 10 fF on each local net; bottom-plate parasitics of 10%
+* of each MIM: Cs1 100 fF on BP/BN, Ci1 500 fF on V1P/V1N.
+CWBP BP VSS 10f
+CWBN BN VSS 10f
+CWTP TP VSS 10f
+CWTN TN VSS 10f
+CWGP GP VSS 10f
+CWGN GN VSS 10f
+CBPCSP BP VSS 100f
+CBPCSN BN VSS 100f
+CBPCIP V1P VSS 500f
+CBPCIN V1N VSS 500f
+.ends hosta_int1

@@ -1,0 +1,115 @@
+Design review of the plan
+=========================
+
+The plan (the architecture and its budgets) was reviewed before design work by reviewers
+who had no part in it and worked cases by hand and with the plan's own difference
+equations; no circuit was simulated in the review. The plan was fixed as stated. A second
+reading of the plan brought the cases marked S below. Each row names the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it, with its
+state today. "Pending" means the covering part is not built yet and the case stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - The swing row read the continuous V1. When the DAC switches close, Cs1's bottom
+       plate steps by X - Y (up to 1.7 V) and 0.3 to 0.5 of it reaches V1 before OTA1
+       answers: a healthy circuit would read 70 to 110% against a sampled 35%.
+     - blocker
+     - int1_swing_pct is V1 sampled once a cycle 1 ns before P1D falls (what the summer
+       and Cs2 take); the continuous extremes of each OTA1 output are printed beside it as
+       int1_peak_v and int1_low_v, unlocked.
+     - tone bench (benches/tone_post.py prints both), at tt and ss_cold in CI.
+   * - R2
+     - The kick of R1 at ss_cold, 1.62 V takes one OTA1 output to about 1.41 V, over the
+       folded cascode's 1.25 V limit, and slewing 1 pC at 35 uA a side takes 29 ns.
+     - major
+     - OTA1 tail 100 uA (50 uA a side); slow DAC-select edges (see S1); VCMO moved to
+       0.80 V (see S1).
+     - tone at ss_cold (int1_peak_v, int1_low_v inside 0.35 to 1.25 V); ota1 step bench
+       (benches/blocks/ota1_step.sp, ``make sweeps``) at ss_cold and ff_hot.
+   * - R3
+     - Slewing was missing from the settling budget; the residue (about 1 mV,
+       signal-dependent) costs 2 to 4 dB of SNDR at a 5 kHz tone, and a 20 kHz test tone
+       hides its harmonics out of band.
+     - major
+     - Slew within 20 ns, then at least 6 time constants; the model's SNDR tone at or
+       below 6.6 kHz on a coherent bin.
+     - ota1 step bench (``make sweeps``); model bench: pending (the model is not built).
+   * - R4
+     - The quantization budget was 7 to 10 dB optimistic: the ideal MOD2 loop gives 83
+       to 88 dB at -3 dBFS, not 94 dB.
+     - major
+     - Noise budget rebuilt around 6.3 to 7.5e-10 V^2 of quantization; the 86 dB stretch
+       row stays printed; an NTF zero pair is a later mode.
+     - model bench with all errors off, SQNR printed beside SNDR: pending (the model is
+       not built; its ideal loop, model/loop.py, exists).
+   * - R5
+     - OTA1's 1/f noise comes from the NMOS folding sinks; sized for headroom alone they
+       give 2.5 to 10 times the budget.
+     - major
+     - Sinks of at least 500 um^2 each with L of at least 4 um; input pair
+       pfet_01v8_lvt.
+     - ota1 .noise deck integrated 78 Hz to 20 kHz by device (benches/blocks/ota1_noise.sp,
+       ``make sweeps``) at tt and ff_hot; model SNDR at ff_hot: pending.
+   * - R6
+     - A rectangular one-period gain fit errs by up to 0.19 dB in an ideal loop, so a
+       faultless modulator would fail the 0.1 dB row about one time in four.
+     - major
+     - Hann-weighted fit over the same 256 samples.
+     - tests/test_measure.py: the fit on ideal-loop bitstreams at many start phases (Hann
+       under 0.01 dB, rectangular up to about 0.19 dB); tone at three corners in CI.
+   * - R7
+     - Agreement on the peak of a chaotic V1 sequence spreads by 16% between healthy
+       runs, over the 15% limit.
+     - major
+     - Agreement on the rms of the sampled V1 over the same period, with the model in its
+       own closed loop on the same input.
+     - tone prints int1_rms_v now; the model's side and swing_agreement_pct: pending.
+   * - R8
+     - ngspice's .ac solves its own operating point with capacitors open, so the
+       Castello CMFB node floats and both outputs sit at VDD.
+     - major
+     - AC decks settle the CMFB with a clocked transient and tie the CMFB node through
+       1 GH to a source set to its settled voltage; OTA1's inputs are held by a DC-only
+       loop; an operating-point check fails the deck.
+     - ota1, ota2 and psrr benches in CI (their operating-point check).
+   * - R9
+     - The 22-bit sinc3 overflows: its DC gain is 2^21.
+     - blocker
+     - Bit as 0/1, modular 22-bit registers, output minus 2^20.
+     - decimator bench with all-ones and all-zeros held: pending (the decimator is not
+       built).
+   * - R10
+     - CPU: PSRR's 30 samples, AC settles, the model and fault reruns push CI to 35 to
+       47 minutes on 8 cores.
+     - major
+     - 1.5 s a cycle budget, measured and recorded; AC benches settle 32 cycles; faults
+       only on short benches.
+     - README, "CPU": the measured cost a cycle and CI's wall time, with their runs.
+   * - R11
+     - The density window's own error reaches 1.15% of FS in the ideal loop, not "well
+       under 1%".
+     - minor
+     - Text corrected: up to 1.2% of FS from the window.
+     - tests/test_measure.py on the ideal loop; dc bench at three corners and three
+       inputs in CI.
+   * - S1
+     - At ss_cold with X = -0.7 V and Y = +1, Cs1 steps 0.85 V a side and 0.3 to 0.5 of
+       it reaches V1 before OTA1 answers: with VCMO at 0.90 V the kicked output reaches
+       1.24 to 1.50 V, over the 1.25 V limit. A slow P2D edge does not help when the DAC
+       gating sharpens it again, and no locked row sees the resulting distortion.
+     - major
+     - VCMO moved to 0.80 V, the middle of the 0.35 to 1.25 V output range; the DAC-select
+       drivers (DP, DN and complements) are themselves slow (weak last stage, 3 to 5 ns
+       edges at every corner); the model's settling is to take full-size DAC steps from
+       V1's extremes (a rule for the model, not built yet).
+     - tone at ss_cold prints int1_peak_v and int1_low_v; the quantizer's block deck
+       prints the DP/DN edges per corner; the model rule: pending.

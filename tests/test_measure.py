@@ -1,0 +1,370 @@
+"""Tests of tools/measure.py: each function on a signal with a known answer, both signs,
+unequal values in both orders where a worst is picked, and input that must fail."""
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import measure as m  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+W = 2 * math.pi / 256
+N = np.arange(256)
+
+
+def cosine(amp, phase, f=1 / 256, n=N, dc=0.0):
+    return amp * np.cos(2 * math.pi * f * n + phase) + dc
+
+
+BAD_VECTORS = [None, [], "1 2 3", ["a", "b"], [1.0, float("nan"), 2.0], [[1, 2], [3, 4]]]
+
+
+# ---- hann_sine_fit ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("amp,phase", [(0.7, 0.4), (0.7, -0.4), (0.25, 2.9), (1.3, -2.0)])
+def test_fit_known_phasor(amp, phase):
+    p = m.hann_sine_fit(N, cosine(amp, phase, dc=0.05), 1 / 256)
+    assert abs(p - amp * np.exp(1j * phase)) < 1e-9
+
+
+def test_fit_sine_is_minus_90_degrees():
+    # sin(w n) = cos(w n - pi/2): a swapped sign of the phase would give +90 degrees
+    p = m.hann_sine_fit(N, 0.5 * np.sin(W * N), 1 / 256)
+    assert abs(p - (-0.5j)) < 1e-9
+
+
+def test_fit_phase_is_referred_to_n_zero():
+    n = np.arange(100, 356)
+    p = m.hann_sine_fit(n, cosine(0.6, 1.0, n=n), 1 / 256)
+    assert abs(p - 0.6 * np.exp(1j)) < 1e-9
+
+
+def test_fit_other_frequency_and_no_leakage_from_second_tone():
+    x = cosine(0.3, 0.2, f=3 / 256) + cosine(0.2, 1.0, f=40 / 256)
+    p = m.hann_sine_fit(N, x, 3 / 256)
+    assert abs(abs(p) - 0.3) < 2e-3 and abs(np.angle(p) - 0.2) < 1e-2
+
+
+@pytest.mark.parametrize("bad", BAD_VECTORS)
+def test_fit_bad_x(bad):
+    with pytest.raises(m.MeasureError):
+        m.hann_sine_fit(N, bad, 1 / 256)
+
+
+def test_fit_bad_other():
+    x = cosine(1, 0)
+    with pytest.raises(m.MeasureError, match="length"):
+        m.hann_sine_fit(N[:-1], x, 1 / 256)
+    with pytest.raises(m.MeasureError, match="increase"):
+        m.hann_sine_fit(N[::-1], x, 1 / 256)
+    for f in (0, 0.5, -0.1, "x", None, float("nan")):
+        with pytest.raises(m.MeasureError):
+            m.hann_sine_fit(N, x, f)
+
+
+# ---- gain_error_db ---------------------------------------------------------------------
+
+@pytest.mark.parametrize("g", [1.1, 0.9, 2.0, 0.5, 1.0])
+def test_gain_error_known(g):
+    x = cosine(0.708, 0.3)
+    assert m.gain_error_db(g * x, x, 1 / 256) == pytest.approx(abs(20 * math.log10(g)),
+                                                              abs=1e-9)
+
+
+def test_gain_error_units_and_order_matter():
+    x = cosine(0.708, 0.3)
+    # y over x, not x over y: same magnitude in dB, so check with a phase-carrying case
+    y = 1.1 * cosine(0.708, 0.3 + math.radians(5))
+    assert m.gain_error_db(y, x, 1 / 256) == pytest.approx(20 * math.log10(1.1), abs=1e-9)
+
+
+@pytest.mark.parametrize("deg", [11, -11, 90, 180])
+def test_gain_error_phase_off_gives_99(deg):
+    x = cosine(0.708, 0.3)
+    assert m.gain_error_db(cosine(0.708, 0.3 + math.radians(deg)), x, 1 / 256) == 99
+
+
+@pytest.mark.parametrize("deg", [9, -9])
+def test_gain_error_phase_within_limit(deg):
+    x = cosine(0.708, 0.3)
+    assert m.gain_error_db(cosine(0.708, 0.3 + math.radians(deg)), x, 1 / 256) < 1e-9
+
+
+def test_gain_error_inverted_and_stuck():
+    x = cosine(0.708, 0.3)
+    assert m.gain_error_db(-x, x, 1 / 256) == 99
+    assert m.gain_error_db(np.ones(256), x, 1 / 256) == 99
+    assert m.gain_error_db(-np.ones(256), x, 1 / 256) == 99
+
+
+def test_gain_error_bad():
+    x = cosine(0.708, 0.3)
+    with pytest.raises(m.MeasureError, match="no tone"):
+        m.gain_error_db(x, np.zeros(256), 1 / 256)
+    with pytest.raises(m.MeasureError, match="length"):
+        m.gain_error_db(x[:200], x, 1 / 256)
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.gain_error_db(bad, x, 1 / 256)
+        with pytest.raises(m.MeasureError):
+            m.gain_error_db(x, bad, 1 / 256)
+
+
+# ---- swing, rms, peaks -----------------------------------------------------------------------
+
+def test_swing_both_signs_and_orders():
+    assert m.swing_pct([0.1, -0.45, 0.3], 1.0) == pytest.approx(45.0)
+    assert m.swing_pct([0.45, -0.1, 0.3], 1.0) == pytest.approx(45.0)
+    assert m.swing_pct([-0.2, 0.1], 0.5) == pytest.approx(40.0)
+
+
+def test_swing_bad():
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.swing_pct(bad, 1.0)
+    for vref in (0, -1.0, None, "1.0x", float("inf")):
+        with pytest.raises(m.MeasureError):
+            m.swing_pct([0.1, 0.2], vref)
+
+
+def test_rms():
+    assert m.rms_v(cosine(0.4, 0.7)) == pytest.approx(0.4 / math.sqrt(2), rel=1e-12)
+    assert m.rms_v([-0.3, -0.3, -0.3]) == pytest.approx(0.3)
+    assert m.rms_v([0.3, -0.4]) == pytest.approx(math.sqrt(0.125))
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.rms_v(bad)
+
+
+def test_peak_and_low_both_orders():
+    a, b = [0.9, 1.2, 0.5], [0.6, 1.25, 0.3]
+    assert m.peak_v(a, b) == 1.25 and m.peak_v(b, a) == 1.25
+    assert m.low_v(a, b) == 0.3 and m.low_v(b, a) == 0.3
+    assert m.peak_v([-0.2, -0.1]) == -0.1 and m.low_v([-0.2, -0.1]) == -0.2
+    with pytest.raises(m.MeasureError):
+        m.peak_v()
+    with pytest.raises(m.MeasureError):
+        m.low_v()
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.peak_v(a, bad)
+        with pytest.raises(m.MeasureError):
+            m.low_v(bad, a)
+
+
+# ---- density, power, time mean -------------------------------------------------------------
+
+def test_density_known():
+    bits = [1, 1, 1, 0] * 64  # d = 3/4: 2d - 1 = 0.5
+    assert m.density_error_pct(bits, 0.5) == pytest.approx(0.0)
+    assert m.density_error_pct(bits, -0.5) == pytest.approx(100.0)
+    assert m.density_error_pct(bits, 0.0) == pytest.approx(50.0)
+    inv = [0, 0, 0, 1] * 64  # d = 1/4: -0.5
+    assert m.density_error_pct(inv, -0.5) == pytest.approx(0.0)
+    assert m.density_error_pct(inv, 0.5) == pytest.approx(100.0)
+    assert m.density_error_pct([1] * 190 + [0] * 66, 0.5) == pytest.approx(1.5625)
+
+
+def test_density_bad():
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.density_error_pct(bad, 0.0)
+    with pytest.raises(m.MeasureError, match="0 or 1"):
+        m.density_error_pct([1, -1, 1], 0.0)  # +-1 bits given for 0/1
+    for xin in (None, "abc", 1.5, -1.01, float("nan"), True):
+        with pytest.raises(m.MeasureError):
+            m.density_error_pct([1, 0], xin)
+
+
+def test_power():
+    assert m.power_mw(1.8, 0.4e-3, 10e-6) == pytest.approx(0.738)
+    assert m.power_mw(1.62, 1e-3) == pytest.approx(1.62 * 1.01)
+    with pytest.raises(m.MeasureError, match="negative"):
+        m.power_mw(1.8, -0.4e-3, 10e-6)
+    for bad in ((0, 1e-3, 1e-5), (-1.8, 1e-3, 1e-5), (1.8, 1e-3, -1e-5), (None, 1e-3, 1e-5),
+                (1.8, "x", 1e-5), (1.8, float("nan"), 1e-5)):
+        with pytest.raises(m.MeasureError):
+            m.power_mw(*bad)
+
+
+def test_time_mean_non_uniform():
+    # 1 for 1 s then 0 for 3 s: mean 0.25; three rows in the first second, one after
+    t = [0.0, 0.2, 0.5, 1.0, 1.0 + 1e-9, 4.0]
+    v = [1.0, 1.0, 1.0, 1.0, 0.0, 0.0]
+    assert m.time_mean(t, v, 0.0, 4.0) == pytest.approx(0.25, rel=1e-6)
+    assert m.time_mean(t, v, 0.5, 1.0) == pytest.approx(1.0)
+    # a ramp: interpolation at both ends
+    assert m.time_mean([0, 2], [0, 2], 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(m.MeasureError, match="outside"):
+        m.time_mean(t, v, 0.0, 5.0)
+    with pytest.raises(m.MeasureError, match="empty"):
+        m.time_mean(t, v, 2.0, 2.0)
+    with pytest.raises(m.MeasureError):
+        m.time_mean(t, v[:-1], 0.0, 1.0)
+
+
+# ---- start-up ----------------------------------------------------------------------------------
+
+def _cm(n, settle, sign=+1, tgt=0.9):
+    """CM equal to target from cycle `settle` on, 0.2 V off (sign) before."""
+    c = np.full(n, tgt)
+    c[:settle] = tgt + sign * 0.2
+    return c
+
+
+def _toggling(n, start):
+    b = np.zeros(n)
+    b[start::2] = 1
+    return b
+
+
+@pytest.mark.parametrize("s1,s2", [(20, 30), (30, 20)])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_later_ota_wins(s1, s2, sign):
+    t = np.full(100, 0.9)
+    assert m.settle_cycles(_cm(100, s1, sign), _cm(100, s2, -sign), t, _toggling(100, 0)) == 30
+
+
+def test_settle_tolerance_edges():
+    t = np.full(50, 0.9)
+    c = np.full(50, 0.9)
+    c[10] = 0.9 + 0.0499  # inside
+    c[5] = 0.9 - 0.0501   # outside
+    assert m.settle_cycles(c, t.copy(), t, _toggling(50, 0)) == 6
+
+
+def test_settle_follows_moving_target():
+    t = np.linspace(0.0, 0.9, 60)
+    assert m.settle_cycles(t + 0.01, t - 0.01, t, _toggling(60, 0)) == 0
+
+
+def test_settle_needs_a_toggle_after():
+    t = np.full(100, 0.9)
+    c = _cm(100, 20)
+    b = np.zeros(100)
+    b[5] = 1  # toggles only before the CMs settle
+    with pytest.raises(m.MeasureError, match="toggle"):
+        m.settle_cycles(c, c, t, b)
+    b = np.zeros(100)
+    b[60:] = 1  # one toggle at 60, after 20
+    assert m.settle_cycles(c, c, t, b) == 20
+
+
+def test_settle_never():
+    t = np.full(100, 0.9)
+    c = _cm(100, 20)
+    c[-1] = 1.0
+    with pytest.raises(m.MeasureError, match="never settled"):
+        m.settle_cycles(c, _cm(100, 10), t, _toggling(100, 0))
+
+
+def test_settle_bad():
+    t = np.full(10, 0.9)
+    with pytest.raises(m.MeasureError):
+        m.settle_cycles(t, t, t, [1, 0])
+    with pytest.raises(m.MeasureError, match="0 or 1"):
+        m.settle_cycles(t, t, t, np.full(10, 2.0))
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.settle_cycles(bad, t, t, _toggling(10, 0))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cm_error_worst_of_both(order):
+    t = np.full(100, 0.9)
+    a = t.copy()
+    a[80] = 0.9 + 0.012
+    b = t.copy()
+    b[90] = 0.9 - 0.017
+    b[10] = 0.9 + 0.5  # before the last 64: ignored
+    c1, c2 = (a, b) if order == 0 else (b, a)
+    assert m.cm_error_mv(c1, c2, t) == pytest.approx(17.0)
+
+
+def test_cm_error_bad():
+    t = np.full(63, 0.9)
+    with pytest.raises(m.MeasureError, match="at least 64"):
+        m.cm_error_mv(t, t, t)
+    t = np.full(65, 0.9)
+    with pytest.raises(m.MeasureError, match="length"):
+        m.cm_error_mv(t, t[:-1], t)
+    for bad in BAD_VECTORS:
+        with pytest.raises(m.MeasureError):
+            m.cm_error_mv(t, bad, t)
+
+
+# ---- waveform reading and sampling -----------------------------------------------------------------
+
+def _write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_wrdata(tmp_path):
+    p = _write(tmp_path / "a.dat", " time v(p1d) vdd_i\n 0 0 1e-3\n 1e-9 1.8 2e-3\n 3e-9 0.9 3e-3\n")
+    r = m.read_wrdata(p, ("time", "p1d", "vdd_i"))
+    assert list(r["p1d"]) == [0, 1.8, 0.9] and r["vdd_i"][2] == 3e-3
+
+
+def test_read_wrdata_bad(tmp_path):
+    cols = ("time", "p1d")
+    with pytest.raises(m.MeasureError, match="no such file"):
+        m.read_wrdata(str(tmp_path / "none.dat"), cols)
+    with pytest.raises(m.MeasureError, match="empty"):
+        m.read_wrdata(_write(tmp_path / "e.dat", "\n"), cols)
+    with pytest.raises(m.MeasureError, match="header"):
+        m.read_wrdata(_write(tmp_path / "h.dat", "0 0\n1 1\n2 2\n"), cols)
+    with pytest.raises(m.MeasureError, match="missing column"):
+        m.read_wrdata(_write(tmp_path / "c.dat", "time x\n0 0\n1 1\n2 2\n"), cols)
+    with pytest.raises(m.MeasureError, match="fields"):
+        m.read_wrdata(_write(tmp_path / "f.dat", "time p1d\n0 0\n1 1\n2\n"), cols)
+    with pytest.raises(m.MeasureError, match="non-numeric"):
+        m.read_wrdata(_write(tmp_path / "n.dat", "time p1d\n0 0\n1 x\n2 2\n"), cols)
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.read_wrdata(_write(tmp_path / "nan.dat", "time p1d\n0 0\n1 nan\n2 2\n"), cols)
+    with pytest.raises(m.MeasureError, match="increase"):
+        m.read_wrdata(_write(tmp_path / "t.dat", "time p1d\n0 0\n2 1\n1 2\n"), cols)
+    with pytest.raises(m.MeasureError, match="row"):
+        m.read_wrdata(_write(tmp_path / "r.dat", "time p1d\n0 0\n"), cols)
+
+
+def test_falling_edges_not_rising_and_hysteresis():
+    t = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10], float)
+    c = np.array([0, 1.8, 1.8, 0, 0, 1.8, 0.8, 1.0, 0.8, 0, 0])  # rebound to 1.0 < 0.7 VDD
+    e = m.falling_edges(t, c, np.full(11, 1.8))
+    assert e == pytest.approx([2.5, 5 + 0.9 / 1.0])
+
+
+def test_falling_edges_follow_supply_ramp():
+    t = np.arange(8.0)
+    vdd = np.array([0.1, 0.5, 1.0, 1.8, 1.8, 1.8, 1.8, 1.8])
+    c = np.array([0.1, 0.5, 1.0, 1.8, 0.0, 1.8, 0.0, 0.0])  # clock follows the supply
+    assert m.falling_edges(t, c, vdd) == pytest.approx([3.5, 5.5])
+
+
+def test_sample_cycles_reads_back_the_written_sequences():
+    e = json.load(open(os.path.join(CASES, "expected.json")))["tone_ok"]
+    cols = ("time", "p1d", "inp", "inn", "v1p", "v1n", "v2p", "v2n", "yout", "vdd_i", "vdd")
+    rec = m.read_wrdata(os.path.join(CASES, "tone_ok", "tone.dat"), cols)
+    s = m.sample_cycles(rec)
+    assert s["x"] == pytest.approx(e["x"], abs=1e-6)      # 7 digits in the file
+    assert 2 * s["bits"] - 1 == pytest.approx(e["y"])      # Y from the right edge and phase
+    assert s["period"] == pytest.approx(1 / 5.12e6, rel=1e-9)
+    assert s["t1"] - s["t0"] == pytest.approx(256 / 5.12e6, rel=1e-9)
+
+
+def test_sample_cycles_too_few():
+    t = np.arange(0, 100e-9 * 40, 10e-9)
+    p = np.where((np.arange(t.size) % 10) < 5, 1.8, 0.0)
+    rec = {"time": t, "p1d": p, "vdd": np.full(t.size, 1.8)}
+    with pytest.raises(m.MeasureError, match="truncated"):
+        m.sample_cycles(rec)
+    with pytest.raises(m.MeasureError, match="no column"):
+        m.sample_cycles({"time": t, "p1d": p})
+    with pytest.raises(m.MeasureError, match="no clock"):
+        m.sample_cycles({"time": t, "p1d": np.zeros(t.size), "vdd": np.full(t.size, 1.8)})

@@ -1,0 +1,105 @@
+"""The post scripts on the synthetic waveform files of tests/cases (make_cases.py), with the
+answers that the generator knows; a garbled, a cut and a short file must fail."""
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+EXP = json.load(open(os.path.join(CASES, "expected.json")))
+
+
+def run(script, case_dir, **env):
+    e = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    if case_dir is not None:
+        e["SIGNOFF_DIR"] = case_dir
+    e.update(env)
+    r = subprocess.run([sys.executable, os.path.join("benches", script)], cwd=ROOT, env=e,
+                       capture_output=True, text=True)
+    out = {}
+    for ln in r.stdout.splitlines():
+        name, _, value = ln.partition(" = ")
+        out[name.strip()] = float(value)
+    return r.returncode, out, r.stderr
+
+
+def test_tone_ok():
+    rc, out, err = run("tone_post.py", os.path.join(CASES, "tone_ok"))
+    assert rc == 0, err
+    e = EXP["tone_ok"]
+    assert set(out) == {"gain_error_db", "int1_swing_pct", "int1_rms_v", "int1_peak_v",
+                        "int1_low_v", "power_mw"}
+    for k in ("int1_swing_pct", "int1_rms_v", "power_mw"):
+        assert out[k] == pytest.approx(e[k], rel=1e-4), k
+    assert out["int1_peak_v"] == pytest.approx(1.31) and out["int1_low_v"] == pytest.approx(0.29)
+    assert 0 <= out["gain_error_db"] < e["gain_error_db_max"]
+
+
+@pytest.mark.parametrize("case,msg", [("tone_short", "truncated"),
+                                      ("tone_garbled", "non-numeric"),
+                                      ("tone_cut", "fields")])
+def test_tone_bad_files_fail(case, msg):
+    rc, out, err = run("tone_post.py", os.path.join(CASES, case))
+    assert rc != 0 and msg in err and not out
+
+
+def test_no_dir_or_no_file(tmp_path):
+    for script in ("tone_post.py", "dc_post.py", "startup_post.py"):
+        rc, out, err = run(script, None, SIGNOFF_XIN="0")
+        assert rc != 0 and "SIGNOFF_DIR" in err and not out
+        rc, out, err = run(script, str(tmp_path), SIGNOFF_XIN="0")
+        assert rc != 0 and "no such file" in err and not out
+
+
+@pytest.mark.parametrize("xin,want", [("0.5", 1.5625), ("-0.5", 98.4375), ("0", 48.4375)])
+def test_dc(xin, want):
+    rc, out, err = run("dc_post.py", os.path.join(CASES, "dc_ok"), SIGNOFF_XIN=xin)
+    assert rc == 0, err
+    assert out == {"density_error_pct": pytest.approx(want)}
+
+
+def test_dc_expected_matches_generator():
+    e = EXP["dc_ok"]
+    rc, out, _ = run("dc_post.py", os.path.join(CASES, "dc_ok"), SIGNOFF_XIN=str(e["xin"]))
+    assert rc == 0 and out["density_error_pct"] == pytest.approx(e["density_error_pct"])
+
+
+@pytest.mark.parametrize("xin", [None, "", "abc", "nan", "2"])
+def test_dc_bad_xin(xin):
+    env = {} if xin is None else {"SIGNOFF_XIN": xin}
+    rc, out, err = run("dc_post.py", os.path.join(CASES, "dc_ok"), **env)
+    assert rc != 0 and "XIN" in err.upper() and not out
+
+
+def test_startup_ok():
+    rc, out, err = run("startup_post.py", os.path.join(CASES, "startup_ok"))
+    assert rc == 0, err
+    e = EXP["startup_ok"]
+    assert out["settle_cycles"] == e["settle_cycles"]
+    assert out["cm_error_mv"] == pytest.approx(e["cm_error_mv"], abs=1e-3)
+
+
+def test_startup_stuck_fails():
+    rc, out, err = run("startup_post.py", os.path.join(CASES, "startup_stuck"))
+    assert rc != 0 and "toggle" in err and not out
+
+
+def test_startup_counts_cycles_the_clock_missed(tmp_path):
+    # the same record with P1D held low for its first 10 cycles (the clock not yet running
+    # during the supply ramp): the start-up time is still 30 cycles from the record's start
+    src = open(os.path.join(CASES, "startup_ok", "startup.dat")).read().splitlines()
+    head = src[0].split()
+    col = head.index("p1d")
+    out = [src[0]]
+    for ln in src[1:]:
+        f = ln.split()
+        if float(f[0]) < 10 / 5.12e6:
+            f[col] = "0"
+        out.append(" ".join(f))
+    (tmp_path / "startup.dat").write_text("\n".join(out) + "\n")
+    rc, res, err = run("startup_post.py", str(tmp_path))
+    assert rc == 0, err
+    assert res["settle_cycles"] == 30
