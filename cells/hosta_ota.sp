@@ -21,27 +21,34 @@
 *              charged to VCMO - VBN in P2 and shared with the sense capacitors in P1
 *              (so they never load the output while an integrator settles in P2)
 *
-* Numbers that set the sizes (architecture "Budgets"; device runs in build/dev/ota/dev*.cir,
-* tt unless noted; tools/gmid.py tables were not yet built when these were sized):
+* Numbers that set the sizes (architecture "Budgets"; tables build/gmid/<device>_tt.csv
+* from tools/gmid.py; device runs in build/dev/ota/dev*.cir; figures in place from
+* benches/ota1.sp, benches/blocks/ota1_step.sp and ota1_noise.sp):
 *   tail 100 uA: 50 uA a side of slewing into about 1 pC (DAC step 1.7 V x Cs1 0.6).
 *   top sources 50 uA a side = tail/2, so both cascodes stay on at full slew and the
 *   slewing current is +-50 uA a side; sinks carry 100 uA a side. 200 uA, 0.36 mW at 1.8 V.
-*   GBW: gm1 = 0.59 mS (W=100 L=1 lvt at 50 uA, gm/ID = 11.7), loop UGF = beta gm1 /
-*   (2 pi CLeff) = 0.77 x 0.59 mS / (2 pi 1.7 pF) = 43 MHz in integrator 1 (>= 25 MHz).
+*   Loop UGF: gm1 = 0.635 mS in place (W=100 L=1 lvt at 0.5 uA/um, gm/ID 12.7; table:
+*   gm/ID 10 at 0.744 uA/um, L = 1 um), beta = Ci1/(Ci1 + Cs1 + Cin) = 0.77 into about
+*   1.7 pF: 0.77 x 0.635 mS / (2 pi 1.7 pF) = 46 MHz; measured crossover 40 to 45 MHz,
+*   phase margin 80 to 85 deg in integrator 1 (>= 25 MHz, >= 55 deg).
+*   DC gain: gm1 Rout, Rout = (gm5 ro5 ro3) || (gm7 ro7 (ro9 || ro11 || ro1)); cascodes at
+*   L = 1 um (table gm/gds: nfet 158, lvt pfet 65); 66.4 dB tt, 65.5 dB ss_cold.
 *   Output range at ss_cold: 0.25 V (sink Vds) + 0.08 V (cascode Vdsat) = 0.33 V low;
 *   1.62 - 0.30 - 0.10 = 1.22 V high.
-*   1/f: sinks 600 um^2 each at L = 4 um (>= 500 um^2 and L >= 4 um; nfet 1/f coefficient
-*   about 8x the lvt pfet's), driven far from weak inversion (Vdsat 0.14 V) so that their
-*   gm, which multiplies their noise, stays small against gm1.
-*   CMFB: sense Cc = 0.25 pF a side, Cs = 0.10 pF a side: the CMFB node's error falls by
-*   Cs/(Cs + Cc) = 0.29 a cycle; the CMFB-driven sink part is 1/5 of each sink so that its
-*   gate (240 um^2 of the two, about 2 pF) does not swamp Cc.
+*   1/f: sinks 600 um^2 each at L = 4 um (>= 500 um^2 and L >= 4 um; the nfet's flicker
+*   coefficient is about 8x the lvt pfet's). In place they run at gm/ID 12.8 (Vdsat
+*   0.14 V of their 0.25 V) and give 80% of OTA1's in-band input noise, 7.7e-11 V^2 of
+*   1/f at tt and 8.1e-11 at ff_hot against the 1.5e-10 V^2 budget.
+*   CMFB: sense Cc = 0.25 pF a side, Cs = 0.10 pF a side: each cycle removes
+*   Cs/(Cs + Cc) = 0.29 of the CMFB error (output CM within 2 mV of VCMO after 12 cycles, tt);
+*   the CMFB-driven sink part is 1/5 of each sink so that its gate (240 um^2 of the two,
+*   about 2 pF) does not swamp Cc.
 .subckt hosta_ota VDD VSS INP INN OUTP OUTN VBP VCP VCN VBN VCMO P1 P1B P2 P2B
 
 * Tail: 100 uA at 10 uA per 20 um (Vdsat 0.19 V tt, 0.15 V ss_cold); needs Vsd >= 0.26 V,
 * has 1.62 - 0.55 - 0.77 = 0.30 V at ss_cold. L = 2 um for ro (CM rejection, PSRR).
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 ad=58 as=58 pd=400.58 ps=400.58
-* Input pair: lvt for headroom (Vsg 0.58 V tt, 0.77 V ss_cold at 50 uA), gm/ID 11.7,
+* Input pair: lvt for headroom (Vsg 0.58 V tt, 0.77 V ss_cold at 50 uA), gm/ID 12.7,
 * 100 um^2 a device for 1/f (lvt pfet has the lowest flicker coefficient of the kit's MOS).
 * INP's drain folds into the OUTN branch: INP up -> less current into FN -> OUTN falls.
 XM1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
@@ -62,7 +69,8 @@ XM6 OUTN VCP SN VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.
 XM7 OUTP VCN FP VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM8 OUTN VCN FN VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Folding sinks, 100 uA a side at 10 uA per 15 um, L = 4 um (1/f budget, R5): fixed part
-* 80 uA on VBN, CMFB part 20 uA on CMC; 600 um^2 a side in all. Vdsat 0.14 V tt in 0.25 V.
+* 80 uA on VBN, CMFB part 20 uA on CMC; 600 um^2 a side in all. Vdsat 0.14 V tt in 0.25 V
+* (table nfet_01v8 L = 4 um: 0.67 uA/um is gm/ID about 12.5).
 XM9 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XM10 FN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XM11 FP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=4 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -15,6 +15,7 @@ Hosta ota1_step: OTA1 large-step settling in the first integrator (X - Y = +-1.7
 .include corner.spice
 .include ../../cells/hosta_int1.sp
 .include ../../cells/hosta_int2.sp
+.include ota_bias.sp
 .include ota_fixture.sp
 VDD vdds 0 {vdd}
 * X and Y: cycle 0 takes X - Y = 0.15 - 1 = -0.85 V (V1 to -0.17 V, so that the steps

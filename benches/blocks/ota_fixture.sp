@@ -4,20 +4,15 @@
 * (phases, DAC select, bias lines, the summer's load), to be replaced by hosta_clkgen,
 * hosta_quant and hosta_bias through hosta_mod once those cells run.
 *
-* The including deck defines the supply source on node vdds, the input X on nodes
+* The including deck includes benches/blocks/ota_bias.sp first (supply wiring, references,
+* bias lines), defines the supply source on node vdds, the input X on nodes
 * inp/inn (50 ohm + 10 pF a side) and the DAC select lines dp dpb dn dnb
 * (benches/blocks/ota_drive.sp for the AC benches).
 * Nodes it reads: v1p v1n v2p v2n, xint1.gp/gn (OTA1 inputs), xint1.xota.cmc (CMFB node),
 * and likewise for xint2.
 .param tclk = {1/5.12e6}
 .param tr = 0.5n
-* Supply wiring: 1 ohm from the bench source to the pin.
-RVDD vdds vdd 1
-* Reference 1.40 / 0.40 V through 10 ohm each.
-VRP vrps 0 1.4
-RRP vrps vrefp 10
-VRN vrns 0 0.4
-RRN vrns vrefn 10
+
 * Stand-in phases (hosta_clkgen's timing: P1 and P2 about 90 ns, 3 ns non-overlap gap,
 * delayed phases 3 ns later), 50 ohm sources, 0.5 ns edges. The dc values set the static
 * configuration that the deck's .op and .ac use (altered there); all start low.
@@ -37,36 +32,6 @@ RP2 p2s p2 50
 RP2B p2bs p2b 50
 RP2D p2ds p2d 50
 RP2DB p2dbs p2db 50
-* Stand-in bias (hosta_bias's interface, cells/hosta_ota.sp header): 10 uA bench currents
-* with 10 Mohm beside them into replicas of the OTA's devices; 5 pF on each line.
-IBP vbp 0 10u
-RIBP vbp 0 10Meg
-XRBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-CBP vbp 0 5p
-IBN vdd vbn 10u
-RIBN vdd vbn 10Meg
-XRBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=15 L=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-CBN vbn 0 5p
-* VCN: cascode replica over a triode device that holds about 0.25 V (the sinks' Vds).
-ICN vdd vcn 10u
-RICN vdd vcn 10Meg
-XRCN1 vcn vcn rcn 0 sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRCN2 rcn vcn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CCN vcn 0 5p
-* VCP: cascode replica under a triode device that holds about 0.3 V (the sources' Vsd).
-ICP vcp 0 10u
-RICP vcp 0 10Meg
-XRCP1 vcp vcp rcp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRCP2 rcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CCP vcp 0 5p
-* VCMO and VCMI: 0.80 / 0.55 V through 1 kohm, 20 pF at the line.
-VCMOS vcmos 0 0.8
-RCMO vcmos vcmo 1k
-CCMO vcmo 0 20p
-VCMIS vcmis 0 0.55
-RCMI vcmis vcmi 1k
-CCMI vcmi 0 20p
-
 * The integrators.
 XINT1 vdd 0 inp inn vrefp vrefn vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db
 + dp dpb dn dnb v1p v1n vbp vcp vcn vbn hosta_int1
