@@ -17,12 +17,12 @@
 * Every bias line is a gate line: the OTAs draw no DC current from it (the CMFB capacitors
 * on VBN and VCMO take a few fC a cycle).
 *
-* Numbers that set the sizes (build/dev/ota/bias_interface.txt, the OTA's side):
+* Numbers that set the sizes (the OTA's bias interface, hosta_ota header):
 *   - one current density per device type, copied from the OTA: sinks 10 uA per 15 um of
 *     nfet_01v8 L=4, sources 10 uA per 20 um of pfet_01v8_lvt L=2, PMOS cascodes 10 uA per
 *     8 um of pfet_01v8_lvt L=0.5; so each replica here carries 10 uA;
 *   - three 10 uA branches plus IBIAS: 40 uA from VDD, 72 uW at 1.8 V (budget 100 uW);
-*   - the two level-shift diodes are sized from their own DC runs (build/dev/quant/diode*.sp,
+*   - the two level-shift diodes are sized from one-off DC runs during sizing (not kept as benches;
 *     10 uA, three corners): nfet_01v8 W=1 L=2 gives Vgs 0.994 / 1.012 / 0.968 V at
 *     tt / ss_cold / ff_hot against the 1.004 / 1.062 / 0.957 V that VCN needs;
 *     pfet_01v8_lvt W=1.8 L=1 gives Vsg about 0.89 / 1.04 / 0.76 V against 0.90 / 1.10 / 0.73 V;
@@ -31,7 +31,7 @@
 *     (a few fC a cycle of switch charge and CMFB refresh into 5 and 10 pF), and the
 *     string's Thevenin resistance (48 and 26 kohm) gives a recovery of about 1.3 cycles.
 * No start-up circuit is needed: every branch hangs from the IBIAS diode, which the bench
-* current sets whatever the other lines do (start-up shown in benches/blocks/bias_startup.sp).
+* current sets whatever the other lines do (start-up shown by the startup bench, benches/startup.sp).
 .subckt hosta_bias VDD VSS IBIAS VREFP VREFN VCMO VCMI VBP VCP VCN VBN
 
 * Input diode: 10 uA at the OTA sinks' density (W/L 15/4, gm/ID about 15, weak-moderate

@@ -25,7 +25,7 @@
 * ff_hot delay ratio is about 1.7, which fits 1..2 ns for P1 -> P1D. The slow P2D/P2DB
 * drivers pull down through nfet_01v8 L 1.6..1.7 um and up through pfet_01v8_lvt L 2 um:
 * the long nfet's current is nearly flat over corners (mobility falls as overdrive rises),
-* and the lvt pfet spreads 1.4x against 1.8x for pfet_01v8 (build/dev/quant/weak.sp).
+* and the lvt pfet spreads 1.4x against 1.8x for pfet_01v8 (one-off runs during sizing, not kept).
 * The NORs take the P1D and P2D lines themselves, so each phase waits for the other's
 * delayed line to fall through the NOR's threshold, whatever the load.
 * Supply current with the bench loads: 9.3 / 11.5 / 17.2 uA (ss_cold / tt / ff_hot).

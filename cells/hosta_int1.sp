@@ -20,7 +20,8 @@
 *   P2 P2B           integration phase (top plates to OTA1's virtual grounds)
 *   P2D P2DB         delayed integration phase: not used here, DP/DN already carry it
 *   DP DPB DN DNB    DAC select during P2: DP = Y and P2D (P-side bottom plate to VREFP,
-*                    N-side to VREFN), DN = not Y and P2D (the reverse); 3 to 5 ns edges
+*                    N-side to VREFN), DN = not Y and P2D (the reverse); about 1 ns edges,
+*                    the step's current is set by the series resistors RDP/RDN
 *   V1P V1N          outputs, CM 0.80 V, sampled V1 within +-0.5 V differential
 *   VBP VCP VCN VBN  OTA bias lines (hosta_ota header)
 *
@@ -29,7 +30,7 @@
 *   layout's common-centroid unit): k1 = 1/5 from unit counts, so it holds over corners.
 *   kT/C: Cs1 = 1 pF gives 1.5e-10 V^2 in band at 85 C (architecture budget).
 *   Bottom-plate and DAC switches: lvt TG nfet 8/0.15 + pfet 16/0.35: 1.44 kohm at a
-*   0.9 V channel, ss_cold 1.62 V (build/dev/ota/ron.cir), so R Cs1 = 1.4 ns, 6 tau in the
+*   0.9 V channel, ss_cold 1.62 V (a one-off DC run during sizing), so R Cs1 = 1.4 ns, 6 tau in the
 *   gap of each phase; 0.3 to 0.35 kohm at 0.4 and 1.4 V (VREFN, VREFP).
 *   P2 top-plate switch 8/16 too: it sits inside OTA1's feedback loop; 200 ohm x 1 pF is a
 *   0.2 ns zero, far past the 43 MHz loop UGF. P1 top-plate switch 4/8 (at 0.55 V the
@@ -109,19 +110,37 @@ XSTP2P TP P2B GP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=
 XSTN2N TN P2 GN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSTN2P TN P2B GN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * DAC: DP (Y = +1) puts VREFP on the P side and VREFN on the N side; DN the reverse.
-XSDPPN BP DP VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSDPPP BP DPB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSDPNN BN DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSDPNP BN DPB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSDNPN BP DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSDNPP BP DNB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSDNNN BN DN VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSDNNP BN DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The switches reach the bottom plates through RDP/RDN (below), so they sit on BPR/BNR.
+XSDPPN BPR DP VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDPPP BPR DPB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSDPNN BNR DP VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDPNP BNR DPB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSDNPN BPR DN VREFN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDNPP BPR DNB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSDNNN BNR DN VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* DAC series resistors: 10 kohm of res_high_po (W 2 um, L 61.3 um; about 0.33 kohm/um at
+* W 1 um, as hosta_bias's string) between the DAC switches and each bottom plate. Without them
+* the DAC step (up to 0.85 V a side) reaches the virtual ground at once through Cs1 and kicks
+* V1 by about 0.85 Cs1/(Cs1 + Ci1 + Cp) before OTA1 can answer: 0.3 V a side, V1P/V1N at
+* 0.36..1.19 V at tt in the ota1_step sweep; slow DAC gate edges do not limit it (a TG to a
+* fixed level is fully on within 0.1 V of overdrive). With R the step current starts at
+* 0.85 V / 10 kohm = 85 uA, near OTA1's 50 uA slew current a side, and decays with
+* tau = R (Cs1 + Cp) of 13 to 18 ns, 5 to 6.6 tau in the 88 ns DAC window. The ota1_step sweep
+* (X - Y = +-1.7 V) then keeps V1P/V1N within 0.63..0.97 V at all three corners, and the
+* unsettled part (0.1 to 0.7% of X - Y, the same for both signs) scales X and Y alike: a
+* linear change of k1 that the loop takes. 15 kohm left 2.8% at ss_cold. Only the DAC path
+* has them: X's sampling in P1D does not pass through them.
+XRDP BPR BP VSS sky130_fd_pr__res_high_po W=2 L=61.3
+XRDN BNR BN VSS sky130_fd_pr__res_high_po W=2 L=61.3
 
 * Estimated wire loads (undrawn): 10 fF on each local net; bottom-plate parasitics of 10%
 * of each MIM: Cs1 100 fF on BP/BN, Ci1 500 fF on V1P/V1N.
 CWBP BP VSS 10f
 CWBN BN VSS 10f
+CWBPR BPR VSS 10f
+CWBNR BNR VSS 10f
 CWTP TP VSS 10f
 CWTN TN VSS 10f
 CWGP GP VSS 10f

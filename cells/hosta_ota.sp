@@ -22,7 +22,7 @@
 *              (so they never load the output while an integrator settles in P2)
 *
 * Numbers that set the sizes (architecture "Budgets"; tables build/gmid/<device>_tt.csv
-* from tools/gmid.py; device runs in build/dev/ota/dev*.cir; figures in place from
+* from tools/gmid.py; figures in place from
 * benches/ota1.sp, benches/blocks/ota1_step.sp and ota1_noise.sp):
 *   tail 100 uA: 50 uA a side of slewing into about 1 pC (DAC step 1.7 V x Cs1 0.6).
 *   top sources 50 uA a side = tail/2, so both cascodes stay on at full slew and the

@@ -151,7 +151,7 @@ XYO1N YO Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XYO1P YO Y VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XYO2N YOUT YO VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XYO2P YOUT YO VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- DAC select: DP = Y and P2D, DN = not Y and P2D, with slow weak last stages ----
+* ---- DAC select: DP = Y and P2D, DN = not Y and P2D, and complements ----
 * gate with P2D
 XGPN1 GP Y GPS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGPN2 GPS P2D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -159,21 +159,22 @@ XGPP1 GP Y VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XGPP2 GP P2D VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGIPN GPB GP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGIPP GPB GP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak last stage: long-L nfet pull-down, long-L lvt pull-up
-XDPN DP GP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDPP DP GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDPBN DPB GPB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDPBP DPB GPB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* last stage: nfet 2 / pfet 4 um at L min, about 1 ns edges into two W = 8 um switch gates
+* and wire; the DAC step's current is limited by hosta_int1's series resistors, not here
+XDPN DP GP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPP DP GP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDPBN DPB GPB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPBP DPB GPB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGNN1 GN YB GNS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGNN2 GNS P2D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGNP1 GN YB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGNP2 GN P2D VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGINN GNB GN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGINP GNB GN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDNN DN GN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDNP DN GN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDNBN DNB GNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2.4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDNBP DNB GNB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNN DN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDNP DN GN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDNBN DNB GNB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDNBP DNB GNB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Estimated wire loads of the undrawn cell: 10 fF on each local net.
 CWB1N B1N VSS 10f
 CWB1P B1P VSS 10f

@@ -14,7 +14,7 @@ Hosta quant block bench: summer weights, comparator delay at 1 mV, kickback, DAC
 *   dlyK_ns     PC rising to YOUT crossing (comparator, SR latch and output buffer), dly_max_ns
 *   kickK_mv    largest differential excursion of the summer node from PC's rise to P2's rise
 *               (kickback), kickcmK_mv its common-mode swing on the P side; kick_max_mv
-*   dp_on_ns ... dnb_off_ns   10-90% edges of DP, DPB, DN, DNB (3 to 5 ns wanted)
+*   dp_on_ns ... dnb_off_ns   10-90% edges of DP, DPB, DN, DNB
 *   dac_p1d_gap_ns  DP falling through 50% to the next P1D rising through 50% (no overlap)
 *   y_to_dac_ns YOUT settled to DN reaching 10%: the DAC switches only after the decision
 *   vcmo_kick_mv    largest step of VCMO in the 20 ns after P2 rises (the summer's reset onto
