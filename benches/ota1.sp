@@ -38,9 +38,8 @@ RCU cu 0 {cunit*1e18}
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.xota.cmc) v(xint2.xota.cmc) v(vdds)
-* A 0.5 ns step ceiling: without it one mismatch sample of psrr at tt stopped at t = 0
-* with 'timestep too small' at the supply node.
-tran 0.5n 6.25u 0 0.5n
+* P1 and P1D start high (benches/blocks/ota_fixture.sp): a defined start for the transient.
+tran 0.5n 6.25u
 * A transient that stopped early fails the bench.
 let tend = time[length(time) - 1]
 if tend lt 6.24u

@@ -31,8 +31,8 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - The kick of R1 at ss_cold, 1.62 V takes one OTA1 output to about 1.41 V, over the
        folded cascode's 1.25 V limit, and slewing 1 pC at 35 uA a side takes 29 ns.
      - major
-     - OTA1 tail 100 uA (50 uA a side); slow DAC-select edges (see S1); VCMO moved to
-       0.80 V (see S1).
+     - OTA1 tail 100 uA (50 uA a side); a 10 kohm resistor in series with the DAC
+       switches, which limits the step current (see S1); VCMO moved to 0.80 V (see S1).
      - tone at ss_cold (int1_peak_v, int1_low_v inside 0.35 to 1.25 V); ota1 step bench
        (benches/blocks/ota1_step.sp, ``make sweeps``) at ss_cold and ff_hot.
    * - R3
@@ -65,7 +65,9 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - major
      - Hann-weighted fit over the same 256 samples.
      - tests/test_measure.py: the fit on ideal-loop bitstreams at many start phases (Hann
-       under 0.01 dB, rectangular up to about 0.19 dB); tone at three corners in CI.
+       up to 0.018 dB over 720 phases, not under 0.01 dB as first stated: the stricter
+       bound stays as a listed expected failure; rectangular up to 0.194 dB); tone at
+       three corners in CI.
    * - R7
      - Agreement on the peak of a chaotic V1 sequence spreads by 16% between healthy
        runs, over the 15% limit.
@@ -107,9 +109,14 @@ state today. "Pending" means the covering part is not built yet and the case sta
        1.24 to 1.50 V, over the 1.25 V limit. A slow P2D edge does not help when the DAC
        gating sharpens it again, and no locked row sees the resulting distortion.
      - major
-     - VCMO moved to 0.80 V, the middle of the 0.35 to 1.25 V output range; the DAC-select
-       drivers (DP, DN and complements) are themselves slow (weak last stage, 3 to 5 ns
-       edges at every corner); the model's settling is to take full-size DAC steps from
+     - VCMO moved to 0.80 V, the middle of the 0.35 to 1.25 V output range. Slowing the
+       DAC-select drivers, tried first, does not act (a TG to a fixed level is fully on
+       within about 0.1 V of overdrive) and let DP overlap the next P1D at ff_hot; the fix
+       is a 10 kohm resistor in series with each side's DAC switches in the first
+       integrator, which holds the step current near OTA1's slew current, with strong
+       DAC-select drivers again. The model's settling is to take full-size DAC steps from
        V1's extremes (a rule for the model, not built yet).
-     - tone at ss_cold prints int1_peak_v and int1_low_v; the quantizer's block deck
-       prints the DP/DN edges per corner; the model rule: pending.
+     - ota1 step sweep (X - Y = +-1.7 V, ``make sweeps``): before the fix V1P/V1N reached
+       0.36..1.19 V at tt, after it 0.63..0.97 V at tt, ss_cold and ff_hot; tone at
+       ss_cold prints int1_peak_v and int1_low_v; the quantizer's block deck prints the
+       DP/DN edges and their gap to P1D per corner; the model rule: pending.

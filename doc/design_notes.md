@@ -27,3 +27,59 @@ work last. Figures name the run that made them.
 - **Test-case generator** (tests/cases/make_cases.py): the closing row of a synthetic record
   held the previous cycle's Y, which would have corrupted the last Y sample; fixed before any
   test used it.
+
+## Quantizer and clock generator (block benches benches/blocks/quant.sp and clkgen.sp)
+
+- **Comparator hysteresis of several mV**: the SR latch's NAND inputs loaded the StrongARM's
+  two outputs unequally, and a NAND input's capacitance depends on the state of its other
+  input, so the comparator's offset changed with the last decision. Fix: two equal
+  inverters a side between the comparator and the latch, so both outputs see the same,
+  state-independent load.
+- **Summer weights drifting with the capacitor corner**: a 4.3 um unit for Cx against a
+  14 um square for C1 and C2 made the 1 : 10 : 10 ratio move by about 3% as the kit's edge
+  term moves with the cap corner. Fix: every summer capacitor is built of the same 40 fF
+  unit (1, 10 and 10 units); the quant bench then reads 10.00 / 10.00 at all corners.
+- **P2D rise of 6.3 ns at ss_cold** (the delayed integration phase was too slow to open the
+  window the DAC needs). Fix: an lvt pull-up of L 2 um in the driver's last stage.
+- **P2 to P2D delay of 4.5 ns**: a long chain of starved stages. Fix: a short chain.
+- **Comparator too slow at ss_cold**: an input pair of W = 2 um decided a 1 mV input in
+  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.08 ns PC to YOUT at ss_cold).
+
+## Benches
+
+- **psrr: "timestep too small" in the first picoseconds** (ota1_psrr at tt, 2 or 3 of 30
+  mismatch samples, different ones in different runs): the settling transient stopped at
+  1e-16 to 5e-12 s, "trouble with node vdd". Three attempts did not cure it: a 0.5 ns step
+  ceiling (one sample then ran, two others still stopped in the sign-off run of the DAC
+  fix), a defined start with P1 and P1D high at t = 0 (three stopped; its first form also
+  left the sources' dc values unlike their t = 0 values, a step at t = 0, corrected), and
+  1 Tohm across the DC-only fixture's 1 GH inductors (three stopped). A failing sample run
+  by hand outside signoff passed, and failed again only under signoff's start-up file
+  (ngbehavior=hsa). A fourth attempt, rshunt = 1e13 ohm, made one sample run and left 15
+  of 90 (three corners) stopped. Every one of those operating points was found by gmin
+  stepping (the plain Newton solve fails on the fixture's nodes held only by capacitors
+  and gmin), and on a stopped sample source stepping (gminsteps = 0), gmin = 1e-15 or a
+  transient with uic each ran. Fix: `.option gminsteps=0` in
+  benches/blocks/ota_fixture.sp, so the transient starts from a source-stepped operating
+  point; all 90 samples then ran (worst 51.0 dB, ss_cold sample 16). The step ceiling,
+  the inductor resistors and rshunt are removed; the defined start stays.
+
+## DAC kick of the first integrator
+
+- **V1 kicked 0.3 V a side at each DAC step**: with X - Y = +-1.7 V (the ota1_step sweep,
+  build/sweep_ota1_step_*), V1P/V1N swung over 0.36..1.19 V at tt and 0.39..1.18 V at
+  ff_hot, against 0.63..0.97 V for the settled steps; the range of OTA1's output is
+  0.35..1.25 V, so at ss_cold with V1 at its peak the kick would clip. Cause: the DAC's
+  reference step reaches the virtual ground through Cs1 at once (a charge divider,
+  0.85 V x Cs1/(Cs1 + Ci1 + Cp)), faster than OTA1 answers. The first fix, slow weak DAC
+  select drivers (3 to 5 ns edges), does not act: a TG pulling to a fixed level is fully
+  on within about 0.1 V of gate overdrive, so the step passes in a fraction of the edge,
+  and those slow edges made DP fall 0.23 ns after the next P1D rose at ff_hot (the
+  reference shorted to X for that time). Fix: a 10 kohm res_high_po in series with each
+  side's DAC switches (hosta_int1, RDP/RDN), which limits the step current to about
+  85 uA; the DAC select drivers are strong again (0.15 to 0.31 ns edges, DP low 4.6 ns /
+  2.3 ns before P1D at ss_cold / ff_hot). The ota1_step sweep then gives V1P/V1N within
+  0.63..0.97 V at tt, ss_cold and ff_hot, slewing for 4 to 7 ns instead of 13 to 15 ns,
+  and a step 0.1 to 0.7% short (the same for both signs: a linear change of k1). 15 kohm
+  left the step 2.8% short at ss_cold, so 10 kohm stays. OTA1's phase margin with 10 kohm
+  is 80.3 to 81.4 deg over the corners (ota1 bench, sign-off run of this fix).
