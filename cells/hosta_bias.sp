@@ -27,8 +27,10 @@
 *     tt / ss_cold / ff_hot against the 1.004 / 1.062 / 0.957 V that VCN needs;
 *     pfet_01v8_lvt W=1.8 L=1 gives Vsg about 0.89 / 1.04 / 0.76 V against 0.90 / 1.10 / 0.73 V;
 *   - VCM string: 200 kohm of res_high_po (w = 1 um) between VREFP and VREFN, 5 uA, taps
-*     at 0.60 and 0.85 of the drop from VREFP; decoupling sized for a kick under 1 mV
-*     (a few fC a cycle of switch charge and CMFB refresh into 5 and 10 pF), and the
+*     at 0.60 and 0.85 of the drop from VREFP; decoupling sized for a kick near 1 mV
+*     (a few fC a cycle of switch charge and CMFB refresh into 5 and 10 pF; the quant
+*     bench reads 0.15 / 0.70 / 1.60 mV at ss_cold / tt / ff_hot, a common-mode step that
+*     both summer plates and both CMFB sides see alike), and the
 *     string's Thevenin resistance (48 and 26 kohm) gives a recovery of about 1.3 cycles.
 * No start-up circuit is needed: every branch hangs from the IBIAS diode, which the bench
 * current sets whatever the other lines do (start-up shown by the startup bench, benches/startup.sp).

@@ -127,8 +127,8 @@ XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64
 * 0.36..1.19 V at tt in the ota1_step sweep; slow DAC gate edges do not limit it (a TG to a
 * fixed level is fully on within 0.1 V of overdrive). With R the step current starts at
 * 0.85 V / 10 kohm = 85 uA, near OTA1's 50 uA slew current a side, and decays with
-* tau = R (Cs1 + Cp) of 13 to 18 ns, 5 to 6.6 tau in the 88 ns DAC window. The ota1_step sweep
-* (X - Y = +-1.7 V) then keeps V1P/V1N within 0.63..0.97 V at all three corners, and the
+* tau = R (Cs1 + Cp) of 13 to 18 ns, 4.9 to 6.8 tau in the 88 ns DAC window. The ota1_step sweep
+* (X - Y = +-1.7 V) then keeps V1P/V1N within 0.63..0.98 V at all three corners, and the
 * unsettled part (0.1 to 0.7% of X - Y, the same for both signs) scales X and Y alike: a
 * linear change of k1 that the loop takes. 15 kohm left 2.8% at ss_cold. Only the DAC path
 * has them: X's sampling in P1D does not pass through them.

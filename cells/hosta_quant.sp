@@ -10,8 +10,9 @@
 *                  U ~ Cx X + C1 V1 + C2 V2 (X = INP - INN, V1 = V1P - V1N, V2 = V2P - V2N);
 *                  valid from about 1 to 2 ns after PC rises until the next PC rise
 *   DP DPB DN DNB  DAC select for integrator 1: DP = Y and P2D, DN = not Y and P2D, and
-*                  complements; 3.2 to 4.6 ns edges at every corner into 4 switch gates of
-*                  W = 6 um plus 30 fF (the DAC kick of OTA1 stays slow)
+*                  complements; 0.14 to 0.31 ns edges at every corner into 4 switch gates
+*                  of W = 6 um plus 30 fF (the quant bench's load); the DAC step's current
+*                  is limited by hosta_int1's series resistors, not by these edges
 *
 * Timing: P2 resets the top plates to VCMO; P2D shorts each pair's bottom plates (they keep
 * the pair's common mode); in P1 the top plates float and P1D puts X, V1, V2 on the bottom
@@ -19,14 +20,14 @@
 *   U_comp = (Cx X + C1 V1 + C2 V2) / Ctot,  Ctot = 840 fF + about 20 fF (gate, junctions, wire)
 * measured: 0.0467 V/V of X, weights 10.00 / 10.00 (benches/blocks/quant.sp, all corners).
 * PC rises 0.2 to 0.5 ns after P1D falls; the comparator and latch then decide a 1 mV
-* input in 0.90 / 1.07 / 2.08 ns (ff_hot / tt / ss_cold, PC to YOUT), before P2 resets the
+* input in 0.86 / 1.05 / 2.07 ns (ff_hot / tt / ss_cold, PC to YOUT), before P2 resets the
 * summer (1.5 to 3 ns after P1D) and well before P2D rises.
 * Sizes: unit MIM 40 fF (only U's sign matters, so small caps; kT/C is noise-shaped);
 * summer switches lvt TGs (mid-rail channels), nfet 1..2 um / pfet 2..4 um, L min; input pair
 * nfet_01v8_lvt W = 4 um: at 0.8 V common mode it is over-driven at ss_cold -40 C 1.62 V,
 * and W = 2 um gave 3.1 ns at ss_cold (too slow); latch nfet 1 um / pfet 2 um; DAC-select
-* last stages nfet_01v8 W 0.5 L 2.4 down and pfet_01v8_lvt W 1 L 2 up (weak, long L).
-* Supply current 2.6 / 3.1 / 4.8 uA (ss_cold / tt / ff_hot) with the bench's loads.
+* last stages nfet_01v8 W 2 / pfet_01v8 W 4 at L min.
+* Supply current 2.4 / 2.8 / 4.9 uA (ss_cold / tt / ff_hot) with the bench's loads.
 .subckt hosta_quant VDD VSS INP INN V1P V1N V2P V2N VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB PC YOUT DP DPB DN DNB
 * ---- Passive feedforward summer ----
 * Unit MIM of 40 fF, (4.32 + 0.15 um)^2 x 2 fF/um^2: Cx is one unit, C1 and C2 ten units each, so the

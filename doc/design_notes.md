@@ -43,7 +43,7 @@ work last. Figures name the run that made them.
   window the DAC needs). Fix: an lvt pull-up of L 2 um in the driver's last stage.
 - **P2 to P2D delay of 4.5 ns**: a long chain of starved stages. Fix: a short chain.
 - **Comparator too slow at ss_cold**: an input pair of W = 2 um decided a 1 mV input in
-  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.08 ns PC to YOUT at ss_cold).
+  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.07 ns PC to YOUT at ss_cold, block run B1 of the datasheet).
 
 ## Benches
 
@@ -66,9 +66,9 @@ work last. Figures name the run that made them.
 
 ## DAC kick of the first integrator
 
-- **V1 kicked 0.3 V a side at each DAC step**: with X - Y = +-1.7 V (the ota1_step sweep,
-  build/sweep_ota1_step_*), V1P/V1N swung over 0.36..1.19 V at tt and 0.39..1.18 V at
-  ff_hot, against 0.63..0.97 V for the settled steps; the range of OTA1's output is
+- **V1 kicked 0.3 V a side at each DAC step**: with X - Y = +-1.7 V (the ota1_step sweep of
+  `make sweeps`; the runs before the fix on the first integrator without the resistors), V1P/V1N swung over 0.36..1.19 V at tt and 0.39..1.18 V at
+  ff_hot, against about 0.63..0.97 V for the settled steps alone; the range of OTA1's output is
   0.35..1.25 V, so at ss_cold with V1 at its peak the kick would clip. Cause: the DAC's
   reference step reaches the virtual ground through Cs1 at once (a charge divider,
   0.85 V x Cs1/(Cs1 + Ci1 + Cp)), faster than OTA1 answers. The first fix, slow weak DAC
@@ -79,7 +79,8 @@ work last. Figures name the run that made them.
   side's DAC switches (hosta_int1, RDP/RDN), which limits the step current to about
   85 uA; the DAC select drivers are strong again (0.15 to 0.31 ns edges, DP low 4.6 ns /
   2.3 ns before P1D at ss_cold / ff_hot). The ota1_step sweep then gives V1P/V1N within
-  0.63..0.97 V at tt, ss_cold and ff_hot, slewing for 4 to 7 ns instead of 13 to 15 ns,
+  0.63..0.98 V at tt, ss_cold and ff_hot, slewing for 4 to 7 ns instead of 13 to 15 ns,
   and a step 0.1 to 0.7% short (the same for both signs: a linear change of k1). 15 kohm
   left the step 2.8% short at ss_cold, so 10 kohm stays. OTA1's phase margin with 10 kohm
-  is 80.3 to 81.4 deg over the corners (ota1 bench, sign-off run of this fix).
+  is 80.3 to 81.5 deg over the corners (ota1 bench in the README's sign-off run S1; the
+  sweep figures after the fix are the README's run W1).
