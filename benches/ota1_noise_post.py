@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Split of OTA1's input-referred noise by device group, from the ota1_noise.txt that
-benches/blocks/ota1_noise.sp wrote in the cwd (ngspice's integrated-noise plot, 78 Hz..20 kHz).
+benches/blocks/ota1_noise.sp wrote in $SIGNOFF_DIR, else the cwd (ngspice's integrated-noise plot, 78 Hz..20 kHz).
 
 Each line is "name = value", value an integrated rms voltage referred to the input:
   inoise_total                         all generators
@@ -13,6 +13,7 @@ Powers add: group power = sum of its devices' value^2. Prints, in V^2:
 Exits 1 when the file is missing, holds no total, or a group finds no device.
 """
 import re
+import os
 import sys
 
 GROUPS = {
@@ -46,7 +47,9 @@ def parse(path):
     return tot, dev, part
 
 
-def main(path="ota1_noise.txt"):
+def main(path=None):
+    if path is None:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota1_noise.txt")
     tot, dev, part = parse(path)
     out = {"vn_total_v2": tot ** 2,
            "vn_flicker_v2": sum(v ** 2 for (d, p), v in part.items() if p == "1overf"),

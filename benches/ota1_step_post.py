@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of benches/blocks/ota1_step.sp from the ota1_step.dat it wrote (in the cwd).
+"""Figures of benches/blocks/ota1_step.sp from the ota1_step.dat it wrote
+(in $SIGNOFF_DIR under signoff, else in the cwd).
 
 For each of the last two P2 phases (one step of X - Y = +1.7 V, one of -1.7 V):
   held V1     = V1 just before P1D falls in the next cycle (what Cs2 and the summer take)
@@ -12,6 +13,7 @@ For each of the last two P2 phases (one step of X - Y = +1.7 V, one of -1.7 V):
   v1_max_v, v1_min_v = extremes of V1P and V1N over both cycles
 Prints the worse of the two steps as name = number; exits 1 on missing or short data.
 """
+import os
 import sys
 import numpy as np
 
@@ -40,7 +42,9 @@ def at(t, v, tq):
     return float(np.interp(tq, t, v))
 
 
-def main(path="ota1_step.dat"):
+def main(path=None):
+    if path is None:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota1_step.dat")
     names, d = load(path)
     t = d[:, 0]
     col = {n.lower(): d[:, i] for i, n in enumerate(names)}

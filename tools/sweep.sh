@@ -16,9 +16,11 @@ rm -rf "$out"; mkdir -p "$out"
 cd "$out"
 fail() { echo "status = failed ($1)" >> figures.txt; echo "sweep $bench $corner: failed ($1)" >&2; exit 1; }
 python3 "$root/tools/corner.py" "$corner" > corner.spice || fail "no corner header"
-cp "$root"/benches/blocks/ota_*.sp "$deck" .
+cp "$root"/benches/blocks/ota_*.sp .
+# The deck as signoff would run it: its title line, the corner header, then the rest.
+{ head -n 1 "$deck"; echo ".include corner.spice"; tail -n +2 "$deck"; } > run.sp
 start=$(date +%s)
-timeout 1800 ngspice -b "$bench.sp" > run.log 2>&1 || fail "ngspice exit $?, see run.log"
+timeout 1800 ngspice -b run.sp > run.log 2>&1 || fail "ngspice exit $?, see run.log"
 echo "# $bench at $corner, schematic, $(( $(date +%s) - start )) s of ngspice; run.log beside" > figures.txt
 grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$' run.log >> figures.txt
 post=$root/benches/${bench}_post.py

@@ -1,8 +1,11 @@
 Hosta ota1_step: OTA1 large-step settling in the first integrator (X - Y = +-1.7 V)
 * The largest DAC step: X = +0.7 V sampled and Y = -1 in one cycle, X = -0.7 V and Y = +1
 * in the next, so every P2 moves V1 by k1 (X - Y) = +-0.34 V differential, between
-* -0.17 and +0.17 V (architecture,
-* "Timing"; design review R2, R3). hosta_int1 with hosta_int2 and the summer load as its
+* +0.01 and +0.35 V: the down step starts from V1's sampled peak in the tone bench (35% of
+* VREF at ss_cold), where the kick, opposite to the step, pushes outward (architecture,
+* "Timing"; design review R2, R3, S1; the project's rows dac_kick_high and dac_kick_low,
+* which read v1_max_v and v1_min_v: the fully differential circuit puts the P side's high
+* and the N side's low in the same step). hosta_int1 with hosta_int2 and the summer load as its
 * next stage, in benches/blocks/ota_fixture.sp (stand-in phases, bias and load), 12 cycles.
 * Writes ota1_step.dat; benches/ota1_step_post.py prints, for the last two steps (up and
 * down), the worse of:
@@ -11,24 +14,25 @@ Hosta ota1_step: OTA1 large-step settling in the first integrator (X - Y = +-1.7
 *   residue_mv     |V1 at the end of P2 - V1 held at the end of the next P1| (differential)
 *   step_error_mv  |sampled step - k1 (X - Y)|, X and VREF as they reached the pins
 *   v1_max_v, v1_min_v  extremes of either OTA1 output (the DAC kick, range 0.35..1.25 V)
-* Run from a folder holding corner.spice (python3 tools/corner.py CORNER > corner.spice).
-.include corner.spice
+* Runs under signoff (which supplies models, corner and cells) and from tools/sweep.sh
+* (which puts the corner header, tools/corner.py, after the title line).
 .include ../../cells/hosta_int1.sp
 .include ../../cells/hosta_int2.sp
 .include ota_bias.sp
 .include ota_fixture.sp
 VDD vdds 0 {vdd}
-* X and Y: cycle 0 takes X - Y = 0.15 - 1 = -0.85 V (V1 to -0.17 V, so that the steps
-* that follow swing V1 between -0.17 and +0.17 V, centred); then X = +0.7 V with Y = -1 in
+* X and Y: cycle 0 takes X - Y = 1.05 - 1 = +0.05 V (V1 to +0.01 V, so that the steps
+* that follow swing V1 between +0.01 and +0.35 V; X = 1.05 V, past full scale, in this
+* priming cycle alone: pins at 1.425 / 0.375 V); then X = +0.7 V with Y = -1 in
 * odd cycles and X = -0.7 V with Y = +1 in even ones. X changes 140 ns into each cycle
 * (in P2, after P1D of that cycle has closed); 50 ohm + 10 pF a side. The one-shot source
-* in series gives cycle 0 its X = +0.15 V.
+* in series gives cycle 0 its X = +1.05 V.
 VXP xps xp0 pulse(0.55 1.25 140n 1n 1n {tclk-1n} {2*tclk})
-VXP0 xp0 0 pulse(0.425 0 140n 1n 1n 1 2)
+VXP0 xp0 0 pulse(0.875 0 140n 1n 1n 1 2)
 RXP xps inp 50
 CXP inp 0 10p
 VXN xns xn0 pulse(1.25 0.55 140n 1n 1n {tclk-1n} {2*tclk})
-VXN0 xn0 0 pulse(-0.425 0 140n 1n 1n 1 2)
+VXN0 xn0 0 pulse(-0.875 0 140n 1n 1n 1 2)
 RXN xns inn 50
 CXN inn 0 10p
 * Y = +1 in even cycles (DP), -1 in odd ones (DN); 4 ns edges after P2D.
