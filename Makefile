@@ -47,17 +47,21 @@ blocks:
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/blocks/$${b}_$$c || exit 1; \
 	done; done
 
-# The review's OTA1 records (R2, R3, R5): the large-step bench (X - Y = +-1.7 V) and the
-# .noise run integrated 78 Hz .. 20 kHz by device, at tt and ff_hot (and the step at
-# ss_cold, the corner of least headroom). Each run's figures, failures included, land in
-# build/sweep_<bench>_<corner>/figures.txt; build/sweeps.txt collects them.
+# The review's OTA1 records (R2, R3, R5): the large-step bench (X - Y = +-1.7 V, whose
+# project rows dac_kick_high/low CI also runs) and the .noise run integrated 78 Hz .. 20 kHz
+# by device, through signoff sim at tt and ff_hot (and the step at ss_cold, the corner of
+# least headroom). Each run's log is build/sweeps/<bench>_<corner>.txt; its figures,
+# failures included, are collected in build/sweeps.txt. A run that fails or prints no
+# figure is recorded so and makes the target fail.
 SWEEPS := ota1_step:tt ota1_step:ss_cold ota1_step:ff_hot ota1_noise:tt ota1_noise:ff_hot
 sweeps: deps
-	@rm -f build/sweeps.txt; mkdir -p build; status=0; \
+	@mkdir -p build/sweeps; rm -f build/sweeps.txt; status=0; \
 	for s in $(SWEEPS); do \
-	  b=$${s%%:*}; c=$${s##*:}; \
-	  tools/sweep.sh $$b $$c > /dev/null || status=1; \
-	  { echo "== $$b $$c"; cat build/sweep_$${b}_$$c/figures.txt; } >> build/sweeps.txt; \
+	  b=$${s%%:*}; c=$${s##*:}; o=build/sweeps/$${b}_$$c; \
+	  echo "== $$b $$c (signoff sim, schematic)" >> build/sweeps.txt; \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out $$o > $$o.txt 2>&1 || { status=1; echo "status = failed (signoff sim exit $$?, see $$o.txt)" >> build/sweeps.txt; }; \
+	  cat $$o/spec/$$b/$$c/run.log $$o/spec/$$b/$$c/post.log 2>/dev/null | grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' > $$o.fig || { status=1; echo "status = failed (no figure printed)" >> build/sweeps.txt; }; \
+	  cat $$o.fig >> build/sweeps.txt; \
 	done; cat build/sweeps.txt; exit $$status
 
 clean:

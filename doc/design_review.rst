@@ -27,7 +27,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
        and Cs2 take); the continuous extremes of each OTA1 output are printed beside it as
        int1_peak_v and int1_low_v, unlocked.
      - tone bench (benches/tone_post.py prints both), at all three corners in CI. Sign-off
-       run S1 of the README: sampled swing 31.5 to 35.2%, OTA1 outputs within
+       run SO-1 of the README: sampled swing 31.5 to 35.2%, OTA1 outputs within
        0.594..1.103 V.
    * - R2
      - The kick of R1 at ss_cold, 1.62 V takes one OTA1 output to about 1.41 V, over the
@@ -35,9 +35,9 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - major
      - OTA1 tail 100 uA (50 uA a side); a 10 kohm resistor in series with the DAC
        switches, which limits the step current (see S1); VCMO moved to 0.80 V (see S1).
-     - tone at ss_cold (int1_peak_v, int1_low_v: 0.594..1.103 V in S1, inside 0.35 to
+     - tone at ss_cold (int1_peak_v, int1_low_v: 0.594..1.103 V in SO-1, inside 0.35 to
        1.25 V); ota1 step bench (benches/blocks/ota1_step.sp, ``make sweeps``) at tt,
-       ss_cold and ff_hot: outputs within 0.630..0.978 V (sweep run W1 of the README).
+       ss_cold and ff_hot: outputs within 0.630..0.978 V (sweep run SW-1 of the README).
    * - R3
      - Slewing was missing from the settling budget; the residue (about 1 mV,
        signal-dependent) costs 2 to 4 dB of SNDR at a 5 kHz tone, and a 20 kHz test tone
@@ -45,10 +45,11 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - major
      - Slew within 20 ns, then at least 6 time constants; the model's SNDR tone at or
        below 6.6 kHz on a coherent bin.
-     - ota1 step bench (``make sweeps``, W1): slewing 4.2 to 7.2 ns (within 20 ns); the
-       linear part is set by the DAC's series resistors: 4.9 to 6.8 time constants, read
+     - ota1 step bench (``make sweeps``, SW-1): slewing 4.4 to 7.3 ns (within 20 ns); the
+       linear part is set by the DAC's series resistors: 4.9 to 6.6 time constants, read
        from the step's shortfall (4.9 at ss_cold, under the 6 asked), which leaves the step
-       0.1 to 0.7% short alike for both signs, a k1 change; the residue after P2 is 1.0 to 1.5 mV. Whether that residue costs SNDR
+       0.14 to 0.71% short alike for both signs, a k1 change; the residue after P2 is 1.8 to
+       2.0 mV. Whether that residue costs SNDR
        is the model's to show: pending (the model is not built).
    * - R4
      - The quantization budget was 7 to 10 dB optimistic: the ideal MOD2 loop gives 83
@@ -66,7 +67,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
        pfet_01v8_lvt.
      - ota1 .noise deck integrated 78 Hz to 20 kHz by device (benches/blocks/ota1_noise.sp,
        ``make sweeps``) at tt and ff_hot: 8.3e-11 and 9.0e-11 V^2 in all, 62 to 64% from
-       the sinks (W1), within the 1.5e-10 V^2 1/f budget; model SNDR at ff_hot: pending.
+       the sinks (SW-1), within the 1.5e-10 V^2 1/f budget; model SNDR at ff_hot: pending.
    * - R6
      - A rectangular one-period gain fit errs by up to 0.19 dB in an ideal loop, so a
        faultless modulator would fail the 0.1 dB row about one time in four.
@@ -91,7 +92,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
        1 GH to a source set to its settled voltage; OTA1's inputs are held by a DC-only
        loop; an operating-point check fails the deck.
      - ota1, ota2 and psrr benches in CI (their operating-point check), at every corner
-       and on all 30 psrr samples in S1.
+       and on all 30 psrr samples in SO-1.
    * - R9
      - The 22-bit sinc3 overflows: its DC gain is 2^21.
      - blocker
@@ -112,7 +113,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - minor
      - Text corrected: up to 1.2% of FS from the window.
      - tests/test_measure.py on the ideal loop; dc bench at three corners and three
-       inputs in CI (0% at all nine in S1: at 0 and +-0.5 FS the loop falls into short
+       inputs in CI (0% at all nine in SO-1: at 0 and +-0.5 FS the loop falls into short
        periodic patterns, as the ideal loop does).
    * - S1
      - At ss_cold with X = -0.7 V and Y = +1, Cs1 steps 0.85 V a side and 0.3 to 0.5 of
@@ -127,7 +128,10 @@ state today. "Pending" means the covering part is not built yet and the case sta
        integrator, which holds the step current near OTA1's slew current, with strong
        DAC-select drivers again. The model's settling is to take full-size DAC steps from
        V1's extremes (a rule for the model, not built yet).
-     - ota1 step sweep (X - Y = +-1.7 V, ``make sweeps``): before the fix V1P/V1N reached
-       0.36..1.19 V at tt, after it 0.63..0.98 V (W1) at tt, ss_cold and ff_hot; tone at
-       ss_cold prints int1_peak_v and int1_low_v; the quantizer's block deck prints the
-       DP/DN edges and their gap to P1D per corner; the model rule: pending.
+     - The case held. Project rows in signoff/hosta.toml, at every corner in CI:
+       dac_kick_high and dac_kick_low on the ota1 step bench (X - Y = +-1.7 V, V1 swung
+       between +0.01 and +0.35 V, its sampled peak), and int1_peak and int1_low on the
+       tone bench, each OTA1 output within 0.35..1.25 V. Without the resistors the step
+       bench reads 0.28..1.29 V (it would fail both rows); with them 0.54..1.06 V. The
+       quantizer's block deck prints the DP/DN edges and their gap to P1D per corner; the
+       model rule: pending.

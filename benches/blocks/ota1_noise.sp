@@ -15,8 +15,8 @@ Hosta ota1_noise: OTA1 input-referred noise, 78 Hz .. 20 kHz, by device
 *   gain_db         the differential gain at 1 kHz
 * and writes ota1_noise.txt (every device's integrated input-referred noise, with its 1/f
 * and channel parts), which benches/ota1_noise_post.py splits by device group.
-* Runs under signoff (which supplies models, corner and cells) and from tools/sweep.sh
-* (which puts the corner header, tools/corner.py, after the title line).
+* Runs under signoff (which supplies models, corner and cells): signoff sim CONFIG BENCH
+* --corner CORNER, or make sweeps.
 .include ../../cells/hosta_ota.sp
 .include ota_bias.sp
 VDD vdds 0 {vdd}

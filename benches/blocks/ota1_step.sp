@@ -14,8 +14,8 @@ Hosta ota1_step: OTA1 large-step settling in the first integrator (X - Y = +-1.7
 *   residue_mv     |V1 at the end of P2 - V1 held at the end of the next P1| (differential)
 *   step_error_mv  |sampled step - k1 (X - Y)|, X and VREF as they reached the pins
 *   v1_max_v, v1_min_v  extremes of either OTA1 output (the DAC kick, range 0.35..1.25 V)
-* Runs under signoff (which supplies models, corner and cells) and from tools/sweep.sh
-* (which puts the corner header, tools/corner.py, after the title line).
+* Runs under signoff (which supplies models, corner and cells): signoff sim CONFIG BENCH
+* --corner CORNER, or make sweeps.
 .include ../../cells/hosta_int1.sp
 .include ../../cells/hosta_int2.sp
 .include ota_bias.sp

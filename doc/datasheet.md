@@ -9,9 +9,10 @@ with estimated wire loads; nothing is drawn or extracted yet. Only `SIGNOFF PASS
 project's sign-off command is signed off, and today's sign-off ends `SIGNOFF OPEN` (the open
 items stand in the project's pending list).
 
-Runs named here: **S1**, `signoff run signoff/hosta.toml` on commit c590ae1 (2026-12-23);
-**B1**, `make blocks` (each block's own deck through `signoff sim` at three corners) on the
-same commit; **W1**, `make sweeps` on the same commit.
+Runs named here: **SO-1**, `signoff run signoff/hosta.toml` on commit 623eb3c
+(2026-12-23); **BL-1**, `make blocks` (each block's own deck through `signoff sim` at three
+corners) on commit c590ae1; **SW-1**, `make sweeps` on commit SWHASH. The cells' devices
+are the same in all three.
 
 ## Pins
 
@@ -29,7 +30,7 @@ same commit; **W1**, `make sweeps` on the same commit.
 Corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C),
 ff_hot (ff, 1.98 V, 85 C, low R and C).
 
-## Performance (S1, schematic)
+## Performance (SO-1, schematic)
 
 | quantity | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -44,6 +45,7 @@ ff_hot (ff, 1.98 V, 85 C, low R and C).
 | OTA2 phase margin | in its integrator | 76.1 deg | 80.6 deg | 75.6 deg | 55 deg |
 | start-up from a supply ramp | cycles | 18 | 29 | 20 | 64 |
 | output common-mode error | last 64 cycles | 21.4 mV | 33.9 mV | 32.9 mV | 50 mV |
+| OTA1 outputs with X - Y = +-1.7 V steps from V1's sampled peak | extremes | 0.546..1.050 V | 0.571..1.058 V | 0.543..1.061 V | 0.35..1.25 V (project rows) |
 
 Power at ss_cold and ff_hot is printed by the tone bench beside the row, which is judged at
 tt alone. PSRR is a mismatch figure, run at tt as its row asks.
@@ -56,7 +58,7 @@ drawn and extracted first integrator.
 (`make tone`, commit c590ae1; the filter's first and last few cycles show its own
 transient.)
 
-## Blocks (B1 and W1, schematic)
+## Blocks (BL-1 and SW-1, schematic)
 
 | block | quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -70,5 +72,5 @@ transient.)
 | quantizer | VCMO step at the summer's reset | 0.70 mV | 0.15 mV | 1.60 mV |
 | bias | VCMO, VCMI | 0.800, 0.550 V | 0.800, 0.550 V | 0.800, 0.550 V |
 | bias | power of the bias block | 73 uW | 65 uW | 82 uW |
-| OTA1, largest DAC step (W1) | output extremes; slewing | 0.635..0.961 V; 6.3 ns | 0.667..0.978 V; 4.2 ns | 0.630..0.973 V; 7.2 ns |
-| OTA1 noise, 78 Hz to 20 kHz (W1) | input-referred | 8.3e-11 V^2 | - | 9.0e-11 V^2 |
+| OTA1, largest DAC steps from V1's peak (SW-1) | slewing; step short by; residue after P2 | 6.3 ns; 0.16%; 1.9 mV | 4.4 ns; 0.71%; 1.8 mV | 7.3 ns; 0.14%; 2.0 mV |
+| OTA1 noise, 78 Hz to 20 kHz (SW-1) | input-referred | 8.3e-11 V^2 | - | 9.0e-11 V^2 |

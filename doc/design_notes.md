@@ -43,7 +43,7 @@ work last. Figures name the run that made them.
   window the DAC needs). Fix: an lvt pull-up of L 2 um in the driver's last stage.
 - **P2 to P2D delay of 4.5 ns**: a long chain of starved stages. Fix: a short chain.
 - **Comparator too slow at ss_cold**: an input pair of W = 2 um decided a 1 mV input in
-  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.07 ns PC to YOUT at ss_cold, block run B1 of the datasheet).
+  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.07 ns PC to YOUT at ss_cold, block run BL-1 of the datasheet).
 
 ## Benches
 
@@ -78,9 +78,17 @@ work last. Figures name the run that made them.
   reference shorted to X for that time). Fix: a 10 kohm res_high_po in series with each
   side's DAC switches (hosta_int1, RDP/RDN), which limits the step current to about
   85 uA; the DAC select drivers are strong again (0.15 to 0.31 ns edges, DP low 4.6 ns /
-  2.3 ns before P1D at ss_cold / ff_hot). The ota1_step sweep then gives V1P/V1N within
+  2.3 ns before P1D at ss_cold / ff_hot). The centred step bench then gave V1P/V1N within
   0.63..0.98 V at tt, ss_cold and ff_hot, slewing for 4 to 7 ns instead of 13 to 15 ns,
   and a step 0.1 to 0.7% short (the same for both signs: a linear change of k1). 15 kohm
   left the step 2.8% short at ss_cold, so 10 kohm stays. OTA1's phase margin with 10 kohm
-  is 80.3 to 81.5 deg over the corners (ota1 bench in the README's sign-off run S1; the
-  sweep figures after the fix are the README's run W1).
+  is 80.3 to 81.5 deg over the corners (ota1 bench in the README's sign-off run).
+- **The step bench first missed the worst case**: it swung V1 between -0.17 and +0.17 V,
+  centred, where the kick had 0.3 V of room either way. The second review's case starts the
+  down step at V1's sampled peak (0.35 V differential at ss_cold), where the kick pushes
+  outward. Fix: the ota1_step bench primes V1 to +0.01 V and swings it between +0.01 and
+  +0.35 V, runs under signoff, and two project rows (dac_kick_high, dac_kick_low) hold its
+  extremes to 0.35..1.25 V; two more (int1_peak, int1_low) hold the tone bench's
+  continuous extremes. On this bench the first integrator without the resistors reads
+  0.28..1.29 V (tt, ss_cold, ff_hot: 0.291..1.287, 0.278..1.289, 0.320..1.272 V), outside
+  the range; with them 0.54..1.06 V.
