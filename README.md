@@ -35,7 +35,7 @@ Runs named below (the cells' devices are the same in all of them):
 
 - **SO-1**: `signoff run signoff/hosta.toml` on commit 623eb3c, 2026-12-23, 8 cores, 592 s
   wall (CI runs the same command on every push and prints the same table).
-- **SW-1**: `make sweeps` (signoff sim, one ngspice thread a run) on commit SWHASH.
+- **SW-1**: `make sweeps` (signoff sim, one ngspice thread a run) on commit 342cd78.
 - **CPU-1**: the CPU runs of the section "CPU" below, on commit c590ae1.
 - **CI-1**: `.ci/run` on a clean clone, section "CPU" below.
 

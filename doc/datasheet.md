@@ -11,7 +11,7 @@ items stand in the project's pending list).
 
 Runs named here: **SO-1**, `signoff run signoff/hosta.toml` on commit 623eb3c
 (2026-12-23); **BL-1**, `make blocks` (each block's own deck through `signoff sim` at three
-corners) on commit c590ae1; **SW-1**, `make sweeps` on commit SWHASH. The cells' devices
+corners) on commit c590ae1; **SW-1**, `make sweeps` on commit 342cd78. The cells' devices
 are the same in all three.
 
 ## Pins
