@@ -37,7 +37,8 @@ Runs named below (the cells' devices are the same in all of them):
   wall (CI runs the same command on every push and prints the same table).
 - **SW-1**: `make sweeps` (signoff sim, one ngspice thread a run) on commit 342cd78.
 - **CPU-1**: the CPU runs of the section "CPU" below, on commit c590ae1.
-- **CI-1**: `.ci/run` on a clean clone, section "CPU" below.
+- **CI-1**: `.ci/run` on a clean clone of commit fe4fa88 with an empty HOME, 2026-12-23:
+  green, SIGNOFF OPEN, 634 s wall on 8 cores.
 
 | row | limit | value | corner (worst) | netlist | run |
 |---|---|---|---|---|---|
@@ -85,7 +86,10 @@ Set-up and the main job, on a fresh machine with the tools below on PATH:
 installs the Python packages the project imports, runs the whole transistor-level modulator
 on a -3 dBFS 20 kHz tone at the typical corner through `signoff sim`, prints its figures, and
 writes `build/plots/tone_tt.png` (the sampled input, the bitstream after a short sinc^2 filter,
-and the sampled first-integrator output). The tests:
+and the sampled first-integrator output; about 5 minutes on one core). `signoff sim` itself
+exits non-zero there while the swing_agreement row, which also reads the tone bench, has no
+model figure (pending); make reports that status as ignored and fails instead when the
+bench printed no figures. The tests:
 
     make test
 
@@ -94,8 +98,9 @@ runs the unit tests of the measurement code, the post scripts and the ideal loop
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 Other targets: `make tables` (gm/ID, fT and delay tables in build/gmid/), `make signoff` (the
-whole sign-off), `make blocks` (each block's own decks), `make sweeps` (records too long or
-too many for CI: the OTA1 step and noise runs, the corner crossings).
+whole sign-off), `make blocks` (each block's own decks), `make sweeps` (the design review's OTA1
+records: the large-step bench at three corners and the .noise run by device at tt and
+ff_hot, collected in build/sweeps.txt).
 
 ### Tools the project needs
 
@@ -129,7 +134,7 @@ CI at 30 minutes or less on 8 cores.
 | whole modulator, tone bench at tt (289 cycles) | 0.95 s a cycle (273 s) | 1.5 s | CPU-1: `make tone` |
 | whole modulator, tone bench at ss_cold (289 cycles) | 1.03 s a cycle (298 s) | 1.5 s | CPU-1: `signoff sim signoff/hosta.toml tone --corner ss_cold` |
 | `signoff run signoff/hosta.toml`, 8 cores | 592 s | - | SO-1 |
-| CI on a clean clone (`.ci/run`), 8 cores | CI-WALL | 30 min | CI-1 |
+| CI on a clean clone (`.ci/run`), 8 cores | 634 s (10.6 min) | 30 min | CI-1 |
 
 CPU-1: commit c590ae1, 2026-12-23, one ngspice thread each, timed with /usr/bin/time around
 the whole command (netlisting and the post script included, so the cost a cycle is an
