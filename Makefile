@@ -12,11 +12,13 @@ all: deps tables
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# gm/ID, fT and current-density tables of the four kit MOS, and the inverter delay table,
-# at tt, ss_cold and ff_hot (build/gmid/); the cells' sizing comments cite them.
+# gm/ID, fT and current-density tables of the four kit MOS, the inverter delay table and the
+# transmission gates' on-resistance table, at tt, ss_cold and ff_hot (build/gmid/); the
+# cells' sizing comments cite them.
 tables:
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/delay.py
+	$(PYTHON) tools/ron.py
 
 # Unit tests of the measurement code, the post scripts and the ideal loop.
 test: deps

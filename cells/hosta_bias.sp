@@ -20,12 +20,18 @@
 * Numbers that set the sizes (the OTA's bias interface, hosta_ota header):
 *   - one current density per device type, copied from the OTA: sinks 10 uA per 15 um of
 *     nfet_01v8 L=4, sources 10 uA per 20 um of pfet_01v8_lvt L=2, PMOS cascodes 10 uA per
-*     8 um of pfet_01v8_lvt L=0.5; so each replica here carries 10 uA;
+*     8 um of pfet_01v8_lvt L=0.5; so each replica here carries 10 uA; the tables
+*     (build/gmid/<device>_<corner>.csv, tools/gmid.py) give at those densities: sink
+*     nfet_01v8 L 4 at 0.67 uA/um gm/ID 12.8 (tt) / 14.8 (ss_cold), Vdsat 0.14 / 0.11 V;
+*     source pfet_01v8_lvt L 2 at 0.5 uA/um gm/ID 8.7, Vdsat 0.19 V; cascode
+*     pfet_01v8_lvt L 0.5 at 1.25 uA/um gm/ID 10.4 (tt);
 *   - three 10 uA branches plus IBIAS: 40 uA from VDD, 72 uW at 1.8 V (budget 100 uW);
 *   - the two level-shift diodes are sized from one-off DC runs during sizing (not kept as benches;
 *     10 uA, three corners): nfet_01v8 W=1 L=2 gives Vgs 0.994 / 1.012 / 0.968 V at
-*     tt / ss_cold / ff_hot against the 1.004 / 1.062 / 0.957 V that VCN needs;
-*     pfet_01v8_lvt W=1.8 L=1 gives Vsg about 0.89 / 1.04 / 0.76 V against 0.90 / 1.10 / 0.73 V;
+*     tt / ss_cold / ff_hot against the 1.004 / 1.062 / 0.957 V that VCN needs (the table,
+*     at W 5 um and 10 uA/um, reads 0.961 / 0.970 / 0.950 V: the narrow device sits
+*     higher); pfet_01v8_lvt W=1.8 L=1 gives Vsg about 0.89 / 1.04 / 0.76 V against
+*     0.90 / 1.10 / 0.73 V (table at 5.6 uA/um: 0.90 / 1.04 / 0.77 V);
 *   - VCM string: 200 kohm of res_high_po (w = 1 um) between VREFP and VREFN, 5 uA, taps
 *     at 0.60 and 0.85 of the drop from VREFP; decoupling sized for a kick near 1 mV
 *     (a few fC a cycle of switch charge and CMFB refresh into 5 and 10 pF; the quant

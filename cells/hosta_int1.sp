@@ -29,12 +29,14 @@
 *   Cs1 4 x 0.25 pF units, Ci1 20 units a side (unit MIM 11.03 um square, 0.250 pF; the
 *   layout's common-centroid unit): k1 = 1/5 from unit counts, so it holds over corners.
 *   kT/C: Cs1 = 1 pF gives 1.5e-10 V^2 in band at 85 C (architecture budget).
-*   Bottom-plate and DAC switches: lvt TG nfet 8/0.15 + pfet 16/0.35: 1.44 kohm at a
-*   0.9 V channel, ss_cold 1.62 V (a one-off DC run during sizing), so R Cs1 = 1.4 ns, 6 tau in the
-*   gap of each phase; 0.3 to 0.35 kohm at 0.4 and 1.4 V (VREFN, VREFP).
+*   Bottom-plate and DAC switches: lvt TG nfet 8/0.15 + pfet 16/0.35, tg8 of the
+*   on-resistance table (build/gmid/ron_<corner>.csv, tools/ron.py): 1.44 kohm at a 0.9 V
+*   channel at ss_cold 1.62 V (worst 1.53 kohm, at 0.85 V), 0.27 kohm at tt, so R Cs1 =
+*   1.4 ns at worst (architecture: 2 kohm, 2 ns); 0.13 to 0.34 kohm at 0.4 and 1.4 V
+*   (VREFN, VREFP).
 *   P2 top-plate switch 8/16 too: it sits inside OTA1's feedback loop; 200 ohm x 1 pF is a
-*   0.2 ns zero, far past the 43 MHz loop UGF. P1 top-plate switch 4/8 (at 0.55 V the
-*   nfet alone gives about 0.3 kohm), half the charge to inject.
+*   0.2 ns zero, far past the 43 MHz loop UGF. P1 top-plate switch 4/8 (tg4 of the table at 0.55 V:
+*   0.29 / 0.40 kohm at tt / ss_cold), half the charge to inject.
 .include hosta_ota.sp
 .subckt hosta_int1 VDD VSS INP INN VREFP VREFN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
 + DP DPB DN DNB V1P V1N VBP VCP VCN VBN

@@ -20,7 +20,9 @@
 * Cs2 is shaped by the first integrator's gain and is negligible (design review). Its
 * feedback factor, Ci2/(Ci2 + Cs2 + Cin) = 0.5/(0.75 + 0.45) = 0.42, is half OTA1's, so
 * the same OTA is slower but steadier here. Switches: lvt TG nfet 4/0.15 + pfet 8/0.35,
-* about 2.9 kohm at 0.9 V at ss_cold, R Cs2 = 0.7 ns. Top-plate switches likewise.
+* tg4 of the on-resistance table (build/gmid/ron_<corner>.csv, tools/ron.py): 2.5 kohm at
+* 0.8 V (V1's common mode) at ss_cold, worst 3.4 kohm at 0.85 V, so R Cs2 = 0.85 ns at
+* worst (architecture: 2 ns); 0.40 kohm at 0.55 V for the top-plate switches.
 .include hosta_ota.sp
 .subckt hosta_int2 VDD VSS V1P V1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
 + V2P V2N VBP VCP VCN VBN

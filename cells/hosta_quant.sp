@@ -24,9 +24,13 @@
 * summer (1.5 to 3 ns after P1D) and well before P2D rises.
 * Sizes: unit MIM 40 fF (only U's sign matters, so small caps; kT/C is noise-shaped);
 * summer switches lvt TGs (mid-rail channels), nfet 1..2 um / pfet 2..4 um, L min; input pair
-* nfet_01v8_lvt W = 4 um: at 0.8 V common mode it is over-driven at ss_cold -40 C 1.62 V,
-* and W = 2 um gave 3.1 ns at ss_cold (too slow); latch nfet 1 um / pfet 2 um; DAC-select
-* last stages nfet_01v8 W 2 / pfet_01v8 W 4 at L min.
+* nfet_01v8_lvt W = 4 um L 0.15: the table (build/gmid/nfet_01v8_lvt_<corner>.csv, L 0.15,
+* 1 uA/um) gives Vth 0.57 / 0.68 V at tt / ss_cold, so the 0.8 V common mode leaves 0.23 /
+* 0.12 V of overdrive at the start of a decision, with fT 3.2 / 3.9 GHz already at 1 uA/um;
+* W = 2 um gave 3.1 ns at ss_cold (too slow); latch nfet 1 um / pfet 2 um, between the delay
+* table's x1 and x4 (FO4 48 to 84 ps over the corners); DAC-select last stages nfet_01v8 W 2 /
+* pfet_01v8 W 4 at L min, the delay table's x4: 10-90% edges into 100 fF of 0.19 / 0.30 ns
+* at tt, 0.21 / 0.45 ns at ss_cold (fall / rise; 0.14 to 0.31 ns in place).
 * Supply current 2.4 / 2.8 / 4.9 uA (ss_cold / tt / ff_hot) with the bench's loads.
 .subckt hosta_quant VDD VSS INP INN V1P V1N V2P V2N VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB PC YOUT DP DPB DN DNB
 * ---- Passive feedforward summer ----
@@ -76,10 +80,13 @@ XC2N8 SN B2N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XC2N9 SN B2N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 XC2N10 SN B2N sky130_fd_pr__cap_mim_m3_1 W=4.32 L=4.32
 * P1D: bottom plates take X, V1, V2 (X's switch opens on P1D's fall, with integrator 1's sampling)
-* Cx switch: R ~ 4 kohm x 44 fF, 0.2 ns
+* Cx switch, tg1 of the on-resistance table (build/gmid/ron_<corner>.csv, tools/ron.py):
+* 2.6 kohm at 0.9 V at tt, 12.8 kohm at ss_cold, into 44 fF: 0.12 / 0.56 ns
 XSXPN BXP P1D INP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSXPP BXP P1DB INP VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C1, C2 switches: lvt, about 2 kohm at mid rail x 0.44 pF: 1 ns against a 90 ns phase
+* C1, C2 switches, tg2 of the on-resistance table: 0.9 kohm at 0.8 V at tt, 6.3 kohm at
+* ss_cold, into 0.44 pF: 0.4 / 2.8 ns, 32 time constants of the 90 ns phase at ss_cold (more
+* than the 2 ns the architecture sets for the integrators' switches, which need the charge)
 XS1PN B1P P1D V1P VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1PP B1P P1DB V1P VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2PN B2P P1D V2P VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,7 +105,8 @@ XSH1P B1P P2DB B1N VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd
 XSH2N B2P P2D B2N VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSH2P B2P P2DB B2N VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * P2: top plates reset to VCMO; they open on P2's fall, before P2D releases the bottom plates
-* reset: 0.88 pF through about 2 kohm, settles in a few ns of the 94 ns phase
+* reset: 0.88 pF through tg2 at 0.8 V (0.9 / 6.3 kohm at tt / ss_cold): 0.8 / 5.5 ns of
+* the 94 ns phase
 XSTPN SP P2 VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTPP SP P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSTNN SN P2 VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,6 @@
-"""Tests of the table tools' own helpers (tools/gmid.py, tools/delay.py): the gm/ID look-up,
-the crossing finder, and the failure of a broken simulation (one short ngspice run)."""
+"""Tests of the table tools' own helpers (tools/gmid.py, tools/delay.py, tools/ron.py): the
+gm/ID look-up, the crossing finder, the on-resistance from a current, and the failure of a
+broken simulation (one short ngspice run)."""
 import os
 import shutil
 import sys
@@ -10,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import delay  # noqa: E402
 import gmid  # noqa: E402
+import ron  # noqa: E402
 
 
 def rows(gm_ids, l=1.0):
@@ -70,3 +72,14 @@ def test_short_data_fails(tmp_path):
     assert len(gmid.run_deck(str(deck), str(data), 11)[1]) == 11
     with pytest.raises(gmid.SimError, match="expected"):
         gmid.run_deck(str(deck), str(data), 50)
+
+
+def test_ron_from_current_both_signs():
+    assert ron.ron(1e-6) == pytest.approx(1000.0)
+    assert ron.ron(-2e-6) == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("bad", [0.0, float("nan"), float("inf"), "x", None])
+def test_ron_refuses_no_current(bad):
+    with pytest.raises(gmid.SimError):
+        ron.ron(bad)

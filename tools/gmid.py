@@ -49,7 +49,7 @@ WORK = os.path.join(OUT, "work")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DEVICES = {  # name: (polarity, minimum drawn L in um)
     "nfet_01v8": ("n", 0.15),
-    "nfet_01v8_lvt": ("n", 0.35),
+    "nfet_01v8_lvt": ("n", 0.15),  # the kit bins it from L = 0.15 um (its model file's lmin)
     "pfet_01v8": ("p", 0.15),
     "pfet_01v8_lvt": ("p", 0.35),
 }
@@ -282,14 +282,53 @@ def run_all(fn, items):
     return out
 
 
+OTHER_NOTES = ("Delay (tools", "On-resistance (tools")  # paragraphs of delay.py and ron.py
+
+
+def put_note(prefix, text):
+    """Put a paragraph (text, starting with prefix) into build/gmid/README.txt in place of
+    the one that starts with the same prefix, keeping the others."""
+    path = os.path.join(OUT, "README.txt")
+    old = open(path).read() if os.path.exists(path) else ""
+    keep = [p for p in old.split("\n\n") if p.strip() and not p.startswith(prefix)]
+    with open(path, "w") as f:
+        f.write("\n\n".join(p.rstrip("\n") for p in keep + [text]) + "\n")
+
+
+def work_files(corner, stem):
+    """Write the corner's model header in build/gmid/work/ and name a deck and its data file
+    there: returns (vdd, header path, deck path, data path)."""
+    vdd = corner_vdd(corner)
+    os.makedirs(WORK, exist_ok=True)
+    hdr = os.path.join(WORK, f"header_{corner}.spice")
+    with open(hdr, "w") as f:
+        f.write(header(corner))
+    return (vdd, hdr, os.path.join(WORK, f"{stem}_{corner}.sp"),
+            os.path.join(WORK, f"{stem}_{corner}.dat"))
+
+
+def tool_main(tool, run, note):
+    """Main of a table tool: run(corner) at every corner, then note(); prints the files
+    written, or the first failure (exit 1)."""
+    try:
+        files = run_all(run, CORNERS)
+        note()
+    except SimError as e:
+        print(f"{tool}: {e}", file=sys.stderr)
+        return 1
+    for p in files + [os.path.join(OUT, "README.txt")]:
+        print(os.path.relpath(p, ROOT))
+    return 0
+
+
 def main():
     try:
         files = run_all(gmid_run, CORNERS)
         path = os.path.join(OUT, "README.txt")
         old = open(path).read() if os.path.exists(path) else ""
-        delay = [p for p in old.split("\n\n") if p.startswith("Delay (tools")]
-        with open(path, "w") as f:  # keeps the paragraph that tools/delay.py adds
-            f.write(summary() + "".join("\n" + p.rstrip("\n") + "\n" for p in delay))
+        other = [p for p in old.split("\n\n") if p.startswith(OTHER_NOTES)]
+        with open(path, "w") as f:  # keeps the paragraphs that tools/delay.py and ron.py add
+            f.write(summary() + "".join("\n" + p.rstrip("\n") + "\n" for p in other))
     except SimError as e:
         print(f"gmid.py: {e}", file=sys.stderr)
         return 1

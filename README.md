@@ -97,10 +97,10 @@ runs the unit tests of the measurement code, the post scripts and the ideal loop
 (`.ci/run`) installs, builds (`make all`: the sizing tables), runs `make test`, then
 `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
-Other targets: `make tables` (gm/ID, fT and delay tables in build/gmid/), `make signoff` (the
-whole sign-off), `make blocks` (each block's own decks), `make sweeps` (the design review's OTA1
-records: the large-step bench at three corners and the .noise run by device at tt and
-ff_hot, collected in build/sweeps.txt).
+Other targets: `make tables` (gm/ID, fT, delay and switch on-resistance tables in
+build/gmid/), `make signoff` (the whole sign-off), `make blocks` (each block's own decks),
+`make sweeps` (the design review's OTA1 records: the large-step bench at three corners and
+the .noise run by device at tt and ff_hot, collected in build/sweeps.txt).
 
 ### Tools the project needs
 
@@ -116,7 +116,7 @@ ff_hot, collected in build/sweeps.txt).
                 hosta_clkgen, hosta_bias, and hosta_mod (the top, which benches include)
     benches/    plain ngspice decks run by signoff (tone, dc, startup, ota1, ota2, psrr), their
                 post scripts, and blocks/ with each block's own decks
-    tools/      sizing tables (gmid.py, delay.py), measurement code (measure.py), corner
+    tools/      sizing tables (gmid.py, delay.py, ron.py), measurement code (measure.py), corner
                 headers for runs outside signoff (corner.py), the tone plot
     model/      the Python model; today its ideal loop (loop.py)
     tests/      pytest for the measurement code and the ideal loop; tests/cases (own inputs)

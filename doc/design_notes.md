@@ -12,6 +12,17 @@ work last. Figures name the run that made them.
   in |VGS| (a kink near 0.9 V), so the first summary read the weak-inversion crossing
   (0.002 uA/um at gm/ID = 15, L = 0.15 um). Fix: the look-up takes the crossing nearest
   strong inversion, and the table's summary warns of the kink.
+- **nfet_01v8_lvt table from L = 0.35 um** (tools/gmid.py): the table began at 0.35 um,
+  while the kit bins the device from 0.15 um and the cells use it there (switches, the
+  comparator's input pair), so those sizes had no table value to cite. Fix: the table
+  starts at 0.15 um.
+- **No table for the switches**: the gm/ID tables hold saturation at VDS = 0.9 V, and the
+  switch sizes came from one-off DC runs. Fix: tools/ron.py, an on-resistance table of the
+  cells' lvt transmission gates over the channel voltage. It confirms the integrators'
+  switches (1.44 kohm worst at 0.9 V for integrator 1's 8/16 gate at ss_cold) and shows the
+  summer's 2/4 gates at 6.3 kohm at 0.8 V at ss_cold, an R C of 2.8 ns into 0.44 pF: over
+  the architecture's 2 ns for switches, kept because it is 32 time constants of the phase
+  and the summer's charge sets only the sign of U.
 - **Hann fit on the ideal loop** (design review R6, tests/test_measure.py): over 720 start
   phases the Hann-weighted fit errs by up to 0.018 dB (median 0.005 dB; 2.5% of phases over
   0.01 dB), not "under 0.01 dB" as the review stated; the rectangular fit's worst, 0.194 dB,
