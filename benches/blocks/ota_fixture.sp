@@ -1,8 +1,10 @@
 * ota_fixture: the bench around hosta_int1 and hosta_int2 shared by the AC benches
 * (benches/ota1.sp, ota2.sp, psrr.sp). Bench elements only: sources with real impedances
 * and edges, DC-only fixtures, and stand-ins for the blocks that feed the integrators
-* (phases, DAC select, bias lines, the summer's load), to be replaced by hosta_clkgen,
-* hosta_quant and hosta_bias through hosta_mod once those cells run.
+* (phases, DAC select, bias lines, the summer's load). They stay stand-ins although
+* hosta_clkgen, hosta_quant and hosta_bias run: the AC benches hold the phases static for
+* their .op and .ac, which the clock generator cannot, and the step bench needs a chosen Y
+* sequence rather than the quantizer's.
 *
 * The including deck includes benches/blocks/ota_bias.sp first (supply wiring, references,
 * bias lines), defines the supply source on node vdds, the input X on nodes
