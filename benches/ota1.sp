@@ -22,6 +22,7 @@ Hosta ota1: OTA1 open-loop DC gain and differential-loop phase margin in the fir
 * Prints: dc_gain_db (lower of P1 and P2), pm_deg (lower of P1 and P2).
 .include ../cells/hosta_int1.sp
 .include ../cells/hosta_int2.sp
+.include ../cells/hosta_bias.sp
 .include blocks/ota_bias.sp
 .include blocks/ota_fixture.sp
 .include blocks/ota_drive.sp

@@ -11,6 +11,7 @@ Hosta ota2: OTA2 differential-loop phase margin in the second integrator
 * Prints: pm_deg (lower of P1 and P2).
 .include ../cells/hosta_int1.sp
 .include ../cells/hosta_int2.sp
+.include ../cells/hosta_bias.sp
 .include blocks/ota_bias.sp
 .include blocks/ota_fixture.sp
 .include blocks/ota_drive.sp

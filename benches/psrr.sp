@@ -19,6 +19,7 @@ Hosta psrr: OTA1 differential supply rejection at 100 kHz in the first integrato
 * Prints: psrr_db.
 .include ../cells/hosta_int1.sp
 .include ../cells/hosta_int2.sp
+.include ../cells/hosta_bias.sp
 .include blocks/ota_bias.sp
 .include blocks/ota_fixture.sp
 .include blocks/ota_drive.sp

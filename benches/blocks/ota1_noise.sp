@@ -1,5 +1,5 @@
 Hosta ota1_noise: OTA1 input-referred noise, 78 Hz .. 20 kHz, by device
-* hosta_ota alone (the OTA of both integrators), biased by the stand-in lines of
+* hosta_ota alone (the OTA of both integrators), biased by hosta_bias through
 * benches/blocks/ota_bias.sp, inputs at VCMI, outputs loaded by 1.5 pF a side (the
 * integrator's effective load; it does not change the in-band noise). The CMFB node is
 * held through 1 GH at VBN + (output CM - VCMO), the DC form of the settled Castello loop;
@@ -18,6 +18,7 @@ Hosta ota1_noise: OTA1 input-referred noise, 78 Hz .. 20 kHz, by device
 * Runs under signoff (which supplies models, corner and cells): signoff sim CONFIG BENCH
 * --corner CORNER, or make sweeps.
 .include ../../cells/hosta_ota.sp
+.include ../../cells/hosta_bias.sp
 .include ota_bias.sp
 VDD vdds 0 {vdd}
 * Phases held: P1 on, P2 off.

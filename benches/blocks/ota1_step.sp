@@ -18,6 +18,7 @@ Hosta ota1_step: OTA1 large-step settling in the first integrator (X - Y = +-1.7
 * --corner CORNER, or make sweeps.
 .include ../../cells/hosta_int1.sp
 .include ../../cells/hosta_int2.sp
+.include ../../cells/hosta_bias.sp
 .include ota_bias.sp
 .include ota_fixture.sp
 VDD vdds 0 {vdd}
@@ -35,11 +36,12 @@ VXN xns xn0 pulse(1.25 0.55 140n 1n 1n {tclk-1n} {2*tclk})
 VXN0 xn0 0 pulse(-0.875 0 140n 1n 1n 1 2)
 RXN xns inn 50
 CXN inn 0 10p
-* Y = +1 in even cycles (DP), -1 in odd ones (DN); 4 ns edges after P2D.
-VDP dps 0 pulse(0 {vdd} 97.6n 4n 4n 88n {2*tclk})
-VDPB dpbs 0 pulse({vdd} 0 97.6n 4n 4n 88n {2*tclk})
-VDN dns 0 pulse(0 {vdd} {97.6n+tclk} 4n 4n 88n {2*tclk})
-VDNB dnbs 0 pulse({vdd} 0 {97.6n+tclk} 4n 4n 88n {2*tclk})
+* Y = +1 in even cycles (DP), -1 in odd ones (DN), with P2D's timing and 0.3 ns edges
+* (hosta_quant's DAC-select drivers give 0.14 to 0.31 ns).
+VDP dps 0 pulse(0 {vdd} 97.6n 0.3n 0.3n 91n {2*tclk})
+VDPB dpbs 0 pulse({vdd} 0 97.6n 0.3n 0.3n 91n {2*tclk})
+VDN dns 0 pulse(0 {vdd} {97.6n+tclk} 0.3n 0.3n 91n {2*tclk})
+VDNB dnbs 0 pulse({vdd} 0 {97.6n+tclk} 0.3n 0.3n 91n {2*tclk})
 RDP dps dp 50
 RDPB dpbs dpb 50
 RDN dns dn 50

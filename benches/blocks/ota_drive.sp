@@ -10,17 +10,17 @@ RXN xns inn 50
 CXN inn 0 10p
 
 * Stand-in DAC select: Y = +1, -1, -1, +1 repeated (with X = 0 this keeps V1 and V2
-* bounded and centred without the quantizer); DP/DN follow P2D with 4 ns edges
-* (hosta_quant's are 3 to 5 ns). Each line is two pulse sources in series, one window a
+* bounded and centred without the quantizer); DP/DN follow P2D with 0.3 ns edges
+* (hosta_quant's DAC-select drivers give 0.14 to 0.31 ns). Each line is two pulse sources in series, one window a
 * four-cycle period each.
-VDP1 dps dpm dc 0 pulse(0 {vdd} 97.6n 4n 4n 88n {4*tclk})
-VDP2 dpm 0 dc 0 pulse(0 {vdd} {97.6n+3*tclk} 4n 4n 88n {4*tclk})
-VDPB1 dpbs dpbm dc {vdd} pulse({vdd} 0 97.6n 4n 4n 88n {4*tclk})
-VDPB2 dpbm 0 dc 0 pulse(0 {-vdd} {97.6n+3*tclk} 4n 4n 88n {4*tclk})
-VDN1 dns dnm dc 0 pulse(0 {vdd} {97.6n+tclk} 4n 4n 88n {4*tclk})
-VDN2 dnm 0 dc 0 pulse(0 {vdd} {97.6n+2*tclk} 4n 4n 88n {4*tclk})
-VDNB1 dnbs dnbm dc {vdd} pulse({vdd} 0 {97.6n+tclk} 4n 4n 88n {4*tclk})
-VDNB2 dnbm 0 dc 0 pulse(0 {-vdd} {97.6n+2*tclk} 4n 4n 88n {4*tclk})
+VDP1 dps dpm dc 0 pulse(0 {vdd} 97.6n 0.3n 0.3n 91n {4*tclk})
+VDP2 dpm 0 dc 0 pulse(0 {vdd} {97.6n+3*tclk} 0.3n 0.3n 91n {4*tclk})
+VDPB1 dpbs dpbm dc {vdd} pulse({vdd} 0 97.6n 0.3n 0.3n 91n {4*tclk})
+VDPB2 dpbm 0 dc 0 pulse(0 {-vdd} {97.6n+3*tclk} 0.3n 0.3n 91n {4*tclk})
+VDN1 dns dnm dc 0 pulse(0 {vdd} {97.6n+tclk} 0.3n 0.3n 91n {4*tclk})
+VDN2 dnm 0 dc 0 pulse(0 {vdd} {97.6n+2*tclk} 0.3n 0.3n 91n {4*tclk})
+VDNB1 dnbs dnbm dc {vdd} pulse({vdd} 0 {97.6n+tclk} 0.3n 0.3n 91n {4*tclk})
+VDNB2 dnbm 0 dc 0 pulse(0 {-vdd} {97.6n+2*tclk} 0.3n 0.3n 91n {4*tclk})
 RDP dps dp 50
 RDPB dpbs dpb 50
 RDN dns dn 50

@@ -1,13 +1,13 @@
 * ota_fixture: the bench around hosta_int1 and hosta_int2 shared by the AC benches
 * (benches/ota1.sp, ota2.sp, psrr.sp). Bench elements only: sources with real impedances
 * and edges, DC-only fixtures, and stand-ins for the blocks that feed the integrators
-* (phases, DAC select, bias lines, the summer's load). They stay stand-ins although
-* hosta_clkgen, hosta_quant and hosta_bias run: the AC benches hold the phases static for
+* (phases, DAC select, the summer's load). They stay stand-ins although hosta_clkgen and
+* hosta_quant run: the AC benches hold the phases static for
 * their .op and .ac, which the clock generator cannot, and the step bench needs a chosen Y
 * sequence rather than the quantizer's.
 *
 * The including deck includes benches/blocks/ota_bias.sp first (supply wiring, references,
-* bias lines), defines the supply source on node vdds, the input X on nodes
+* hosta_bias), defines the supply source on node vdds, the input X on nodes
 * inp/inn (50 ohm + 10 pF a side) and the DAC select lines dp dpb dn dnb
 * (benches/blocks/ota_drive.sp for the AC benches).
 * Nodes it reads: v1p v1n v2p v2n, xint1.gp/gn (OTA1 inputs), xint1.xota.cmc (CMFB node),
@@ -74,10 +74,10 @@ LF G M 1e9
 RF1 OUT M 9Meg ac=1e15
 RF2 M CMI 1Meg ac=1e15
 .ends ota_dcfix
-XF1P xint1.gp v1p vcmis ota_dcfix
-XF1N xint1.gn v1n vcmis ota_dcfix
-XF2P xint2.gp v2p vcmis ota_dcfix
-XF2N xint2.gn v2n vcmis ota_dcfix
+XF1P xint1.gp v1p vcmi ota_dcfix
+XF1N xint1.gn v1n vcmi ota_dcfix
+XF2P xint2.gp v2p vcmi ota_dcfix
+XF2N xint2.gn v2n vcmi ota_dcfix
 * 2) Each CMFB node (capacitors and gates only): tied through 1 GH to a source that
 *    the deck sets (alter) to the voltage the transient settled across the Castello
 *    capacitor, CMC - output CM. This is the DC equivalent of the settled Castello loop:
