@@ -39,8 +39,12 @@ RCU cu 0 {cunit*1e18}
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.xota.cmc) v(xint2.xota.cmc) v(vdds)
-* P1 and P1D start high (benches/blocks/ota_fixture.sp): a defined start for the transient.
-tran 0.5n 6.25u
+* The settling transient starts from zero (uic: every capacitor and node at 0 V, the sources
+* at their t = 0 values, P1 and P1D high), not from an operating point: started from one,
+* 2 of 30 mismatch samples of psrr stopped in the first femtoseconds with 'timestep too
+* small' (design notes, "Benches"). The 32 cycles settle the bias, the CM levels and both
+* CMFB loops from there.
+tran 0.5n 6.25u uic
 * A transient that stopped early fails the bench.
 let tend = time[length(time) - 1]
 if tend lt 6.24u

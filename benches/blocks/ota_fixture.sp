@@ -21,8 +21,8 @@
 * so a difference would be a step at t = 0); the decks alter them to the static
 * configuration that their .op and .ac use. In the transient P1 and P1D
 * start high (written as their inverse pulses: high until 90 / 93 ns, the same edges as
-* before from then on), so that its initial operating point has every capacitor plate on a
-* closed switch (a defined start) rather than floating on gmin.
+* before from then on), so that the transient, which the AC decks start from zero (uic),
+* begins with every capacitor plate on a closed switch.
 VP1 p1s 0 dc {vdd} pulse({vdd} 0 {90n+tr} {tr} {tr} {tclk+2n-90n-2*tr} {tclk})
 VP1B p1bs 0 dc 0 pulse(0 {vdd} {90n+tr} {tr} {tr} {tclk+2n-90n-2*tr} {tclk})
 VP1D p1ds 0 dc {vdd} pulse({vdd} 0 {93n+tr} {tr} {tr} {tclk+2n-93n-2*tr} {tclk})
@@ -59,12 +59,6 @@ XL2P vdd 0 v2p vcmo p1 p1b ota_sumload
 XL2N vdd 0 v2n vcmo p1 p1b ota_sumload
 
 * DC-only fixtures (no effect in .ac; L = 1 GH carries no current in the transient).
-* gminsteps=0: the transient's operating point by source stepping, not gmin stepping. With
-* gmin stepping (the default), under signoff's start-up file (ngbehavior=hsa), 2 to 15 of
-* 90 mismatch samples of psrr stopped in the transient's first picoseconds with 'timestep
-* too small' at the supply node (a gmin-stepped solution that the transient's first Newton
-* steps could not hold); with source stepping all 90 ran.
-.option gminsteps=0
 * 1) Each OTA's inputs: a DC path to 0.1 x its own output + 0.9 x VCMI closes the
 *    differential loop at DC with gain 0.1 (a mismatch offset moves the output by 10x
 *    the offset, not to a rail) and holds the input CM at 0.55 + 0.1 x 0.25 = 0.575 V.
