@@ -1,9 +1,13 @@
 # Design notes
 
 Each design failure met while building Hosta, with its cause and its fix. Newest block of
-work last. Figures name the run that made them.
+work last. Every circuit figure is from the transistor schematics (nothing is drawn yet);
+each section says which runs its figures come from.
 
 ## Sizing tables and measurement code
+
+Figures from `make tables` (tools/gmid.py, delay.py, ron.py) and from `make test`
+(tests/test_measure.py).
 
 - **Delay table, x1 inverter into 1 pF at ss_cold** (tools/delay.py): the 10-90% rise is
   about 18 ns, longer than the 10 ns half period of the table's first test clock, so the
@@ -41,6 +45,9 @@ work last. Figures name the run that made them.
 
 ## Quantizer and clock generator (block benches benches/blocks/quant.sp and clkgen.sp)
 
+Figures from the block decks run through `signoff sim` while each failure was met, on the
+sizes of that time; the blocks' present figures are the datasheet's run BL-1.
+
 - **Comparator hysteresis of several mV**: the SR latch's NAND inputs loaded the StrongARM's
   two outputs unequally, and a NAND input's capacitance depends on the state of its other
   input, so the comparator's offset changed with the last decision. Fix: two equal
@@ -58,6 +65,8 @@ work last. Figures name the run that made them.
 
 ## Benches
 
+Figures from `signoff sim signoff/hosta.toml psrr --samples 30` runs while the failure was met.
+
 - **psrr: "timestep too small" in the first picoseconds** (ota1_psrr at tt, 2 or 3 of 30
   mismatch samples, different ones in different runs): the settling transient stopped at
   1e-16 to 5e-12 s, "trouble with node vdd". Three attempts did not cure it: a 0.5 ns step
@@ -74,8 +83,23 @@ work last. Figures name the run that made them.
   benches/blocks/ota_fixture.sp, so the transient starts from a source-stepped operating
   point; all 90 samples then ran (worst 51.0 dB, ss_cold sample 16). The step ceiling,
   the inductor resistors and rshunt are removed; the defined start stays.
+- **psrr stopped again with the real bias block** (the AC benches moved from a stand-in
+  bias to hosta_bias, section "Bias against the OTA"): with the source-stepped start, 2 of
+  30 samples at tt (4 and 29) stopped in the first femtoseconds again. On both, a
+  transient started from zero (uic) ran, and gave the psrr of a run that did not stop
+  (67.74 dB on sample 4, as with gmin = 1e-15), while gmin = 1e-15, 1e-13 or trap
+  integration did not cure sample 29. Fix: the AC benches' settling transient starts from
+  zero (`tran ... uic`), so no operating point is handed to it, and the 32 cycles settle
+  from there; gminsteps is removed. All 90 samples (three corners) then ran the transient.
+  Open: at ss_cold, 5 of 30 samples then fail the bench's operating-point check, OTA1's
+  output common mode 51 to 61 mV above VCMO (the check's bound is 50 mV); the ota1_psrr row
+  runs at tt, where all 30 pass. See "Common-mode offset" below.
 
 ## DAC kick of the first integrator
+
+Figures from the ota1_step bench (through `signoff sim` and `make sweeps`, and the same deck
+run by hand in ngspice for the integrator without the resistors) and the ota1 bench, on the
+first integrator with and without the resistors.
 
 - **V1 kicked 0.3 V a side at each DAC step**: with X - Y = +-1.7 V (the ota1_step sweep of
   `make sweeps`; the runs before the fix on the first integrator without the resistors), V1P/V1N swung over 0.36..1.19 V at tt and 0.39..1.18 V at
@@ -103,3 +127,41 @@ work last. Figures name the run that made them.
   continuous extremes. On this bench the first integrator without the resistors reads
   0.28..1.29 V (tt, ss_cold, ff_hot: 0.291..1.287, 0.278..1.289, 0.320..1.272 V), outside
   the range; with them 0.54..1.06 V.
+
+## Bias against the OTA (found on reading the change again)
+
+- **OTA1's gain 5 dB short with the real bias block**: the AC and step benches biased the
+  OTAs with a stand-in of ideal 10 uA currents into replicas of the OTA's devices, though
+  hosta_bias existed. Run with hosta_bias instead, OTA1's DC gain fell from 66.4 to 61.2 to
+  61.5 dB (three corners), still over the 60 dB row but under the architecture's 66 dB
+  budget, and the PMOS sources kept only 0.03 V over their Vdsat. Cause: hosta_bias's VCP
+  diode (pfet_01v8_lvt W 1.8 L 1) and its cascode replicas (8/0.5) were sized for the
+  OTA's first cascodes; the OTA's are now 80/1, whose Vsg is larger, so VCP sat 66 mV too
+  high at tt and the sources' Vsd was squeezed. The whole-modulator benches already ran the
+  real bias, but no row of theirs sees the OTA's gain. Fix: replicas 16/1 (the OTA's
+  density) and the VCP diode at W 1.2 um; in place the sources keep 0.10 to 0.11 V over
+  Vdsat and OTA1's gain is 66.7 to 67.1 dB (ota1 bench, three corners; the README's
+  sign-off run). The OTA benches now include hosta_bias (benches/blocks/ota_bias.sp), and
+  their stand-in DAC-select edges are the quantizer's 0.3 ns instead of 4 ns.
+- **Sweeps run outside signoff crawled**: the step bench at ff_hot, run by a sweep script
+  in plain ngspice (without signoff's start-up file), took steps of femtoseconds for
+  over ten minutes after its first picoseconds and was stopped. Fix: `make sweeps` runs
+  the benches through `signoff sim`, as CI does, and the script is gone.
+- **`make tone` failed on a fresh clone**: `signoff sim` exits 1 while the swing_agreement
+  row, which also reads the tone bench, has no model figure. Fix: the target takes the
+  bench's figures as its check and reports signoff's status as ignored.
+
+## Common-mode offset (open)
+
+- **OTA output common mode 20 to 40 mV above VCMO**: the startup bench reads cm_error
+  24.2 / 37.4 / 35.8 mV (tt / ss_cold / ff_hot, the README's sign-off run) against the
+  50 mV row, and with mismatch at ss_cold 5 of 30 psrr samples sit 51 to 61 mV above.
+  Likely cause, not yet shown: the bias block's input diode runs at Vds = Vgs (0.68 V)
+  while the OTA's sinks run at 0.25 V, so the sinks copy it a few per cent short and the
+  Castello loop can correct that only through the CMFB fifth of the sinks, which asks for
+  CMC (and so the output CM) above its reference. Attempt 1: a wide-swing cascode in the
+  bias block's input branch and in its two copies (nfet 8/1 under VCN), so every copy
+  works at 0.25 V; the ota1 bench then found OTA1's output CM at 0.05 V at all three
+  corners (the sinks far too strong), so the attempt was taken back and the cause is still
+  to be shown. Still open; the row itself is met at every corner.
+
