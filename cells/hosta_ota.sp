@@ -29,18 +29,20 @@
 *   slewing current is +-50 uA a side; sinks carry 100 uA a side. 200 uA, 0.36 mW at 1.8 V.
 *   Loop UGF: gm1 = 0.635 mS in place (W=100 L=1 lvt at 0.5 uA/um, gm/ID 12.7; table:
 *   gm/ID 10 at 0.744 uA/um, L = 1 um), beta = Ci1/(Ci1 + Cs1 + Cin) = 0.77 into about
-*   1.7 pF: 0.77 x 0.635 mS / (2 pi 1.7 pF) = 46 MHz; measured crossover 40 to 45 MHz,
-*   phase margin 80 to 85 deg in integrator 1 (>= 25 MHz, >= 55 deg).
+*   1.7 pF: 0.77 x 0.635 mS / (2 pi 1.7 pF) = 46 MHz; measured crossover 44 to 78 MHz,
+*   phase margin 79.6 to 81.4 deg in integrator 1 over the corners (>= 25 MHz, >= 55 deg).
 *   DC gain: gm1 Rout, Rout = (gm5 ro5 ro3) || (gm7 ro7 (ro9 || ro11 || ro1)); cascodes at
-*   L = 1 um (table gm/gds: nfet 158, lvt pfet 65); 66.4 dB tt, 65.5 dB ss_cold.
+*   L = 1 um (table gm/gds: nfet 158, lvt pfet 65); 67.1 dB tt, 66.7 dB ss_cold
+*   (ota1 bench, biased by hosta_bias).
 *   Output range at ss_cold: 0.25 V (sink Vds) + 0.08 V (cascode Vdsat) = 0.33 V low;
 *   1.62 - 0.30 - 0.10 = 1.22 V high.
 *   1/f: sinks 600 um^2 each at L = 4 um (>= 500 um^2 and L >= 4 um; the nfet's flicker
 *   coefficient is about 8x the lvt pfet's). In place they run at gm/ID 12.8 (Vdsat
-*   0.14 V of their 0.25 V) and give 80% of OTA1's in-band input noise, 7.7e-11 V^2 of
-*   1/f at tt and 8.1e-11 at ff_hot against the 1.5e-10 V^2 budget.
+*   0.14 V of their 0.25 V) and give 79% of OTA1's in-band input noise; its 1/f is 7.6e-11 V^2
+*   at tt and 8.0e-11 at ff_hot against the 1.5e-10 V^2 budget (ota1_noise bench).
 *   CMFB: sense Cc = 0.25 pF a side, Cs = 0.10 pF a side: each cycle removes
-*   Cs/(Cs + Cc) = 0.29 of the CMFB error (output CM within 2 mV of VCMO after 12 cycles, tt);
+*   Cs/(Cs + Cc) = 0.29 of the CMFB error; the output CM then settles 24 to 37 mV above
+*   VCMO (startup bench, three corners), an offset whose cause is still open (design notes);
 *   the CMFB-driven sink part is 1/5 of each sink so that its gate (240 um^2 of the two,
 *   about 2 pF) does not swamp Cc.
 .subckt hosta_ota VDD VSS INP INN OUTP OUTN VBP VCP VCN VBN VCMO P1 P1B P2 P2B

@@ -27,17 +27,17 @@ state today. "Pending" means the covering part is not built yet and the case sta
        and Cs2 take); the continuous extremes of each OTA1 output are printed beside it as
        int1_peak_v and int1_low_v, unlocked.
      - tone bench (benches/tone_post.py prints both), at all three corners in CI. Sign-off
-       run SO-1 of the README: sampled swing 31.5 to 35.2%, OTA1 outputs within
-       0.594..1.103 V.
+       run SO-1 of the README: sampled swing 32.7 to 33.4%, OTA1 outputs within
+       0.608..1.105 V.
    * - R2
      - The kick of R1 at ss_cold, 1.62 V takes one OTA1 output to about 1.41 V, over the
        folded cascode's 1.25 V limit, and slewing 1 pC at 35 uA a side takes 29 ns.
      - major
      - OTA1 tail 100 uA (50 uA a side); a 10 kohm resistor in series with the DAC
        switches, which limits the step current (see S1); VCMO moved to 0.80 V (see S1).
-     - tone at ss_cold (int1_peak_v, int1_low_v: 0.594..1.103 V in SO-1, inside 0.35 to
+     - tone at ss_cold (int1_peak_v, int1_low_v: 0.608..1.105 V in SO-1, inside 0.35 to
        1.25 V); ota1 step bench (benches/blocks/ota1_step.sp, ``make sweeps``) at tt,
-       ss_cold and ff_hot: outputs within 0.630..0.978 V (sweep run SW-1 of the README).
+       ss_cold and ff_hot: outputs within 0.579..1.092 V (sweep run SW-1 of the README).
    * - R3
      - Slewing was missing from the settling budget; the residue (about 1 mV,
        signal-dependent) costs 2 to 4 dB of SNDR at a 5 kHz tone, and a 20 kHz test tone
@@ -45,11 +45,11 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - major
      - Slew within 20 ns, then at least 6 time constants; the model's SNDR tone at or
        below 6.6 kHz on a coherent bin.
-     - ota1 step bench (``make sweeps``, SW-1): slewing 4.4 to 7.3 ns (within 20 ns); the
-       linear part is set by the DAC's series resistors: 4.9 to 6.6 time constants, read
-       from the step's shortfall (4.9 at ss_cold, under the 6 asked), which leaves the step
-       0.14 to 0.71% short alike for both signs, a k1 change; the residue after P2 is 1.8 to
-       2.0 mV. Whether that residue costs SNDR
+     - ota1 step bench (``make sweeps``, SW-1): slewing 0 to 6.4 ns (within 20 ns); the
+       linear part is set by the DAC's series resistors: 5.1 to 6.8 time constants, read
+       from the step's shortfall (5.1 at ss_cold, under the 6 asked), which leaves the step
+       0.11 to 0.59% short alike for both signs, a k1 change; the residue after P2 is 1.6 to
+       1.9 mV. Whether that residue costs SNDR
        is the model's to show: pending (the model is not built).
    * - R4
      - The quantization budget was 7 to 10 dB optimistic: the ideal MOD2 loop gives 83
@@ -66,7 +66,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - Sinks of at least 500 um^2 each with L of at least 4 um; input pair
        pfet_01v8_lvt.
      - ota1 .noise deck integrated 78 Hz to 20 kHz by device (benches/blocks/ota1_noise.sp,
-       ``make sweeps``) at tt and ff_hot: 8.3e-11 and 9.0e-11 V^2 in all, 62 to 64% from
+       ``make sweeps``) at tt and ff_hot: 8.2e-11 and 8.7e-11 V^2 in all, 78 to 79% from
        the sinks (SW-1), within the 1.5e-10 V^2 1/f budget; model SNDR at ff_hot: pending.
    * - R6
      - A rectangular one-period gain fit errs by up to 0.19 dB in an ideal loop, so a
@@ -132,6 +132,6 @@ state today. "Pending" means the covering part is not built yet and the case sta
        dac_kick_high and dac_kick_low on the ota1 step bench (X - Y = +-1.7 V, V1 swung
        between +0.01 and +0.35 V, its sampled peak), and int1_peak and int1_low on the
        tone bench, each OTA1 output within 0.35..1.25 V. Without the resistors the step
-       bench reads 0.28..1.29 V (it would fail both rows); with them 0.54..1.06 V. The
+       bench reads 0.29..1.33 V (it would fail both rows); with them 0.58..1.09 V. The
        quantizer's block deck prints the DP/DN edges and their gap to P1D per corner; the
        model rule: pending.

@@ -9,10 +9,10 @@ with estimated wire loads; nothing is drawn or extracted yet. Only `SIGNOFF PASS
 project's sign-off command is signed off, and today's sign-off ends `SIGNOFF OPEN` (the open
 items stand in the project's pending list).
 
-Runs named here: **SO-1**, `signoff run signoff/hosta.toml` on commit 623eb3c
+Runs named here: **SO-1**, `signoff run signoff/hosta.toml` on commit 0f5457c
 (2026-12-23); **BL-1**, `make blocks` (each block's own deck through `signoff sim` at three
-corners) on commit c590ae1; **SW-1**, `make sweeps` on commit 342cd78. The cells' devices
-are the same in all three.
+corners) and **SW-1**, `make sweeps`, both on commit d902aa6, whose cells are those of
+0f5457c.
 
 ## Pins
 
@@ -34,18 +34,18 @@ ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | quantity | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0127 dB | 0.0088 dB | 0.0196 dB | 0.1 dB |
-| first-integrator swing, sampled | -3 dBFS tone | 33.3% | 35.2% | 31.5% | 50% of VREF |
-| OTA1 outputs, continuous extremes | -3 dBFS tone | 0.608..1.033 V | 0.594..1.103 V | 0.611..1.057 V | 0.35..1.25 V (range) |
+| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0149 dB | 0.0111 dB | 0.0170 dB | 0.1 dB |
+| first-integrator swing, sampled | -3 dBFS tone | 33.4% | 32.7% | 33.4% | 50% of VREF |
+| OTA1 outputs, continuous extremes | -3 dBFS tone | 0.608..1.040 V | 0.621..1.105 V | 0.618..1.057 V | 0.35..1.25 V (project rows) |
 | bitstream density error | DC -0.5, 0, +0.5 FS | 0% | 0% | 0% | 2% of FS |
-| power, supply and bias current | -3 dBFS tone | 0.867 mW | 0.752 mW | 0.985 mW | 2 mW at tt |
-| OTA1 DC gain | in its integrator | 66.4 dB | 65.4 dB | 66.7 dB | 60 dB |
-| OTA1 phase margin | in its integrator | 81.5 deg | 80.6 deg | 80.3 deg | 55 deg |
-| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 53.0 dB | - | - | 40 dB |
-| OTA2 phase margin | in its integrator | 76.1 deg | 80.6 deg | 75.6 deg | 55 deg |
-| start-up from a supply ramp | cycles | 18 | 29 | 20 | 64 |
-| output common-mode error | last 64 cycles | 21.4 mV | 33.9 mV | 32.9 mV | 50 mV |
-| OTA1 outputs with X - Y = +-1.7 V steps from V1's sampled peak | extremes | 0.546..1.050 V | 0.571..1.058 V | 0.543..1.061 V | 0.35..1.25 V (project rows) |
+| power, supply and bias current | -3 dBFS tone | 0.872 mW | 0.757 mW | 0.990 mW | 2 mW at tt |
+| OTA1 DC gain | in its integrator | 67.1 dB | 66.7 dB | 66.8 dB | 60 dB |
+| OTA1 phase margin | in its integrator | 81.4 deg | 80.3 deg | 79.6 deg | 55 deg |
+| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 61.4 dB | - | - | 40 dB |
+| OTA2 phase margin | in its integrator | 75.8 deg | 80.9 deg | 74.6 deg | 55 deg |
+| start-up from a supply ramp | cycles | 19 | 30 | 20 | 64 |
+| output common-mode error | last 64 cycles | 24.2 mV | 37.4 mV | 35.8 mV | 50 mV |
+| OTA1 outputs with X - Y = +-1.7 V steps from V1's sampled peak | extremes | 0.579..1.074 V | 0.597..1.074 V | 0.579..1.092 V | 0.35..1.25 V (project rows) |
 
 Power at ss_cold and ff_hot is printed by the tone bench beside the row, which is judged at
 tt alone. PSRR is a mismatch figure, run at tt as its row asks.
@@ -55,7 +55,7 @@ drawn and extracted first integrator.
 
 ![One period of the -3 dBFS tone at tt: input, bitstream after a short sinc^2 filter, and the sampled first-integrator output](plots/tone_tt.png)
 
-(`make tone`, commit c590ae1; the filter's first and last few cycles show its own
+(tools/plot_tone.py on the tt tone run of SO-1, as `make tone` draws it; the filter's first and last few cycles show its own
 transient.)
 
 ## Blocks (BL-1 and SW-1, schematic)
@@ -72,5 +72,5 @@ transient.)
 | quantizer | VCMO step at the summer's reset | 0.70 mV | 0.15 mV | 1.60 mV |
 | bias | VCMO, VCMI | 0.800, 0.550 V | 0.800, 0.550 V | 0.800, 0.550 V |
 | bias | power of the bias block | 73 uW | 65 uW | 82 uW |
-| OTA1, largest DAC steps from V1's peak (SW-1) | slewing; step short by; residue after P2 | 6.3 ns; 0.16%; 1.9 mV | 4.4 ns; 0.71%; 1.8 mV | 7.3 ns; 0.14%; 2.0 mV |
-| OTA1 noise, 78 Hz to 20 kHz (SW-1) | input-referred | 8.3e-11 V^2 | - | 9.0e-11 V^2 |
+| OTA1, largest DAC steps from V1's peak (SW-1) | slewing; step short by; residue after P2 | 4.8 ns; 0.11%; 1.8 mV | 0 ns; 0.59%; 1.6 mV | 6.4 ns; 0.15%; 1.9 mV |
+| OTA1 noise, 78 Hz to 20 kHz (SW-1) | input-referred | 8.2e-11 V^2 | - | 8.7e-11 V^2 |

@@ -126,7 +126,10 @@ first integrator with and without the resistors.
   extremes to 0.35..1.25 V; two more (int1_peak, int1_low) hold the tone bench's
   continuous extremes. On this bench the first integrator without the resistors reads
   0.28..1.29 V (tt, ss_cold, ff_hot: 0.291..1.287, 0.278..1.289, 0.320..1.272 V), outside
-  the range; with them 0.54..1.06 V.
+  the range; with them 0.54..1.06 V. With the real bias block and the quantizer's 0.3 ns
+  DAC-select edges on the bench (section "Bias against the OTA") the same comparison reads
+  0.29..1.33 V without the resistors (0.306..1.330, 0.294..1.319, 0.334..1.329 V) and
+  0.58..1.09 V with them (the README's sign-off run).
 
 ## Bias against the OTA (found on reading the change again)
 
