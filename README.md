@@ -37,7 +37,8 @@ Runs named below (the cells' devices are the same in all of them):
   wall (CI runs the same command on every push and prints the same table).
 - **SW-1**: `make sweeps` (signoff sim, one ngspice thread a run) on commit d902aa6.
 - **CPU-1**: the CPU runs of the section "CPU" below, on commit c590ae1.
-- **CI-1**: `.ci/run` on a clean clone, section "CPU" below.
+- **CI-1**: `.ci/run` on a clean clone of commit a10ad32 with an empty HOME, 2026-12-23:
+  green, SIGNOFF OPEN, 636 s wall on 8 cores.
 
 | row | limit | value | corner (worst) | netlist | run |
 |---|---|---|---|---|---|
@@ -135,7 +136,7 @@ CI at 30 minutes or less on 8 cores.
 | whole modulator, tone bench at tt (289 cycles) | 0.95 s a cycle (273 s) | 1.5 s | CPU-1: `make tone` |
 | whole modulator, tone bench at ss_cold (289 cycles) | 1.03 s a cycle (298 s) | 1.5 s | CPU-1: `signoff sim signoff/hosta.toml tone --corner ss_cold` |
 | `signoff run signoff/hosta.toml`, 8 cores | 617 s | - | SO-1 |
-| CI on a clean clone (`.ci/run`), 8 cores | 600 s (10.0 min) | 30 min | CI-1 |
+| CI on a clean clone (`.ci/run`), 8 cores | 636 s (10.6 min) | 30 min | CI-1 |
 
 CPU-1: commit c590ae1, 2026-12-23 (the bias block's sizes changed since, not its device
 count), one ngspice thread each, timed with /usr/bin/time around
