@@ -5,6 +5,8 @@ $SIGNOFF_XIN, and prints
 
     density_error_pct   100 |2 d - 1 - xin|, d = mean of the bits (0/1) over the 256 cycles
                         after 32 (Y read a quarter period after each P1D fall)
+    dc_offset_mv        the loop's input-referred DC error in mV, from the same bits and the
+                        sampled V1 (tools/measure.py dc_offset_mv; no row reads it)
 
 Run by signoff from the project root (post = "python3 benches/dc_post.py"); exits non-zero
 with a message when SIGNOFF_XIN is absent or not a number, or the file is missing, garbled
@@ -17,6 +19,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
                                 "tools"))
 import measure as m  # noqa: E402
 
+K1 = 0.2
 COLUMNS = ("time", "p1d", "inp", "inn", "v1p", "v1n", "v2p", "v2n", "yout", "vdd_i", "vdd")
 
 
@@ -30,7 +33,9 @@ def xin_from_env():
 def figures(path, xin):
     rec = m.read_wrdata(path, COLUMNS)
     s = m.sample_cycles(rec)
-    return [("density_error_pct", m.density_error_pct(s["bits"], xin))]
+    y = (2 * s["bits"] - 1) * m.VREF_V
+    return [("density_error_pct", m.density_error_pct(s["bits"], xin)),
+            ("dc_offset_mv", m.dc_offset_mv(s["x"], y, s["v1"], K1))]
 
 
 def main():

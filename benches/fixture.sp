@@ -5,13 +5,17 @@
 .param tclk = {1/5.12e6}
 * Supply wiring: 1 ohm from the bench source to the pin.
 RVDD vdds vdd 1
-* Reference 1.40 / 0.40 V through 10 ohm each.
-VRP vrps 0 1.4
+* Reference 1.40 / 0.40 V through 10 ohm each, and the bias, 10 uA from the supply into
+* IBIAS with 10 Mohm beside the source. The decks steady them from t = 0 (ramp_on = 0); a
+* start-up deck sets ramp_on = 1 to ramp them from 0 V over ramp_time after ref_delay.
+.param ramp_on = 0
+.param ramp_time = 1n
+.param ref_delay = 0
+VRP vrps 0 pwl(0 {1.4*(1-ramp_on)} {ref_delay+1p} {1.4*(1-ramp_on)} {ref_delay+ramp_time} 1.4)
 RRP vrps vrefp 10
-VRN vrns 0 0.4
+VRN vrns 0 pwl(0 {0.4*(1-ramp_on)} {ref_delay+1p} {0.4*(1-ramp_on)} {ref_delay+ramp_time} 0.4)
 RRN vrns vrefn 10
-* Bias: 10 uA from the supply into IBIAS, 10 Mohm beside the source.
-IB vdds ibias 10u
+IB vdds ibias pwl(0 {10u*(1-ramp_on)} {ref_delay+1p} {10u*(1-ramp_on)} {ref_delay+ramp_time} 10u)
 RIB vdds ibias 10Meg
 * Clock: 50 ohm source, 0.2 ns edges, 50% duty, 5.12 MHz; high for the first half cycle.
 VCLK clks 0 pulse({vdd} 0 {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})

@@ -9,7 +9,8 @@ after 32 (one period of the 20 kHz tone at 5.12 MHz; sampling in tools/measure.p
     int1_rms_v      rms of the sampled V1, V
     int1_peak_v     highest continuous value of V1P or V1N over the window, V
     int1_low_v      lowest continuous value of V1P or V1N over the window, V
-    power_mw        mean(vdd) (mean(vdd_i) + 10 uA), time-weighted means over the window, mW
+    power_mw        mean(vdd) mean(vdd_i), time-weighted means over the window, mW (the bias
+                    current source hangs from the same supply source)
 
 Run by signoff from the project root (post = "python3 benches/tone_post.py"); exits
 non-zero with a message when the file is missing, garbled or too short.
@@ -38,7 +39,7 @@ def figures(path):
             ("int1_rms_v", m.rms_v(s["v1"])),
             ("int1_peak_v", m.peak_v(v1p, v1n)),
             ("int1_low_v", m.low_v(v1p, v1n)),
-            ("power_mw", m.power_mw(vdd, idd, m.IBIAS_A))]
+            ("power_mw", m.power_mw(vdd, idd))]
 
 
 def main():

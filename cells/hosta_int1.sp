@@ -39,7 +39,7 @@
 *   0.29 / 0.40 kohm at tt / ss_cold), half the charge to inject.
 .include hosta_ota.sp
 .subckt hosta_int1 VDD VSS INP INN VREFP VREFN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
-+ DP DPB DN DNB V1P V1N VBP VCP VCN VBN
++ DP DPB DN DNB V1P V1N V2P V2N VBP VCP VCN VBN
 
 * OTA1: GP (P-side virtual ground, Ci1P to V1P) on the inverting input.
 XOTA VDD VSS GN GP V1P V1N VBP VCP VCN VBN VCMO P1 P1B P2 P2B hosta_ota
@@ -137,6 +137,33 @@ XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64
 XRDP BPR BP VSS sky130_fd_pr__res_high_po W=2 L=61.3
 XRDN BNR BN VSS sky130_fd_pr__res_high_po W=2 L=61.3
 
+* Resonator: NTF zero pair, V1[n+1] -= g1 V2[n] with g1 = g/k2 (architecture, "Loop").
+* g1 Ci1 is 2.5 fF, too small for a MIM unit, so a charge-sharing T-network makes it. RIN
+* samples V2 of the other side in P1D (cross-coupled for the negative sign) and steps to
+* VCMO in P2; the middle node, reset to VCMI in P1, shares that charge with 0.55 pF, and ROUT
+* passes Cin Cout / (Cin + Cout + Cm) = 40 x 40 / 632 = 2.53 fF of it into Cs1's top plate,
+* which P2 dumps into the virtual ground. g = 2.6e-4 (model/loop.py G_BUILT).
+XRINP RMP RFP sky130_fd_pr__cap_mim_m3_1 W=4.47 L=4.47
+XRMP RMP VCMI sky130_fd_pr__cap_mim_m3_1 W=16.61 L=16.61
+XROUTP TP RMP sky130_fd_pr__cap_mim_m3_1 W=4.47 L=4.47
+XRINN RMN RFN sky130_fd_pr__cap_mim_m3_1 W=4.47 L=4.47
+XRMN RMN VCMI sky130_fd_pr__cap_mim_m3_1 W=16.61 L=16.61
+XROUTN TN RMN sky130_fd_pr__cap_mim_m3_1 W=4.47 L=4.47
+* Sample V2 and step to VCMO (tg4 of the on-resistance table: 40 fF settles in under 1 ns)
+XSRFPN RFP P1D V2N VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRFPP RFP P1DB V2N VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSRFNN RFN P1D V2P VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRFNP RFN P1DB V2P VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSRCPN RFP P2 VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRCPP RFP P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSRCNN RFN P2 VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRCNP RFN P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Reset the middle nodes to VCMI
+XSRMPN RMP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRMPP RMP P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSRMNN RMN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRMNP RMN P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * Estimated wire loads (undrawn): 10 fF on each local net; bottom-plate parasitics of 10%
 * of each MIM: Cs1 100 fF on BP/BN, Ci1 500 fF on V1P/V1N.
 CWBP BP VSS 10f
@@ -147,6 +174,10 @@ CWTP TP VSS 10f
 CWTN TN VSS 10f
 CWGP GP VSS 10f
 CWGN GN VSS 10f
+CWRMP RMP VSS 10f
+CWRMN RMN VSS 10f
+CWRFP RFP VSS 10f
+CWRFN RFN VSS 10f
 CBPCSP BP VSS 100f
 CBPCSN BN VSS 100f
 CBPCIP V1P VSS 500f

@@ -23,12 +23,12 @@
 * tg4 of the on-resistance table (build/gmid/ron_<corner>.csv, tools/ron.py): 2.5 kohm at
 * 0.8 V (V1's common mode) at ss_cold, worst 3.4 kohm at 0.85 V, so R Cs2 = 0.85 ns at
 * worst (architecture: 2 ns); 0.40 kohm at 0.55 V for the top-plate switches.
-.include hosta_ota.sp
+.include hosta_ota2.sp
 .subckt hosta_int2 VDD VSS V1P V1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
 + V2P V2N VBP VCP VCN VBN
 
 * OTA2: GP (P-side virtual ground, Ci2P to V2P) on the inverting input.
-XOTA VDD VSS GN GP V2P V2N VBP VCP VCN VBN VCMO P1 P1B P2 P2B hosta_ota
+XOTA VDD VSS GN GP V2P V2N VBP VCP VCN VBN VCMO P1 P1B P2 P2B hosta_ota2
 
 * Sampling capacitors Cs2, top plate on the OTA side.
 XCS2P1 TP BP sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03

@@ -36,7 +36,7 @@ XCLK VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PC hosta_clkgen
 
 * First integrator: Cs1 samples X in P1, takes the DAC level (DP/DN) in P2.
 XINT1 VDD VSS INP INN VREFP VREFN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
-+ DP DPB DN DNB V1P V1N VBP VCP VCN VBN hosta_int1
++ DP DPB DN DNB V1P V1N V2P V2N VBP VCP VCN VBN hosta_int1
 
 * Second integrator: Cs2 samples V1 in P1, dumps into Ci2 in P2.
 XINT2 VDD VSS V1P V1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB

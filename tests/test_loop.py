@@ -97,3 +97,42 @@ def test_r11_density_window_error_under_1p2_pct(xin):
             assert e == pytest.approx(100 * abs(dv1) / (loop.K1 * 256), abs=1e-9)
             worst = max(worst, e)
     assert 0 < worst < 1.2
+
+
+# ---- resonator: the worst tone of the band (design review R12) --------------------------
+
+@pytest.fixture(scope="module")
+def sweeps():
+    print("tone sweep, 11 tones x 2 phases x 2^16 samples, g = 0 and the built g",
+          file=sys.stderr)
+    return {g: loop.tone_sweep(A_3DBFS, g=g) for g in (0.0, loop.G_BUILT)}
+
+
+def test_resonator_g_of_the_built_capacitors():
+    assert 2e-4 <= loop.G_BUILT <= 3e-4
+
+
+def test_plain_mod2_worst_tone_under_80_db(sweeps):
+    worst = min(sweeps[0.0], key=lambda r: r[2])
+    assert worst[2] < 80
+    assert 5.5e3 < worst[0] < 6.6e3  # third harmonic at the band edge
+    assert worst[3] is not None and worst[3] > -82
+
+
+def test_built_resonator_worst_tone_at_82_db_or_more(sweeps):
+    assert min(r[2] for r in sweeps[loop.G_BUILT]) >= 82
+    assert np.median([r[2] for r in sweeps[loop.G_BUILT]]) > np.median(
+        [r[2] for r in sweeps[0.0]])
+
+
+def test_resonator_sign_matters():
+    # the wrong sign moves the zeros off the unit circle: the worst tone drops
+    tones = (6.25e3, 6.5e3)
+    right = min(r[2] for r in loop.tone_sweep(A_3DBFS, g=loop.G_BUILT, tones_hz=tones))
+    wrong = min(r[2] for r in loop.tone_sweep(A_3DBFS, g=-loop.G_BUILT, tones_hz=tones))
+    assert wrong < right - 2
+
+
+def test_resonator_leaves_dc_density():
+    y = loop.loop(np.full(20000, 0.3), g=loop.G_BUILT)[0]
+    assert np.mean(y[1000:]) == pytest.approx(0.3, abs=0.01)

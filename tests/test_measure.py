@@ -182,12 +182,12 @@ def test_density_bad():
 
 
 def test_power():
-    assert m.power_mw(1.8, 0.4e-3, 10e-6) == pytest.approx(0.738)
-    assert m.power_mw(1.62, 1e-3) == pytest.approx(1.62 * 1.01)
+    assert m.power_mw(1.8, 0.41e-3) == pytest.approx(0.738)
+    assert m.power_mw(1.62, 1e-3) == pytest.approx(1.62)
+    assert m.power_mw(1.98, 2e-3) == pytest.approx(2 * m.power_mw(1.98, 1e-3))
     with pytest.raises(m.MeasureError, match="negative"):
-        m.power_mw(1.8, -0.4e-3, 10e-6)
-    for bad in ((0, 1e-3, 1e-5), (-1.8, 1e-3, 1e-5), (1.8, 1e-3, -1e-5), (None, 1e-3, 1e-5),
-                (1.8, "x", 1e-5), (1.8, float("nan"), 1e-5)):
+        m.power_mw(1.8, -0.4e-3)
+    for bad in ((0, 1e-3), (-1.8, 1e-3), (None, 1e-3), (1.8, "x"), (1.8, float("nan"))):
         with pytest.raises(m.MeasureError):
             m.power_mw(*bad)
 
@@ -368,3 +368,85 @@ def test_sample_cycles_too_few():
         m.sample_cycles({"time": t, "p1d": p})
     with pytest.raises(m.MeasureError, match="no clock"):
         m.sample_cycles({"time": t, "p1d": np.zeros(t.size), "vdd": np.full(t.size, 1.8)})
+
+
+# ---- spectrum ----------------------------------------------------------------------
+
+def _noisy_tone(n, b, amplitude, sigma, seed=5):
+    k = np.arange(n)
+    rng = np.random.default_rng(seed)
+    return amplitude * np.sin(2 * math.pi * b * k / n + 0.3) + sigma * rng.standard_normal(n)
+
+
+def test_sndr_of_a_tone_in_white_noise():
+    # in-band noise of white noise: sigma^2 (band - 6) / (N/2) of its power
+    n, b, band = 8192, 41, 512
+    for amplitude in (1.0, -1.0):
+        y = _noisy_tone(n, b, amplitude, 1e-3)
+        expected = 10 * math.log10(0.5 / (1e-6 * (band - 6 - 7) / (n / 2)))
+        assert m.sndr_db(y, b, band) == pytest.approx(expected, abs=0.3)
+    # twice the noise power costs 3 dB
+    assert (m.sndr_db(_noisy_tone(n, b, 1.0, 1e-3), b, band)
+            - m.sndr_db(_noisy_tone(n, b, 1.0, math.sqrt(2) * 1e-3), b, band)
+            == pytest.approx(3.0, abs=0.3))
+
+
+def test_harmonic_dbc_known_and_out_of_band():
+    n, b, band = 8192, 41, 512
+    k = np.arange(n)
+    y = np.sin(2 * math.pi * b * k / n) + 1e-3 * np.sin(2 * math.pi * 3 * b * k / n)
+    assert m.harmonic_dbc(y, b, band, 3) == pytest.approx(-60.0, abs=0.05)
+    assert m.harmonic_dbc(y, b, band, 2) < -200
+    assert m.harmonic_dbc(y, 201, band, 3) is None
+    assert m.sndr_db(y, b, band) == pytest.approx(60.0, abs=0.05)
+    # Hann: the tone in three bins, so bin 5 of 4096 keeps its third harmonic in 16 bins
+    k = np.arange(4096)
+    y = np.sin(2 * math.pi * 5 * k / 4096 + 1) - 1e-4 * np.sin(2 * math.pi * 15 * k / 4096)
+    assert m.harmonic_dbc(y, 5, 16, 3, "hann") == pytest.approx(-80.0, abs=0.05)
+    assert m.sndr_db(y, 5, 16, "hann") == pytest.approx(80.0, abs=0.05)
+    with pytest.raises(m.MeasureError, match="signal bin"):
+        m.sndr_db(y, 5, 16)
+    with pytest.raises(m.MeasureError, match="window"):
+        m.sndr_db(y, 5, 16, "flat")
+
+
+def test_spectrum_bad_input():
+    y = _noisy_tone(4096, 41, 1.0, 1e-3)
+    for bad in ((y, 2, 256), (y, 300, 256), (y, 41, 4096), (y[:10], 41, 256),
+                (np.where(np.arange(4096) == 7, np.nan, y), 41, 256), ("abc", 41, 256),
+                (None, 41, 256)):
+        with pytest.raises(m.MeasureError):
+            m.sndr_db(*bad)
+    with pytest.raises(m.MeasureError):
+        m.harmonic_dbc(y, 41, 256, 1)
+    with pytest.raises(m.MeasureError, match="no tone"):
+        m.sndr_db(np.zeros(4096), 41, 256)
+
+
+def test_dc_offset_of_the_ideal_loop_and_a_known_offset():
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    x = np.full(257, 0.25)
+    for offset in (0.0, 2e-3, -3e-3):
+        # the offset enters the integrator only, as an OTA1 offset would
+        y = np.empty(x.size)
+        v1 = np.empty(x.size)
+        s1 = s2 = 0.0
+        for i in range(x.size):
+            v1[i] = s1
+            y[i] = 1.0 if x[i] + 10 * s1 + 10 * s2 > 0 else -1.0
+            s1, s2 = s1 + 0.2 * (x[i] - y[i] + offset), s2 + 0.5 * s1
+        assert m.dc_offset_mv(x, y, v1, 0.2) == pytest.approx(1e3 * offset, abs=1e-9)
+    # the window alone: the ideal loop reads zero where the density reads up to 1.2%
+    y, v1, _ = loop.loop(x[:200])
+    assert m.dc_offset_mv(x[:200], y, v1, 0.2) == pytest.approx(0.0, abs=1e-9)
+    assert m.density_error_pct((y[:199] > 0).astype(float), 0.25) > 0.1
+    assert abs(m.dc_offset_mv(x[:200], y, v1, 0.4)) > 1
+
+
+def test_dc_offset_bad_input():
+    good = np.zeros(16)
+    for bad in ((good, good, good[:8], 0.2), (good, good, good, 0), (None, good, good, 0.2),
+                (good, np.full(16, np.nan), good, 0.2), (good, good, good, "k")):
+        with pytest.raises(m.MeasureError):
+            m.dc_offset_mv(*bad)

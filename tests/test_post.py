@@ -1,6 +1,7 @@
 """The post scripts on the synthetic waveform files of tests/cases (make_cases.py), with the
 answers that the generator knows; a garbled, a cut and a short file must fail."""
 import json
+import math
 import os
 import subprocess
 import sys
@@ -58,7 +59,9 @@ def test_no_dir_or_no_file(tmp_path):
 def test_dc(xin, want):
     rc, out, err = run("dc_post.py", os.path.join(CASES, "dc_ok"), SIGNOFF_XIN=xin)
     assert rc == 0, err
-    assert out == {"density_error_pct": pytest.approx(want)}
+    assert set(out) == {"density_error_pct", "dc_offset_mv"}
+    assert out["density_error_pct"] == pytest.approx(want)
+    assert math.isfinite(out["dc_offset_mv"])
 
 
 def test_dc_expected_matches_generator():

@@ -15,7 +15,6 @@ import os
 import numpy as np
 
 VREF_V = 1.0          # VREFP - VREFN: full scale
-IBIAS_A = 10e-6       # bench bias current into the IBIAS pin
 SKIP = 32             # settling cycles before the window
 WINDOW = 256          # cycles in the window: one period of 20 kHz at 5.12 MHz
 V_BEFORE_S = 1e-9     # V1 and the common modes are sampled 1 ns before the P1D fall
@@ -168,20 +167,36 @@ def density_error_pct(bits, xin):
     return 100.0 * abs(2 * d - 1 - x)
 
 
-def power_mw(vdd, mean_i_vdd, ibias=IBIAS_A):
-    """Modulator power P = vdd (mean I(VDD) + IBIAS), in mW (vdd in V, currents in A,
-    I(VDD) the current delivered by the supply, positive)."""
+def dc_offset_mv(x_samples, y_samples, v1_samples, k1):
+    """Input-referred DC error of the loop over the record, in mV.
+
+    The first integrator sums V1[N-1] - V1[0] = k1 sum_{n<N-1} (X[n] - Y[n] + e), so
+    e = (V1[N-1] - V1[0]) / (k1 (N - 1)) - mean(X - Y) over the first N - 1 cycles: the
+    circuit's own offset, free of the window's error. X, Y and V1 in volts."""
+    x = _vec(x_samples, "x_samples", 8)
+    y = _vec(y_samples, "y_samples", 8)
+    v1 = _vec(v1_samples, "v1_samples", 8)
+    if not x.size == y.size == v1.size:
+        raise MeasureError(f"x, y and v1 differ in length ({x.size}, {y.size}, {v1.size})")
+    k = _num(k1, "k1")
+    if k <= 0:
+        raise MeasureError(f"k1 = {k} must be positive")
+    n = x.size - 1
+    return 1e3 * ((v1[n] - v1[0]) / (k * n) - float(np.mean(x[:n] - y[:n])))
+
+
+def power_mw(vdd, mean_i_vdd):
+    """Modulator power P = vdd mean I(VDD), in mW (vdd in V, I(VDD) in A, the current
+    delivered by the supply, positive). The bench's bias current hangs from the same
+    supply source, so I(VDD) already holds it."""
     v = _num(vdd, "vdd")
     i = _num(mean_i_vdd, "mean_i_vdd")
-    ib = _num(ibias, "ibias")
     if v <= 0:
         raise MeasureError(f"vdd = {v} V must be positive")
     if i < 0:
         raise MeasureError(f"mean supply current {i} A is negative: the supply takes current "
                            "(swapped sign of the current column?)")
-    if ib < 0:
-        raise MeasureError(f"ibias = {ib} A is negative")
-    return v * (i + ib) * 1e3
+    return v * i * 1e3
 
 
 def time_mean(t, v, t0, t1):
@@ -201,6 +216,68 @@ def time_mean(t, v, t0, t1):
     ts = np.concatenate([[a], tt[inside], [b]])
     vs = np.concatenate([[np.interp(a, tt, vv)], vv[inside], [np.interp(b, tt, vv)]])
     return float(np.sum((vs[1:] + vs[:-1]) * np.diff(ts)) / 2 / (b - a))
+
+
+# ---- spectrum ----------------------------------------------------------------------------
+
+def blackman_harris(n_samples):
+    """Four-term Blackman-Harris window, w[k] = sum_j (-1)^j a_j cos(2 pi j k / N)."""
+    k = np.arange(n_samples)
+    a = (0.35875, 0.48829, 0.14128, 0.01168)
+    return sum((-1) ** j * a[j] * np.cos(2 * math.pi * j * k / n_samples) for j in range(4))
+
+
+# Window and the bins each side of a coherent tone that its main lobe fills. Hann keeps a
+# coherent tone in three bins, so a short record can hold a tone and its third harmonic.
+WINDOWS = {"blackman-harris": (blackman_harris, 3), "hann": (hann_weights, 1)}
+
+
+def _band_power(samples, signal_bin, band_bins, window):
+    if window not in WINDOWS:
+        raise MeasureError(f"unknown window {window!r}")
+    weights, h = WINDOWS[window]
+    y = _vec(samples, "samples", 64)
+    n = y.size
+    b = int(_num(signal_bin, "signal_bin"))
+    top = int(_num(band_bins, "band_bins"))
+    if not h < top <= n // 2:
+        raise MeasureError(f"band of {top} bins does not fit a record of {n}")
+    if not 2 * h < b <= top - h:
+        raise MeasureError(f"signal bin {b} is not inside the band (bins {2 * h + 1} .. {top - h})")
+    power = np.abs(np.fft.rfft(y * weights(n))) ** 2
+    return power, b, top, h
+
+
+def sndr_db(samples, signal_bin, band_bins, window="blackman-harris"):
+    """SNDR of a record with a coherent tone in bin signal_bin, in dB.
+
+    P = |FFT(w y)|^2 with the window w; the signal is the bins b +- h of its main lobe
+    (h = 3 for Blackman-Harris, 1 for Hann), the noise and distortion every other bin from
+    2 h + 1 (past the window's DC lobe) up to band_bins: SNDR = 10 log10(P_signal / P_rest)."""
+    power, b, top, h = _band_power(samples, signal_bin, band_bins, window)
+    band = power[2 * h + 1:top + 1].sum()
+    signal = power[b - h:b + h + 1].sum()
+    rest = band - signal
+    if signal <= 0:
+        raise MeasureError("no tone in the signal bin")
+    if rest <= 0:
+        return float("inf")
+    return 10 * math.log10(signal / rest)
+
+
+def harmonic_dbc(samples, signal_bin, band_bins, order, window="blackman-harris"):
+    """Power of harmonic order k (bins k b +- h) against the tone, in dBc; None where the
+    harmonic falls out of band."""
+    power, b, top, h = _band_power(samples, signal_bin, band_bins, window)
+    k = int(_num(order, "order"))
+    if k < 2:
+        raise MeasureError(f"harmonic order {k} must be 2 or more")
+    if k * b + h > top:
+        return None
+    signal = power[b - h:b + h + 1].sum()
+    if signal <= 0:
+        raise MeasureError("no tone in the signal bin")
+    return 10 * math.log10(power[k * b - h:k * b + h + 1].sum() / signal)
 
 
 # ---- start-up ----------------------------------------------------------------------------

@@ -21,8 +21,9 @@ File written (build/ is never committed):
       vch_v       channel voltage
       ron_ohm     on-resistance
 
-and a paragraph in build/gmid/README.txt: each gate's resistance at 0.4, 0.55, 0.8, 0.9 and
-1.4 V (VREFN, VCMI, VCMO, the input CM, VREFP) and its worst over the sweep. A failed
+and a paragraph in build/gmid/README.txt: each gate's resistance at 0.4, 0.55, 0.7, 0.8, 0.9,
+1.1 and 1.4 V (VREFN, VCMI, the CMFB node, VCMO, the input CM, the top of the OTA output
+swing, VREFP) and its worst over the sweep. A failed
 simulation, a zero or missing current or a garbled data file makes the tool exit non-zero.
 """
 import os
@@ -34,13 +35,14 @@ import gmid  # noqa: E402  (shares the header, the deck runner and the MOS line)
 # name: (nfet W, nfet L, pfet W, pfet L) in um, as the cells draw them
 TGS = {
     "tg1": (1.0, 0.15, 2.0, 0.35),    # summer: Cx switches (hosta_quant)
+    "tgc": (1.0, 0.15, 1.0, 0.35),    # OTA CMFB switches, 0.7 .. 1.1 V (hosta_ota, hosta_ota2)
     "tg2": (2.0, 0.15, 4.0, 0.35),    # summer: C1, C2 and reset switches (hosta_quant)
     "tg4": (4.0, 0.15, 8.0, 0.35),    # integrator 2, P1 top plates of integrator 1
     "tg8": (8.0, 0.15, 16.0, 0.35),   # integrator 1 bottom-plate, DAC and P2 switches
 }
 DV = 1e-3
 VSTEP = 0.05
-MARKS = (0.4, 0.55, 0.8, 0.9, 1.4)
+MARKS = (0.4, 0.55, 0.7, 0.8, 0.9, 1.1, 1.4)
 
 
 def ron(current_a):
@@ -105,7 +107,7 @@ def note():
             parts.append(f"{c} {k}: {'/'.join(at)} kohm, worst {float(worst['ron_ohm']) / 1e3:.2f}"
                          f" kohm at {float(worst['vch_v']):.2f} V")
     text = ("On-resistance (tools/ron.py, build/gmid/ron_<corner>.csv; lvt TGs, nfet W/L + "
-            "pfet W/L: tg1 1/0.15 + 2/0.35, tg2 2/0.15 + 4/0.35, tg4 4/0.15 + 8/0.35, tg8 8/0.15 + 16/0.35), at "
+            "pfet W/L: tg1 1/0.15 + 2/0.35, tgc 1/0.15 + 1/0.35, tg2 2/0.15 + 4/0.35, tg4 4/0.15 + 8/0.35, tg8 8/0.15 + 16/0.35), at "
             + "/".join(f"{v:g}" for v in MARKS) + " V: " + "; ".join(parts) + ".\n")
     gmid.put_note("On-resistance (tools", text)
 

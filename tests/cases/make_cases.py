@@ -142,7 +142,7 @@ def tone_case():
             "int1_rms_v": float(np.sqrt(np.mean(v1w ** 2))),
             "int1_peak_v": 1.31, "int1_low_v": 0.29,
             # time-weighted: 0.3 mA + 0.2 mA x (T/2)/T; a plain row mean would take 3/5
-            "power_mw": VDD * (0.3e-3 + 0.1e-3 + 10e-6) * 1e3,
+            "power_mw": VDD * (0.3e-3 + 0.1e-3) * 1e3,
             "gain_error_db_max": 0.03,
             "x": [float(v) for v in x[w]], "y": [float(v) for v in y[w]],
         }}

@@ -1,0 +1,18 @@
+Hosta long: a long record of the whole modulator on a tone with its harmonics in band
+* -3 dBFS at 6.25 kHz (bin 5 of 4096 cycles, so the third harmonic falls in band), 32
+* settling cycles, then 4096 analysed by benches/long_post.py beside the ideal loop fed the
+* sampled input. About 70 minutes on one thread: `make long-record`, never CI.
+.include fixture.sp
+VDD vdds 0 {vdd}
+VINP inps 0 sin(0.9 0.35355 6.25k 0 0 0)
+VINN inns 0 sin(0.9 -0.35355 6.25k 0 0 0)
+.control
+set num_threads=1
+save v(xmod.p1d) v(inp) v(inn) v(v1p) v(v1n) v(yout) v(vdd)
+tran 1n 806.25u
+let p1d = v(xmod.p1d)
+set wr_singlescale
+set wr_vecnames
+wrdata long.dat p1d inp inn v1p v1n yout vdd
+.endc
+.end
