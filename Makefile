@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hosta.toml
 
-.PHONY: all deps tables test tone signoff blocks sweeps clean
+.PHONY: all deps tables layout test tone signoff blocks sweeps crossings long-record startup-late mismatch mismatch-dc clean
 
-all: deps tables
+all: deps tables layout
 
 # Python packages the project imports (measurement code, model, plots, tests).
 deps:
@@ -19,6 +19,11 @@ tables:
 	$(PYTHON) tools/gmid.py
 	$(PYTHON) tools/delay.py
 	$(PYTHON) tools/ron.py
+
+# The first integrator's drawing (build/gds/hosta_int1.gds) and its plot
+# (build/plots/hosta_int1_layout.png).
+layout: deps
+	$(PYTHON) layout/hosta_int1.py
 
 # Unit tests of the measurement code, the post scripts and the ideal loop.
 test: deps
@@ -38,6 +43,7 @@ tone: deps
 
 # The whole sign-off, as CI runs it.
 signoff: all
+	$(SIGNOFF) run signoff/int1.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # Each block's own decks through signoff sim, at the three corners (no row reads them; their
@@ -65,6 +71,45 @@ sweeps: deps
 	  cat $$o/spec/$$b/$$c/run.log $$o/spec/$$b/$$c/post.log 2>/dev/null | grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' > $$o.fig || { status=1; echo "status = failed (no figure printed)" >> build/sweeps.txt; }; \
 	  cat $$o.fig >> build/sweeps.txt; \
 	done; cat build/sweeps.txt; exit $$status
+
+# Record runs through signoff sim, never CI: each run's output goes to build/<target>/, its
+# figures and its verdict to build/<target>.txt. A run that fails or prints no figure is
+# recorded so, and the target then fails after the rest have run.
+define record
+	@mkdir -p build/$(1); rm -f build/$(1).txt; status=0; \
+	for s in $(2); do \
+	  b=$${s%%:*}; c=$${s##*:}; o=build/$(1)/$${b}_$$c; \
+	  echo "== $$b $$c ($(3) $(4))" >> build/$(1).txt; \
+	  $(SIGNOFF) sim $(3) $$b --corner $$c --out $$o $(4) > $$o.txt 2>&1 || { status=1; echo "status = failed (signoff sim exit, see $$o.txt)" >> build/$(1).txt; }; \
+	  find $$o -name run.log -o -name post.log | sort | xargs grep -H -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' > $$o.fig 2>/dev/null || { status=1; echo "status = failed (no figure printed)" >> build/$(1).txt; }; \
+	  cat $$o.fig >> build/$(1).txt; grep -E 'FAIL|PASS|fail|pass' $$o.txt >> build/$(1).txt || true; \
+	done; cat build/$(1).txt; exit $$status
+endef
+
+# Each block's shortest bench at the crossings of the specification's ranges that the three
+# sign-off corners do not reach (corners in sweeps/crossings.toml).
+CROSS_BENCHES := clkgen bias quant ota1 ota2 ota1_step int1_transfer
+CROSS_CORNERS := ss_cold_lowrc ff_hot_lowv_highrc ff_hot_lowv_lowrc
+crossings: deps
+	$(call record,crossings,$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(b):$(c))),sweeps/crossings.toml,)
+
+# The long record at tt (4128 cycles, -3 dBFS at 6.25 kHz, third harmonic in band) beside
+# the ideal loop fed the same sampled input: about 70 minutes on one thread.
+long-record: deps
+	$(call record,long,long:tt,$(CONFIG),)
+
+# Start-up with the reference and the bias current 3 us after the supply.
+startup-late: deps
+	$(call record,startup_late,startup:tt startup:ss_cold startup:ff_hot,$(CONFIG),--at ref_delay=3e-6)
+
+# Mismatch records (design review R19): the quantizer's offset and hysteresis from an up and
+# down ramp, and OTA1's input-referred offset, on 30 fixed-seed samples.
+mismatch: deps
+	$(call record,mismatch,quant_ramp:tt quant_ramp:ss_cold ota1_offset:tt,$(CONFIG),--samples 30 -j 2)
+
+# The whole modulator's DC error at xin = 0 over ten fixed-seed mismatch samples at tt.
+mismatch-dc: deps
+	$(call record,mismatch_dc,dc:tt,$(CONFIG),--samples 10 --at xin=0)
 
 clean:
 	rm -rf build

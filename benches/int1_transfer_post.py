@@ -12,52 +12,70 @@ import measure as m  # noqa: E402
 PRIMING = 24          # cycles before the first group
 POINTS = 44           # eleven groups of four cycles
 FULL_STEP_V = 1.7     # the largest X - Y at -3 dBFS, the departure's scale
-COLUMNS = ["time", "v1p", "v1n", "v2p", "v2n", "p1d", "dp", "dn", "inp", "inn", "vrefp",
-           "vrefn", "vdd"]
+TONE_V = 0.7071       # a -3 dBFS tone's amplitude (full scale 1.0 V)
+COLUMNS = ["time", "v1p", "v1n", "v2p", "v2n", "p1d", "dp", "dn", "inp", "inn", "xps", "xns",
+           "vrefp", "vrefn", "vdd"]
 
 
-def transfer_fit(u, dv1, v1, v2, full_step=FULL_STEP_V):
-    """Fit the change of V1 per cycle against u = X - Y.
+def transfer_fit(x, y, dv1, v1, v2, full_step=FULL_STEP_V):
+    """Fit the change of V1 per cycle against the input X, the DAC level Y and the states.
 
-    The line is dV1 = c0 + k1 u + b1 V1 + b2 V2: the state terms carry the integrator's
-    finite-gain leakage and the resonator's feedback, both linear in the loop, and V1 and V2
-    are the states at the start of the cycle. Its departure is the largest residue over the
-    points against k1 full_step, in ppm. The polynomial fit adds u^2 and u^3 to the same
-    terms, and a3 = c3 / k1 (per V^2) is its third-order coefficient, dV1 = k1 (u + a3 u^3).
-    Returns a dict: k1, dev_ppm, a3_per_v2, a2_per_v, residue (per point, V)."""
-    uu = m._vec(u, "u", 8)
-    dv = m._vec(dv1, "dv1", 8)
-    s1 = m._vec(v1, "v1", 8)
-    s2 = m._vec(v2, "v2", 8)
-    if not uu.size == dv.size == s1.size == s2.size:
-        raise m.MeasureError("u, dv1, v1 and v2 differ in length")
-    if np.ptp(uu) < 1.0:
-        raise m.MeasureError(f"u spans {np.ptp(uu):.3g} V: too little for a fit")
+    The linear fit is dV1 = c0 + kx X - ky Y + b1 V1 + b2 V2: the state terms carry the
+    integrator's finite-gain leakage and the resonator's feedback, and kx apart from ky is a
+    gain error of the input path against the DAC, linear in the loop (it moves the
+    modulator's gain, not its harmonics). k1 is the mean of kx and ky. The departure is the
+    largest residue over the points against k1 full_step, in ppm.
+
+    The cubic fit adds X^2, u^2, X^3 and u^3 (u = X - Y) to the same terms, with coefficients
+    k1 (a2x, a2u, a3x, a3u). In band Y follows X and Y^2 = 1, so u^3 reads as -2 X^3 there and
+    the loop sees the cubic a3 = a3x - 2 a3u: its third harmonic at amplitude A is about
+    a3 A^2 / 4 of the fundamental (design notes).
+    Returns a dict: k1, kx, ky, dev_ppm, a3x, a3u, a3 (per V^2), residue (per point, V)."""
+    xx = m._vec(x, "x", 10)
+    yy = m._vec(y, "y", 10)
+    dv = m._vec(dv1, "dv1", 10)
+    s1 = m._vec(v1, "v1", 10)
+    s2 = m._vec(v2, "v2", 10)
+    if not xx.size == yy.size == dv.size == s1.size == s2.size:
+        raise m.MeasureError("x, y, dv1, v1 and v2 differ in length")
+    uu = xx - yy
+    if np.ptp(uu) < 1.0 or np.ptp(yy) < 1.0:
+        raise m.MeasureError(f"X - Y spans {np.ptp(uu):.3g} V and Y {np.ptp(yy):.3g} V: "
+                             "too little for a fit")
     full = m._num(full_step, "full_step")
-    # a state that never moved carries no term (it would repeat the constant)
+    # drop a state that never moved (it would repeat the constant)
     states = [s for s in (s1, s2) if np.ptp(s) > 1e-9]
     one = np.ones_like(uu)
-    line = np.column_stack([one, uu] + states)
-    poly = np.column_stack([one, uu] + states + [uu ** 2, uu ** 3])
-    if np.linalg.matrix_rank(poly) < poly.shape[1]:
-        raise m.MeasureError("the points do not determine the fit (too few distinct u?)")
+    line = np.column_stack([one, xx, yy] + states)
+    cubic = np.column_stack([one, xx, yy] + states + [xx ** 2, uu ** 2, xx ** 3, uu ** 3])
+    if np.linalg.matrix_rank(cubic) < cubic.shape[1]:
+        raise m.MeasureError("the points do not determine the fit (too few distinct X?)")
     c, *_ = np.linalg.lstsq(line, dv, rcond=None)
     residue = dv - line @ c
-    k1 = float(c[1])
-    if k1 <= 0:
-        raise m.MeasureError(f"fitted gain k1 = {k1:.4g}: inverted or stuck integrator")
-    p, *_ = np.linalg.lstsq(poly, dv, rcond=None)
-    return {"k1": k1,
+    kx, ky = float(c[1]), -float(c[2])
+    if kx <= 0 or ky <= 0:
+        raise m.MeasureError(f"fitted gains kx = {kx:.4g}, ky = {ky:.4g}: inverted or stuck "
+                             "integrator")
+    k1 = (kx + ky) / 2
+    p, *_ = np.linalg.lstsq(cubic, dv, rcond=None)
+    k1_cubic = (p[1] - p[2]) / 2
+    a3x, a3u = float(p[-2] / k1_cubic), float(p[-1] / k1_cubic)
+    return {"k1": k1, "kx": kx, "ky": ky,
             "dev_ppm": 1e6 * float(np.max(np.abs(residue))) / (k1 * full),
-            "a3_per_v2": float(p[-1] / p[1]),
-            "a2_per_v": float(p[-2] / p[1]),
+            "a3x": a3x, "a3u": a3u, "a3": a3x - 2 * a3u,
             "residue": residue}
 
 
-def cycle_points(rec, priming=PRIMING, points=POINTS):
-    """Per cycle n of the groups: u = X - Y at the pins, dV1 = V1[n+1] - V1[n], V1[n], V2[n].
+def h3_dbc(a3, amplitude=TONE_V):
+    """Third harmonic of a tone of the given amplitude through X + a3 X^3, in dBc."""
+    return 20 * np.log10(max(abs(a3) * amplitude ** 2 / 4, 1e-15))
 
-    V1, V2 and X are sampled as the tone bench samples them (measure.sample_cycles); Y is
+
+def cycle_points(rec, priming=PRIMING, points=POINTS):
+    """Per cycle n of the groups: u = X - Y, dV1 = V1[n+1] - V1[n], V1[n], V2[n].
+
+    V1 and V2 are sampled as the tone bench samples them (measure.sample_cycles), X at the
+    bench's sources (XPS - XNS) at the P1D fall; Y is
     the DAC select in P2 (DP high: +1, DN high: -1, read a quarter period after the P1D
     fall) times VREFP - VREFN near the end of P2."""
     s = m.sample_cycles(rec, skip=priming, count=points + 1)
@@ -72,8 +90,10 @@ def cycle_points(rec, priming=PRIMING, points=POINTS):
     vref = (m.at_times(rec["time"], rec["vrefp"], tr, "vrefp")
             - m.at_times(rec["time"], rec["vrefn"], tr, "vrefn"))
     y = np.where(dp > half, vref, -vref)
-    return {"u": s["x"][:-1] - y, "dv1": np.diff(s["v1"]), "v1": s["v1"][:-1],
-            "v2": s["v2"][:-1], "x": s["x"][:-1], "y": y}
+    x = (m.at_times(rec["time"], rec["xps"], fall, "xps")
+         - m.at_times(rec["time"], rec["xns"], fall, "xns"))
+    return {"u": x - y, "dv1": np.diff(s["v1"]), "v1": s["v1"][:-1],
+            "v2": s["v2"][:-1], "x": x, "y": y}
 
 
 def main(path=None):
@@ -83,7 +103,7 @@ def main(path=None):
     try:
         rec = m.read_wrdata(path, COLUMNS)
         pts = cycle_points(rec)
-        fit = transfer_fit(pts["u"], pts["dv1"], pts["v1"], pts["v2"])
+        fit = transfer_fit(pts["x"], pts["y"], pts["dv1"], pts["v1"], pts["v2"])
     except m.MeasureError as e:
         print(f"int1_transfer_post: {e}", file=sys.stderr)
         return 1
@@ -93,10 +113,13 @@ def main(path=None):
               f" {pts['v1'][i]:+.4f} {1e6 * fit['residue'][i] / (fit['k1'] * FULL_STEP_V):+8.1f}")
     print(f"# V1 within {pts['v1'].min():+.3f} .. {pts['v1'].max():+.3f} V, V2 within "
           f"{pts['v2'].min():+.3f} .. {pts['v2'].max():+.3f} V")
-    print(f"# a3 = {fit['a3_per_v2']:+.4g} /V^2, a2 = {fit['a2_per_v']:+.4g} /V (signed)")
+    print(f"# kx = {fit['kx']:.6f}, ky = {fit['ky']:.6f} (input path against DAC: "
+          f"{1e6 * (fit['kx'] / fit['ky'] - 1):+.0f} ppm)")
+    print(f"# a3x = {fit['a3x']:+.4g} /V^2, a3u = {fit['a3u']:+.4g} /V^2: in-band cubic "
+          f"{fit['a3']:+.4g} /V^2, third harmonic about {h3_dbc(fit['a3']):.1f} dBc at -3 dBFS")
     print(f"transfer_k1 = {fit['k1']:.6f}")
     print(f"transfer_dev_ppm = {fit['dev_ppm']:.4g}")
-    print(f"transfer_a3_ppm = {1e6 * abs(fit['a3_per_v2']):.4g}")
+    print(f"transfer_cubic_ppm = {1e6 * abs(fit['a3']):.4g}")
     return 0
 
 

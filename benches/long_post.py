@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Post script of the long bench: reads $SIGNOFF_DIR/long.dat (columns time p1d inp inn
 v1p v1n yout vdd), samples 4096 cycles after 32, and prints for the bitstream and for the
-ideal loop (model/loop.py, the built resonator) fed the same sampled input:
+ideal loop (model/loop.py, the built resonator) fed the bench's sine at the same sampling
+instants (the source's own value: the pins carry the switches' kicks, which follow the loop):
 
     sndr_db, h3_dbc              transistors
     ideal_sndr_db, ideal_h3_dbc  the ideal loop
@@ -10,6 +11,8 @@ Hann spectrum (a coherent tone keeps to three bins), tone in bin 5 of 4096, band
 """
 import os
 import sys
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "model")]
@@ -21,14 +24,23 @@ CYCLES = 4096
 SIGNAL_BIN = 5
 WINDOW = "hann"
 BAND_BINS = 16
+TONE_HZ = 6.25e3      # the deck's VINP/VINN: 0.35355 V a side, phase 0
+TONE_V = 0.70711
 
 
 def figures(path):
     rec = m.read_wrdata(path, COLUMNS)
     print(f"long_post: {rec['time'].size} time points read", file=sys.stderr)
-    s = m.sample_cycles(rec, count=CYCLES)
-    y = 2 * s["bits"] - 1
-    ideal = loop.loop(s["x"] / m.VREF_V, g=loop.G_BUILT)[0]
+    # run the ideal loop from the record's first cycle, as the circuit ran, and judge both
+    # over the same window after the settling cycles
+    s = m.sample_cycles(rec, skip=0, count=m.SKIP + CYCLES)
+    y = (2 * s["bits"] - 1)[m.SKIP:]
+    x = TONE_V * np.sin(2 * np.pi * TONE_HZ * s["fall"])
+    ideal = loop.loop(x / m.VREF_V, g=loop.G_BUILT)[0][m.SKIP:]
+    pins = loop.loop(s["x"] / m.VREF_V, g=loop.G_BUILT)[0][m.SKIP:]
+    print(f"# ideal loop fed the pins' samples: SNDR "
+          f"{m.sndr_db(pins, SIGNAL_BIN, BAND_BINS, WINDOW):.2f} dB, H3 "
+          f"{m.harmonic_dbc(pins, SIGNAL_BIN, BAND_BINS, 3, WINDOW):.2f} dBc")
     out = []
     for prefix, bits in (("", y), ("ideal_", ideal)):
         out.append((prefix + "sndr_db", m.sndr_db(bits, SIGNAL_BIN, BAND_BINS, WINDOW)))

@@ -10,13 +10,14 @@ Hosta psrr: OTA1 differential supply rejection at 100 kHz in the first integrato
 * It is set by mismatch (the deck's circuit is symmetric; signoff runs it on fixed-seed
 * mismatch samples), so a symmetric run prints a large number, capped at 200 dB by a
 * 1e-10 floor on |H_vdd|.
-* Steps: 32 clocked cycles settle the CMFB loops; the clock sources are held in P2; each
+* Steps: 64 clocked cycles settle the CMFB loops; the clock sources are held in P2; each
 * CMFB node is tied through 1 GH to the voltage the transient settled across its Castello
 * capacitor; DC-only input loops (ota_dcfix); .op checks OTA1 (output CM within 50 mV of
-* VCMO, every device with |Vds| > Vdsat) and fails without a figure otherwise; then two
+* VCMO, each device's |Vds| from node voltages above its Vdsat) and fails without a figure
+* otherwise; then two
 * .ac runs (supply ripple on the bench source before its 1 ohm; differential reference
 * ripple, +-0.5 on VREFP/VREFN's sources before their 10 ohm).
-* Prints: psrr_db.
+* Prints: psrr_db, op_cm_error_mv (the worse integrator's |output CM - VCMO| at the .op).
 .include ../cells/hosta_int1.sp
 .include ../cells/hosta_int2.sp
 .include ../cells/hosta_bias.sp
@@ -30,22 +31,22 @@ save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.xota.cmc) v(xint2.xota.cmc) v(vdds)
 * The settling transient starts from zero (uic: every capacitor and node at 0 V, the sources
 * at their t = 0 values, P1 and P1D high), not from an operating point: started from one,
 * 2 of 30 mismatch samples of psrr stopped in the first femtoseconds with 'timestep too
-* small' (design notes, "Benches"). The 32 cycles settle the bias, the CM levels and both
-* CMFB loops from there.
-tran 0.5n 6.25u uic
+* small' (design notes, "Benches"). The 64 cycles settle the bias, the CM levels and both
+* CMFB loops from there (the DAC starts at cycle 16).
+tran 0.5n 12.5u uic
 * A transient that stopped early fails the bench.
 let tend = time[length(time) - 1]
-if tend lt 6.24u
+if tend lt 12.49u
   echo "ERROR: psrr: the settling transient did not finish"
   quit 1
 end
 let cs1 = v(xint1.xota.cmc) - (v(v1p) + v(v1n))/2
 let cs2 = v(xint2.xota.cmc) - (v(v2p) + v(v2n))/2
 meas tran vh find v(vdds) at=1n
-meas tran s1p1 find cs1 at=6.1437u
-meas tran s2p1 find cs2 at=6.1437u
-meas tran s1p2 find cs1 at=6.2397u
-meas tran s2p2 find cs2 at=6.2397u
+meas tran s1p1 find cs1 at=12.3937u
+meas tran s2p1 find cs2 at=12.3937u
+meas tran s1p2 find cs1 at=12.4897u
+meas tran s2p2 find cs2 at=12.4897u
 set vh = "$&vh"
 set s1p1 = "$&s1p1"
 set s2p1 = "$&s2p1"
@@ -70,52 +71,55 @@ alter v.xc1.vsh dc = $sh1
 alter v.xc2.vsh dc = $sh2
 save all
 op
-* Operating-point check of OTA1.
 let ocm = (v(v1p) + v(v1n))/2
 let ocmerr = abs(ocm - v(vcmo))
 echo "psrr: P1 $&v(p1) V, P2 $&v(p2) V, DP $&v(dp) V, DN $&v(dn) V, CMFB shifts $sh1 $sh2 V"
 echo "psrr: output CM $&ocm V, VCMO $&v(vcmo) V, V1 $&v(v1p) $&v(v1n) V"
+* Check saturation from node voltages
+* Least |Vds| of each device: the model's Vdsat in the schematic at ss_cold, where the
+* headroom is least, rounded up to 10 mV (tt and ff_hot read up to 0.08 V more). The check
+* reads nets only, which keep their names in the extracted cell; devices do not.
 let bad = 0
-let mg = 0
-let mg = abs(@m.xint1.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XMT  sat margin $&mg V"
+let mg = v(vdd) - v(xint1.xota.tail) - 0.16
+echo "  tail source margin $&mg V"
 let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XM1  sat margin $&mg V"
+foreach s p n
+  let mg = v(xint1.xota.tail) - v(xint1.xota.f$s) - 0.10
+  echo "  input $s margin $&mg V"
+  let bad = bad + (mg lt 0)
+  let mg = v(vdd) - v(xint1.xota.s$s) - 0.16
+  echo "  top source $s margin $&mg V"
+  let bad = bad + (mg lt 0)
+  let mg = v(xint1.xota.s$s) - v(v1$s) - 0.12
+  echo "  PMOS cascode $s margin $&mg V"
+  let bad = bad + (mg lt 0)
+  let mg = v(v1$s) - v(xint1.xota.f$s) - 0.09
+  echo "  NMOS cascode $s margin $&mg V"
+  let bad = bad + (mg lt 0)
+  let mg = v(xint1.xota.f$s) - 0.12
+  echo "  sinks $s margin $&mg V"
+  let bad = bad + (mg lt 0)
+end
+let mg = v(vdd) - v(xint1.xota.rs) - 0.16
+echo "  replica source margin $&mg V"
 let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XM2  sat margin $&mg V"
+let mg = v(xint1.xota.rs) - v(xint1.xota.cmr) - 0.12
+echo "  replica PMOS cascode margin $&mg V"
 let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XM3  sat margin $&mg V"
+let mg = v(xint1.xota.cmr) - v(xint1.xota.rf) - 0.09
+echo "  replica NMOS cascode margin $&mg V"
 let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XM4  sat margin $&mg V"
+let mg = v(xint1.xota.rf) - 0.12
+echo "  replica sinks margin $&mg V"
 let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XM5  sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xint1.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "  XM6  sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  XM7  sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  XM8  sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  XM9  sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  XM10 sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  XM11 sat margin $&mg V"
-let bad = bad + (mg lt 0)
-let mg = abs(@m.xint1.xota.xm12.msky130_fd_pr__nfet_01v8[vds]) - @m.xint1.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]
-echo "  XM12 sat margin $&mg V"
-let bad = bad + (mg lt 0)
+* Output CM of both integrators against VCMO
+let cme1 = abs(v(v1p)/2 + v(v1n)/2 - v(vcmo))*1000
+let cme2 = abs(v(v2p)/2 + v(v2n)/2 - v(vcmo))*1000
+let cmx = cme1
+if cme2 gt cme1
+  let cmx = cme2
+end
+set cm_p2 = "$&cmx"
 if ocmerr gt 0.05
   echo "ERROR: psrr: OTA1 output CM more than 50 mV from VCMO"
   quit 1
@@ -150,5 +154,7 @@ end
 let psrr = db(hin/hv)
 echo "psrr: H_in $&hin, H_vdd $hvdd at 100 kHz"
 echo "psrr_db = $&psrr"
+let cmw = $cm_p2
+echo "op_cm_error_mv = $&cmw"
 .endc
 .end

@@ -122,8 +122,8 @@ XSDNPP BPR DNB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64
 XSDNNN BNR DN VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* DAC series resistors: 10 kohm of res_high_po (W 2 um, L 61.3 um; about 0.33 kohm/um at
-* W 1 um, as hosta_bias's string) between the DAC switches and each bottom plate. Without them
+* DAC series resistors: 10 kohm of res_high_po at the kit's width of 2.85 um (L 87.4 um,
+* the square count of the first 2 x 61.3 um) between the DAC switches and each bottom plate. Without them
 * the DAC step (up to 0.85 V a side) reaches the virtual ground at once through Cs1 and kicks
 * V1 by about 0.85 Cs1/(Cs1 + Ci1 + Cp) before OTA1 can answer: 0.3 V a side; slow DAC gate
 * edges do not limit it (a TG to a fixed level is fully on within 0.1 V of overdrive). With R the step current starts at
@@ -132,10 +132,11 @@ XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64
 * bench (X - Y = +-1.7 V, V1 swung between +0.01 and +0.35 V) then keeps V1P/V1N within
 * 0.58..1.09 V at all three corners (0.29..1.33 V without the resistors), and the unsettled
 * part (0.11 to 0.59% of X - Y, the same for both signs) scales X and Y alike: a linear
-* change of k1 that the loop takes. 15 kohm left 2.8% at ss_cold. Only the DAC path has
-* them: X's sampling in P1D does not pass through them.
-XRDP BPR BP VSS sky130_fd_pr__res_high_po W=2 L=61.3
-XRDN BNR BN VSS sky130_fd_pr__res_high_po W=2 L=61.3
+* change of k1 to first order. 15 kohm left 2.8% at ss_cold. Only the DAC path has
+* them: X's sampling in P1D does not pass through them. The charge-transfer bench
+* (int1_transfer) reads the cubic left by this settling and by OTA1's slewing.
+XRDP BPR BP VSS sky130_fd_pr__res_high_po W=2.85 L=87.4
+XRDN BNR BN VSS sky130_fd_pr__res_high_po W=2.85 L=87.4
 
 * Resonator: NTF zero pair, V1[n+1] -= g1 V2[n] with g1 = g/k2 (architecture, "Loop").
 * g1 Ci1 is 2.5 fF, too small for a MIM unit, so a charge-sharing T-network makes it. RIN
@@ -163,23 +164,4 @@ XSRMPN RMP P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd
 XSRMPP RMP P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSRMNN RMN P1 VCMI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSRMNP RMN P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Estimated wire loads (undrawn): 10 fF on each local net; bottom-plate parasitics of 10%
-* of each MIM: Cs1 100 fF on BP/BN, Ci1 500 fF on V1P/V1N.
-CWBP BP VSS 10f
-CWBN BN VSS 10f
-CWBPR BPR VSS 10f
-CWBNR BNR VSS 10f
-CWTP TP VSS 10f
-CWTN TN VSS 10f
-CWGP GP VSS 10f
-CWGN GN VSS 10f
-CWRMP RMP VSS 10f
-CWRMN RMN VSS 10f
-CWRFP RFP VSS 10f
-CWRFN RFN VSS 10f
-CBPCSP BP VSS 100f
-CBPCSN BN VSS 100f
-CBPCIP V1P VSS 500f
-CBPCIN V1N VSS 500f
 .ends hosta_int1

@@ -135,3 +135,91 @@ state today. "Pending" means the covering part is not built yet and the case sta
        bench reads 0.29..1.33 V (it would fail both rows); with them 0.58..1.09 V. The
        quantizer's block deck prints the DP/DN edges and their gap to P1D per corner; the
        model rule: pending.
+
+Second review: the first circuit as built
+-----------------------------------------
+
+A second review read the landed netlists, benches and measurement code before the corners
+closed and the first integrator was drawn. Its findings and their state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R12
+     - The plain MOD2 loop gives 78.3 to 81 dB at -3 dBFS for tones of 5.5 to 6.6 kHz
+       (its own third harmonic in band), under the 80 dB row with every circuit error off.
+     - blocker
+     - NTF zero pair: a resonator T-network in hosta_int1 (g = 2.60e-4); the SNDR figure is
+       to be the worst over a set of tones.
+     - tests/test_loop.py: the sweep's worst tone 78.8 dB without g, 83.0 dB with the built
+       g. The model bench at every corner: pending with the model.
+   * - R13
+     - The CMFB's regular-Vt switches read 0.5 to 3.8 Mohm at ss_cold and stall the refresh.
+     - major
+     - lvt transmission gates 2/0.15 + 4/0.35 from the on-resistance table (tgc).
+     - startup and cm_error at three corners in CI; op_cm_error on 30 samples at ss_cold.
+   * - R14
+     - The CMFB reference VBN is not the balancing gate voltage and a fifth of each sink is
+       under feedback: 24 to 37 mV of output CM error, 51 to 63 mV with mismatch.
+     - major
+     - A replica-derived reference CMR and half of each sink under feedback.
+     - Project row op_cm_error (psrr deck, 30 samples at ss_cold, at most 50 mV) in CI;
+       schematic runs: 1.4 to 4.4 mV at three corners, at most 4.5 mV over the samples.
+   * - R15
+     - The AC benches probe device internals and hierarchical names, voided on an
+       extraction.
+     - blocker for the layout
+     - Node-voltage saturation checks with margins from a schematic run at ss_cold; the
+       CMFB node by net path, which signoff maps to the flattened name.
+     - ota1, ota2 and psrr on the extracted first integrator at three corners in CI.
+   * - R16
+     - Ideal wire-load capacitors inside hosta_int1 and the shared hosta_ota would fail LVS,
+       and removing them from hosta_ota would strip OTA2's estimates.
+     - major
+     - hosta_ota2 in its own file keeps its estimates; hosta_int1 and hosta_ota lost theirs
+       when drawn.
+     - LVS of signoff/int1.toml in CI; ota2_pm in CI (74.7 to 80.9 deg on the schematic
+       before and after the split).
+   * - R17
+     - The step bench ran with the AC decks' DC fixtures (about 54 dB of effective gain).
+     - major
+     - The step bench includes the integrators alone, starts from zero and steps 0.3, 1.0
+       and 1.7 V, printing slewing and linear settling apart.
+     - ota1_step at three corners in CI (dac_kick rows); its settling figures for the
+       model.
+   * - R18
+     - Start-up began with the reference and bias present while VDD was 0 V.
+     - major
+     - Reference and bias ramp with the supply; ``make startup-late`` records them 3 us
+       late.
+     - startup at three corners in CI; the late record in the design notes when run.
+   * - R19
+     - The model's parameters lacked benches (comparator offset and hysteresis, clip levels,
+       OTA2 gain, step sizes, noise at ss_cold, folded white noise).
+     - major
+     - A comparator ramp deck with mismatch (quant_ramp), OTA1's offset deck, the step
+       bench at three sizes; clip levels, OTA2 gain and folded noise come with the model.
+     - Project row quant_offset (10 samples at tt) in CI; ``make mismatch``; the rest
+       pending with the model.
+   * - R20
+     - Resistors at widths the kit does not characterise; power counted the bias twice; the
+       kick rows' 1.25 V against OTA1's 1.22 V ceiling at ss_cold; no supply-ripple run.
+     - minor
+     - DAC resistors at 2.85 um; power_mw without the second bias term; the ceiling stated
+       in the step deck. The ripple run is not made yet.
+     - LVS; tests/test_measure.py (power); the ripple record stays open.
+   * - R21
+     - The transistor modulator adds in-band third-harmonic distortion (-72 dBc against
+       -78 dBc ideal in a long record) that no row sees.
+     - blocker for the SNDR row
+     - A charge-transfer bench (int1_transfer) and a project row on its in-band cubic
+       (at most 250 ppm/V^2, -90 dBc at -3 dBFS). OTA1's slewing (the cubic in X - Y) and
+       an input-path cubic at ss_cold were found; three attempts are recorded in the
+       design notes. OTA1 at twice the current is the next step.
+     - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``.

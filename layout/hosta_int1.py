@@ -18,30 +18,35 @@ DEVICES = [
     ("XM2", "plvt", "FP", "GP", "TAIL", 100, 1, 20),
     ("XM3", "plvt", "SP", "VBP", "VDD", 100, 2, 10),
     ("XM4", "plvt", "SN", "VBP", "VDD", 100, 2, 10),
-    ("XM5", "plvt", "V1P", "VCP", "SP", 80, 1, 8),
-    ("XM6", "plvt", "V1N", "VCP", "SN", 80, 1, 8),
-    ("XM7", "n", "V1P", "VCN", "FP", 40, 1, 4),
-    ("XM8", "n", "V1N", "VCN", "FN", 40, 1, 4),
-    ("XM9", "n", "FP", "VBN", "VSS", 120, 4, 16),
-    ("XM10", "n", "FN", "VBN", "VSS", 120, 4, 16),
-    ("XM11", "n", "FP", "CMC", "VSS", 30, 4, 4),
-    ("XM12", "n", "FN", "CMC", "VSS", 30, 4, 4),
-    ("XSA1N", "n", "CAP", "P1", "CMC", 1, 0.15, 1),
-    ("XSA2N", "n", "CAN", "P1", "CMC", 1, 0.15, 1),
-    ("XSB1N", "n", "CBP", "P1", "V1P", 1, 0.15, 1),
-    ("XSB2N", "n", "CBN", "P1", "V1N", 1, 0.15, 1),
-    ("XSC1N", "n", "CAP", "P2", "VBN", 1, 0.15, 1),
-    ("XSC2N", "n", "CAN", "P2", "VBN", 1, 0.15, 1),
-    ("XSD1N", "n", "CBP", "P2", "VCMO", 1, 0.15, 1),
-    ("XSD2N", "n", "CBN", "P2", "VCMO", 1, 0.15, 1),
-    ("XSA1P", "p", "CAP", "P1B", "CMC", 1, 0.15, 1),
-    ("XSA2P", "p", "CAN", "P1B", "CMC", 1, 0.15, 1),
-    ("XSB1P", "p", "CBP", "P1B", "V1P", 1, 0.15, 1),
-    ("XSB2P", "p", "CBN", "P1B", "V1N", 1, 0.15, 1),
-    ("XSC1P", "p", "CAP", "P2B", "VBN", 1, 0.15, 1),
-    ("XSC2P", "p", "CAN", "P2B", "VBN", 1, 0.15, 1),
-    ("XSD1P", "p", "CBP", "P2B", "VCMO", 1, 0.15, 1),
-    ("XSD2P", "p", "CBN", "P2B", "VCMO", 1, 0.15, 1),
+    ("XM5", "plvt", "V1P", "VCP", "SP", 80, 1, 10),
+    ("XM6", "plvt", "V1N", "VCP", "SN", 80, 1, 10),
+    ("XM7", "n", "V1P", "VCN", "FP", 40, 1, 5),
+    ("XM8", "n", "V1N", "VCN", "FN", 40, 1, 5),
+    ("XM9", "n", "FP", "VBN", "VSS", 75, 4, 8),
+    ("XM10", "n", "FN", "VBN", "VSS", 75, 4, 8),
+    ("XM11", "n", "FP", "CMC", "VSS", 75, 4, 8),
+    ("XM12", "n", "FN", "CMC", "VSS", 75, 4, 8),
+    ("XRS", "plvt", "RS", "VBP", "VDD", 40, 2, 4),
+    ("XRC", "plvt", "CMR", "VCP", "RS", 32, 1, 4),
+    ("XRN", "n", "CMR", "VCN", "RF", 16, 1, 2),
+    ("XRF", "n", "RF", "VBN", "VSS", 15, 4, 2),
+    ("XRM", "n", "RF", "CMR", "VSS", 15, 4, 2),
+    ("XSA1N", "nlvt", "CAP", "P1", "CMC", 2, 0.15, 1),
+    ("XSA2N", "nlvt", "CAN", "P1", "CMC", 2, 0.15, 1),
+    ("XSB1N", "nlvt", "CBP", "P1", "V1P", 2, 0.15, 1),
+    ("XSB2N", "nlvt", "CBN", "P1", "V1N", 2, 0.15, 1),
+    ("XSC1N", "nlvt", "CAP", "P2", "CMR", 2, 0.15, 1),
+    ("XSC2N", "nlvt", "CAN", "P2", "CMR", 2, 0.15, 1),
+    ("XSD1N", "nlvt", "CBP", "P2", "VCMO", 2, 0.15, 1),
+    ("XSD2N", "nlvt", "CBN", "P2", "VCMO", 2, 0.15, 1),
+    ("XSA1P", "plvt", "CAP", "P1B", "CMC", 4, 0.35, 1),
+    ("XSA2P", "plvt", "CAN", "P1B", "CMC", 4, 0.35, 1),
+    ("XSB1P", "plvt", "CBP", "P1B", "V1P", 4, 0.35, 1),
+    ("XSB2P", "plvt", "CBN", "P1B", "V1N", 4, 0.35, 1),
+    ("XSC1P", "plvt", "CAP", "P2B", "CMR", 4, 0.35, 1),
+    ("XSC2P", "plvt", "CAN", "P2B", "CMR", 4, 0.35, 1),
+    ("XSD1P", "plvt", "CBP", "P2B", "VCMO", 4, 0.35, 1),
+    ("XSD2P", "plvt", "CBN", "P2B", "VCMO", 4, 0.35, 1),
     ("XSXPN", "nlvt", "BP", "P1D", "INP", 8, 0.15, 2),
     ("XSXNN", "nlvt", "BN", "P1D", "INN", 8, 0.15, 2),
     ("XSTP1N", "nlvt", "TP", "P1", "VCMI", 4, 0.15, 1),
@@ -80,27 +85,49 @@ DEVICES = [
 # the pattern reads the same backwards, so every device's centroid is the group's centre.
 MATCHED = {
     "pair": (["XM1", "XM2"], "ABBAABBAABBAABBAABBA"),
-    "sinks": (["XM9", "XM10", "XM11", "XM12"], "ABBACDABBAABBADCABBA"),
+    "sinks": (["XM9", "XM10", "XM11", "XM12"], "ABCDDCBAABCDDCBA"),
 }
 
-# Device rows, bottom to top: a name is a device or a matched group
-ROWS = [
-    ("nsw", ["XSXPN", "XSXNN", "XSDPPN", "XSDPNN", "XSDNPN", "XSDNNN", "XSTP1N", "XSTN1N",
-             "XSTP2N", "XSTN2N", "XSRFPN", "XSRFNN", "XSRCPN", "XSRCNN", "XSRMPN", "XSRMNN"]),
-    ("psw", ["XSXPP", "XSXNP", "XSDPPP", "XSDPNP", "XSDNPP", "XSDNNP", "XSTP1P", "XSTN1P",
-             "XSTP2P", "XSTN2P", "XSRFPP", "XSRFNP", "XSRCPP", "XSRCNP", "XSRMPP", "XSRMNP"]),
-    ("ncmfb", ["XSA1N", "XSA2N", "XSB1N", "XSB2N", "XSC1N", "XSC2N", "XSD1N", "XSD2N"]),
-    ("pcmfb", ["XSA1P", "XSA2P", "XSB1P", "XSB2P", "XSC1P", "XSC2P", "XSD1P", "XSD2P"]),
-    ("sinks", ["sinks"]),
-    ("cascodes", ["XM7", "XM8"]),
-    ("pair", ["pair"]),
-    ("sources", ["XM5", "XM3", "XMT", "XM4", "XM6"]),
+# Nets that leave on the right, to the shielded spine; every other net leaves on the left
+SENSITIVE = ["TP", "TN", "GP", "GN"]
+SPINE = ["VSS", "TP", "VSS", "TN", "VSS", "GP", "VSS", "GN", "VSS"]
+
+# Device rows, bottom to top: name, devices or matched groups, right-aligned to the spine
+INPUT_ROWS = [
+    ("nsw", ["XSXPN", "XSXNN", "XSDPPN", "XSDPNN", "XSDNPN", "XSDNNN"], False),
+    ("psw", ["XSXPP", "XSXNP", "XSDPPP", "XSDPNP", "XSDNPP", "XSDNNP"], False),
+]
+CMFB_ROWS = [
+    ("ncmfb", ["XSA1N", "XSA2N", "XSB1N", "XSB2N", "XSC1N", "XSC2N", "XSD1N", "XSD2N"], False),
+    ("pcmfb", ["XSA1P", "XSA2P", "XSB1P", "XSB2P", "XSC1P", "XSC2P", "XSD1P", "XSD2P"], False),
+]
+RESONATOR_ROWS = [
+    ("nres", ["XSRFPN", "XSRCPN", "XSRMPN", "XSRMNN", "XSRCNN", "XSRFNN"], False),
+    ("pres", ["XSRFPP", "XSRCPP", "XSRMPP", "XSRMNP", "XSRCNP", "XSRFNP"], False),
+]
+# Track order where neighbours matter: quiet lines between the two middle nodes and
+# between the two input nodes
+TRACK_ORDER = {
+    "nres": ["VSS", "RMP", "VCMI", "RMN", "V2N", "RFP", "VCMO", "RFN", "V2P"],
+    "pres": ["VDD", "RMP", "VCMI", "RMN", "V2N", "RFP", "VCMO", "RFN", "V2P"],
+}
+# Bus lines nearest the rows, in this order; the rest follow in port order
+BUS_FIRST = ["RMP", "VCMI", "RMN", "VSS", "RFP", "VCMO", "RFN", "VDD", "V2N", "P1", "V2P",
+             "CAP", "CBP", "CBN", "CAN"]
+
+OTA_ROWS = [
+    ("sinks", ["sinks", "XRF", "XRM"], False),
+    ("cascodes", ["XM7", "XM8", "XRN"], False),
+    ("sources", ["XM5", "XM3", "XMT", "XM4", "XM6", "XRS", "XRC"], False),
+    ("pair", ["pair"], True),
+    ("ntop", ["XSTP1N", "XSTN1N", "XSTP2N", "XSTN2N"], True),
+    ("ptop", ["XSTP1P", "XSTN1P", "XSTP2P", "XSTN2P"], True),
 ]
 
 # DAC resistors (res_high_po): name, first terminal, second terminal, W, L
 RESISTORS = [
-    ("XRDP", "BPR", "BP", 2, 61.3),
-    ("XRDN", "BNR", "BN", 2, 61.3),
+    ("XRDP", "BPR", "BP", 2.85, 87.4),
+    ("XRDN", "BNR", "BN", 2.85, 87.4),
 ]
 
 # Capacitors outside the matched array: name, top plate, bottom plate, W, L
@@ -109,19 +136,21 @@ CAPS = [
     ("XCCN", "CMC", "V1N", 11.03, 11.03),
     ("XCSP", "CAP", "CBP", 6.92, 6.92),
     ("XCSN", "CAN", "CBN", 6.92, 6.92),
-    ("XRINP", "RMP", "RFP", 4.47, 4.47),
-    ("XRMP", "RMP", "VCMI", 16.61, 16.61),
-    ("XROUTP", "TP", "RMP", 4.47, 4.47),
-    ("XRINN", "RMN", "RFN", 4.47, 4.47),
-    ("XRMN", "RMN", "VCMI", 16.61, 16.61),
-    ("XROUTN", "TN", "RMN", 4.47, 4.47),
+]
+
+# Resonator T-networks, one row a side: input, middle and output capacitors
+RESONATOR_CAPS = [
+    [("XRINN", "RMN", "RFN", 4.47, 4.47), ("XRMN", "RMN", "VCMI", 16.61, 16.61),
+     ("XROUTN", "TN", "RMN", 4.47, 4.47)],
+    [("XRINP", "RMP", "RFP", 4.47, 4.47), ("XRMP", "RMP", "VCMI", 16.61, 16.61),
+     ("XROUTP", "TP", "RMP", 4.47, 4.47)],
 ]
 
 # Matched array of 11.03 um units: kind -> (top plate, bottom plate)
 UNIT = 11.03
 UNIT_NETS = {"A": ("GP", "V1P"), "B": ("GN", "V1N"), "S": ("TP", "BP"), "T": ("TN", "BN")}
-# Ci1P (A), Ci1N (B), Cs1P (S), Cs1N (T); rows top to bottom. Each column holds one Ci1
-# kind and one Cs1 kind, and both patterns are common centroid about the array's centre.
+# Ci1P (A), Ci1N (B), Cs1P (S), Cs1N (T); rows top to bottom. A column may hold units of two
+# top-plate nets and three bottom-plate nets; both patterns are common centroid.
 ARRAY = [
     "ABABBABA",
     "ABABBABA",
@@ -131,13 +160,19 @@ ARRAY = [
     "ABABBABA",
 ]
 
+# Channel lines under the array, nearest first, the top-plate nets shielded by VSS
+CHANNEL = ["GP", "VSS", "GN", "VSS", "TP", "VSS", "TN", "VSS", "V1P", "V1N", "BP", "BN"]
+
 PORTS = ("VDD VSS INP INN VREFP VREFN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB "
          "DP DPB DN DNB V1P V1N V2P V2N VBP VCP VCN VBN").split()
 
 # GDS layers
-NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
-MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-NSDM, PSDM, NPC, RPM, LVTN, CAPM, RESMARK = (93, 44), (94, 20), (95, 20), (86, 20), (125, 44), (89, 44), (66, 13)
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4 = (70, 20), (70, 44), (71, 20)
+NSDM, PSDM, NPC, RPM = (93, 44), (94, 20), (95, 20), (86, 20)
+LVTN, CAPM, RESMARK = (125, 44), (89, 44), (66, 13)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 cell = gdstk.Cell("hosta_int1")
@@ -157,8 +192,10 @@ def square(layer, cx, cy, size):
     rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
-# Exits: horizontal wires that the bus field picks up (net, layer, y, x where they start)
+# Exits: horizontal wires that the bus field or the spine picks up (net, layer, y, x where
+# they start); shields: met3 VSS lines (y, x where they start) that end on the spine's first line
 exits = []
+shields = []
 
 
 def exit_to_bus(net, layer, y, x_start):
@@ -211,11 +248,11 @@ def contacts_along(start, stop, size, pitch, margin):
     room = stop - start - 2 * margin
     count = max(1, int((room - size) / pitch + 1e-9) + 1)
     span = (count - 1) * pitch
-    first = start + (stop - start - span) / 2
+    first = snap(start + (stop - start - span) / 2)
     return [snap(first + i * pitch) for i in range(count)]
 
 
-def mos_row(x0, y_base, items, kind):
+def mos_row(x0, y_base, items, kind, order=()):
     """One row of diffusion groups of a kind; returns the row's top y."""
     plans = [finger_plan(item) for item in items]
     gate_nets = []
@@ -224,7 +261,7 @@ def mos_row(x0, y_base, items, kind):
             if g not in gate_nets:
                 gate_nets.append(g)
     supply = "VDD" if kind.startswith("p") else "VSS"
-    track_nets = [supply]
+    track_nets = list(order) or [supply]
     for strips, gates, length, wf in plans:
         for s in strips:
             if s not in track_nets:
@@ -238,6 +275,7 @@ def mos_row(x0, y_base, items, kind):
     track_y = {n: tap_y1 + 0.55 + TRACK_PITCH * t for t, n in enumerate(track_nets)}
 
     x = x0
+    strip_x = {}
     for (strips, gates, length, wf), item in zip(plans, items):
         fingers = len(gates)
         pitch = SD + length
@@ -246,6 +284,7 @@ def mos_row(x0, y_base, items, kind):
         # source and drain strips
         for i, net in enumerate(strips):
             cx = x + i * pitch + SD / 2
+            strip_x.setdefault(net, []).append(cx)
             cuts = contacts_along(y, y + wf, 0.17, 0.34, 0.06)
             for cy in cuts:
                 square(LICON, cx, cy, 0.17)
@@ -278,7 +317,7 @@ def mos_row(x0, y_base, items, kind):
     rect(NPC, x0, low - 0.185, x1, y + GATE_Y0 + 0.185)
     for net, gy in gate_y.items():
         rect(MET1, x0, gy - 0.17, x1, gy + 0.17)
-        exit_to_bus(net, MET1, gy, x1)
+        exit_to_bus(net, MET1, gy, x1 if net in SENSITIVE else x0)
 
     # body tap along the row
     rect(TAP, x0 - 1.2, tap_y0, x1, tap_y1)
@@ -297,11 +336,25 @@ def mos_row(x0, y_base, items, kind):
     if kind.startswith("p"):
         rect(NWELL, x0 - 1.5, y - 0.4, x1 + 0.4, tap_y1 + 0.4)
 
-    # source and drain tracks
+    # source and drain tracks, each only as long as its way out
     for net, ty in track_y.items():
-        rect(MET2, x0 - 1.0, ty - 0.2, x1, ty + 0.2)
-        exit_to_bus(net, MET2, ty, x1)
+        if net == supply:
+            rect(MET2, x0 - 1.0, ty - 0.2, x1, ty + 0.2)
+            exit_to_bus(net, MET2, ty, x0 - 1.0)
+        elif net in SENSITIVE:
+            rect(MET2, min(strip_x[net]) - 0.2, ty - 0.2, x1, ty + 0.2)
+            exit_to_bus(net, MET2, ty, x1)
+        else:
+            rect(MET2, x0 - 1.0, ty - 0.2, max(strip_x[net]) + 0.2, ty + 0.2)
+            exit_to_bus(net, MET2, ty, x0 - 1.0)
     return max(track_y.values()) + 1.5, x1
+
+
+def row_width(items):
+    width = -1.0
+    for strips, gates, length, wf in (finger_plan(item) for item in items):
+        width += len(strips) * SD + len(gates) * length + 1.0
+    return width
 
 
 # DAC resistors
@@ -356,7 +409,7 @@ def resistor_row(x0, y_base, resistors):
     square(VIA1, x0 - 0.7, track_y["VSS"], 0.15)
     for net, ty in track_y.items():
         rect(MET2, x0 - 1.0, ty - 0.2, x1, ty + 0.2)
-        exit_to_bus(net, MET2, ty, x1)
+        exit_to_bus(net, MET2, ty, x0 - 1.0)
     return max(track_y.values()) + 1.5, x1
 
 
@@ -371,16 +424,21 @@ def mim(x, y, w, l):
     rect(MET4, x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
 
 
-def cap_row(x0, y_base, caps):
-    """Capacitors side by side; each plate rises on met3 to a met2 track above."""
+def cap_row(x0, y_base, caps, order=None):
+    """Capacitors side by side; each plate rises on met3 to a met2 track above.
+
+    A top plate on a sensitive net leaves on met3 to the right at mid-height instead, and
+    every other track runs from the left edge only as far as its last riser.
+    """
     y = y_base + 0.5
     l_max = max(c[4] for c in caps)
-    nets = []
+    nets = list(order or [])
     for c in caps:
         for n in (c[1], c[2]):
-            if n not in nets:
+            if n not in nets and n not in SENSITIVE:
                 nets.append(n)
     track_y = {n: y + l_max + 2.5 + TRACK_PITCH * t for t, n in enumerate(nets)}
+    reach = {}
     x = x0
     for name, top, bottom, w, l in caps:
         # bottom plate and its riser
@@ -388,19 +446,24 @@ def cap_row(x0, y_base, caps):
         mim(x + 0.2, y + 0.2, w, l)
         rect(MET3, x, y + l + 0.4, x + 0.6, track_y[bottom] + 0.3)
         square(VIA2, x + 0.3, track_y[bottom], 0.2)
+        reach[bottom] = x + 0.6
         # top plate out to its own riser, clear of the capm edge
         riser = x + 0.2 + w + 1.5
         rect(MET4, x + w, y + l / 2 - 0.6, riser + 0.6, y + l / 2 + 0.6)
         square(VIA3, riser + 0.3, y + l / 2 - 0.2, 0.2)
         square(VIA3, riser + 0.3, y + l / 2 + 0.2, 0.2)
-        rect(MET3, riser, y + l / 2 - 0.6, riser + 0.6, track_y[top] + 0.3)
-        square(VIA2, riser + 0.3, track_y[top], 0.2)
+        if top in SENSITIVE:
+            rect(MET3, riser, y + l / 2 - 0.6, riser + 0.6, y + l / 2 + 0.6)
+            exit_to_bus(top, MET3, y + l / 2, riser + 0.6)
+        else:
+            rect(MET3, riser, y + l / 2 - 0.6, riser + 0.6, track_y[top] + 0.3)
+            square(VIA2, riser + 0.3, track_y[top], 0.2)
+            reach[top] = riser + 0.6
         x = riser + 0.6 + 1.6
-    x1 = x - 1.6
     for net, ty in track_y.items():
-        rect(MET2, x0 - 0.5, ty - 0.2, x1, ty + 0.2)
-        exit_to_bus(net, MET2, ty, x1)
-    return max(track_y.values()) + 1.5, x1
+        rect(MET2, x0 - 0.5, ty - 0.2, reach[net], ty + 0.2)
+        exit_to_bus(net, MET2, ty, x0 - 0.5)
+    return max(track_y.values()) + 1.5
 
 
 def cap_array(x0, y_base):
@@ -408,19 +471,17 @@ def cap_array(x0, y_base):
     gap = 3.5
     pitch = UNIT + gap
     rows, cols = len(ARRAY), len(ARRAY[0])
-    top_of = {}
-    bottom_of = {}
+    # each column carries at most two top-plate lines (its gaps) and three bottom-plate lines
+    tops, bottoms = {}, {}
     for c in range(cols):
-        kinds = {ARRAY[r][c] for r in range(rows)}
-        ci = [k for k in kinds if k in "AB"]
-        cs = [k for k in kinds if k in "ST"]
-        assert len(ci) == 1 and len(cs) == 1, f"column {c}: {kinds}"
-        top_of[c] = (UNIT_NETS[ci[0]][0], UNIT_NETS[cs[0]][0])
-        bottom_of[c] = (UNIT_NETS[ci[0]][1], UNIT_NETS[cs[0]][1])
-    channel_nets = ["GP", "GN", "TP", "TN", "V1P", "V1N", "BP", "BN"]
-    channel_y = {n: y_base + 0.5 + 1.3 * t for t, n in enumerate(reversed(channel_nets))}
+        kinds = sorted({ARRAY[r][c] for r in range(rows)})
+        tops[c] = list(dict.fromkeys(UNIT_NETS[k][0] for k in kinds))
+        bottoms[c] = list(dict.fromkeys(UNIT_NETS[k][1] for k in kinds))
+        assert len(tops[c]) <= 2 and len(bottoms[c]) <= 3, f"column {c}: {kinds}"
+    channel = [(n, y_base + 0.5 + 1.3 * t) for t, n in enumerate(reversed(CHANNEL))]
+    channel_y = {n: cy for n, cy in channel if n != "VSS"}
     # dummy ring: one met3 plate tied to VSS
-    ring_y0 = max(channel_y.values()) + 2.2
+    ring_y0 = max(cy for n, cy in channel) + 2.2
     dummy_y = ring_y0 + 2.0
     ax = lambda c: x0 + (c + 1) * pitch
     ay = lambda r: dummy_y + (rows - r) * pitch
@@ -430,7 +491,7 @@ def cap_array(x0, y_base):
     rect(MET3, x0 - 2.0, dummy_y + height - UNIT - 0.2, x0 + width + 2.0, dummy_y + height + 2.0)
     rect(MET3, x0 - 2.0, ring_y0, x0 + UNIT + 0.2, dummy_y + height + 2.0)
     rect(MET3, x0 + width - UNIT - 0.2, ring_y0, x0 + width + 2.0, dummy_y + height + 2.0)
-    exit_to_bus("VSS", MET3, ring_y0 + 0.5, x0 + width + 2.0)
+    exit_to_bus("VSS", MET3, ring_y0 + 0.5, x0 - 2.0)
     for r in range(-1, rows + 1):
         for c in range(-1, cols + 1):
             if 0 <= r < rows and 0 <= c < cols:
@@ -453,114 +514,229 @@ def cap_array(x0, y_base):
     line_x = {}
     for c in range(cols):
         ux = ax(c)
-        line_x[("top", c, 0)] = ux - 0.5 - 0.4            # Ci1 top plate line, left gap
-        line_x[("top", c, 1)] = ux + UNIT + 0.5 + 0.4     # Cs1 top plate line, right gap
-        line_x[("bottom", c, 0)] = ux + 2.5               # Ci1 bottom plate, met2 below
-        line_x[("bottom", c, 1)] = ux + 8.5               # Cs1 bottom plate, met2 below
+        for slot, net in enumerate(tops[c]):
+            line_x[("top", c, net)] = (ux - 0.9, ux + UNIT + 0.9)[slot]
+        for slot, net in enumerate(bottoms[c]):
+            line_x[("bottom", c, net)] = ux + 2.5 + 6.0 * slot / max(1, len(bottoms[c]) - 1)
     for r in range(rows):
         for c in range(cols):
-            kind = ARRAY[r][c]
-            side = 0 if kind in "AB" else 1
+            top, bottom = UNIT_NETS[ARRAY[r][c]]
             ux, uy = ax(c), ay(r)
             rect(MET3, ux - 0.2, uy - 1.2, ux + UNIT + 0.2, uy + UNIT + 0.2)
             mim(ux, uy, UNIT, UNIT)
-            tx = line_x[("top", c, side)]
+            tx = line_x[("top", c, top)]
             rect(MET4, min(tx, ux + 1) - 0.4, uy + UNIT / 2 - 1.0, max(tx, ux + UNIT - 1) + 0.4,
                  uy + UNIT / 2 + 1.0)
-            bx = line_x[("bottom", c, side)]
+            bx = line_x[("bottom", c, bottom)]
             square(VIA2, bx - 0.2, uy - 0.7, 0.2)
             square(VIA2, bx + 0.2, uy - 0.7, 0.2)
     top_row = ay(0) + UNIT / 2 + 1.0
-    for c in range(cols):
-        for side in (0, 1):
-            net = top_of[c][side]
-            tx = line_x[("top", c, side)]
-            ty = channel_y[net]
-            rect(MET4, tx - 0.4, ty - 0.4, tx + 0.4, top_row)
-            square(VIA3, tx, ty - 0.2, 0.2)
-            square(VIA3, tx, ty + 0.2, 0.2)
-            net = bottom_of[c][side]
-            bx = line_x[("bottom", c, side)]
-            by = channel_y[net]
-            rect(MET2, bx - 0.5, by - 0.4, bx + 0.5, ay(0) - 0.4)
-            square(VIA2, bx - 0.2, by, 0.2)
-            square(VIA2, bx + 0.2, by, 0.2)
+    for (end, c, net), lx in line_x.items():
+        cy = channel_y[net]
+        if end == "top":
+            rect(MET4, lx - 0.4, cy - 0.4, lx + 0.4, top_row)
+            square(VIA3, lx, cy - 0.2, 0.2)
+            square(VIA3, lx, cy + 0.2, 0.2)
+        else:
+            rect(MET2, lx - 0.5, cy - 0.4, lx + 0.5, ay(0) - 0.4)
+            square(VIA2, lx - 0.2, cy, 0.2)
+            square(VIA2, lx + 0.2, cy, 0.2)
     x1 = x0 + width + 2.0
-    for net, cy in channel_y.items():
+    for net, cy in channel:
         rect(MET3, x0, cy - 0.4, x1, cy + 0.4)
-        exit_to_bus(net, MET3, cy, x1)
+        if net == "VSS":
+            exit_to_bus(net, MET3, cy, x0)
+            shields.append((cy, x1))
+        else:
+            exit_to_bus(net, MET3, cy, x1 if net in SENSITIVE else x0)
     return dummy_y + height + 2.0, x1
 
 
-# Bus field: one met4 line a net, every exit joined to it through a via stack
+def array_width():
+    return (len(ARRAY[0]) + 2) * (UNIT + 3.5) - 3.5 + 2.0
 
-def bus_field(x_start, y_low, y_high):
-    nets = []
-    for net, layer, y, x in exits:
-        if net not in nets:
-            nets.append(net)
-    ordered = [n for n in PORTS] + sorted(n for n in nets if n not in PORTS)
+
+# Bus lines: one met4 line a net, every exit joined to it through a via stack
+
+def join(net, layer, y, x, bx):
+    """Exit wire from x to the met4 line at bx, rising through a via stack beside it."""
+    d = 1 if bx > x else -1
+    if layer == MET1:
+        rect(MET1, x, y - 0.17, bx - d * 0.5, y + 0.17)
+        square(VIA1, bx - d * 0.7, y, 0.15)
+        rect(MET2, bx - d * 0.86, y - 0.2, bx - d * 0.1, y + 0.2)
+        square(VIA2, bx - d * 0.25, y, 0.2)
+    elif layer == MET2:
+        rect(MET2, x, y - 0.2, bx - d * 0.1, y + 0.2)
+        square(VIA2, bx - d * 0.25, y, 0.2)
+    else:
+        rect(MET3, x, y - 0.4, bx + d * 0.45, y + 0.4)
+    rect(MET3, bx - 0.45, y - 0.25, bx + 0.45, y + 0.25)
+    square(VIA3, bx + d * 0.2, y, 0.2)
+
+
+def bus_field(x_start, y_label):
+    """Lines for every net that leaves on the left; ports labelled on them.
+
+    Each net takes the nearest slot whose lines do not overlap its own height, in the order
+    of BUS_FIRST and then the ports, so nets of different rows share a slot.
+    """
+    left = [e for e in exits if e[0] not in SENSITIVE]
+    spans = {}
+    for net, layer, y, x in left:
+        low, high = spans.get(net, (y, y))
+        spans[net] = (min(low, y), max(high, y))
+    ordered = BUS_FIRST + [n for n in PORTS if n not in BUS_FIRST]
     counts = {}
-    for net, layer, y, x in exits:
+    for net, layer, y, x in left:
         counts[net] = counts.get(net, 0) + 1
+    ordered += sorted(n for n in spans if n not in ordered and counts[n] > 1)
+    slots = []
     bus_x = {}
-    k = 0
     for net in ordered:
-        if net in PORTS or counts.get(net, 0) > 1:
-            bus_x[net] = x_start + 1.4 * k
-            k += 1
-    for net, layer, y, x in exits:
-        if net not in bus_x:
-            continue
-        bx = bus_x[net]
-        if layer == MET1:
-            rect(MET1, x, y - 0.17, bx - 0.5, y + 0.17)
-            square(VIA1, bx - 0.7, y, 0.15)
-            rect(MET2, bx - 0.86, y - 0.2, bx - 0.1, y + 0.2)
-            square(VIA2, bx - 0.25, y, 0.2)
-        elif layer == MET2:
-            rect(MET2, x, y - 0.2, bx - 0.1, y + 0.2)
-            square(VIA2, bx - 0.25, y, 0.2)
+        low, high = spans.get(net, (y_label, y_label))
+        low, high = low - 0.5, high + 0.5
+        for k, used in enumerate(slots):
+            if all(high + 1.0 < a or low - 1.0 > b for a, b in used):
+                break
         else:
-            rect(MET3, x, y - 0.4, bx + 0.45, y + 0.4)
-        rect(MET3, bx - 0.45, y - 0.25, bx + 0.45, y + 0.25)
-        square(VIA3, bx + 0.2, y, 0.2)
-    for net, bx in bus_x.items():
-        ys = [y for n, layer, y, x in exits if n == net]
-        y0 = min(ys + [y_high - 4.0]) - 0.5
-        y1 = y_high
-        rect(MET4, bx - 0.4, y0, bx + 0.4, y1)
+            k = len(slots)
+            slots.append([])
+        slots[k].append((low, high))
+        bus_x[net] = x_start - 1.4 * k
+        rect(MET4, bus_x[net] - 0.4, low, bus_x[net] + 0.4, high)
         if net in PORTS:
             label = LABEL[MET4]
-            cell.add(gdstk.Label(net, (snap(bx), snap(y1 - 1.0)), layer=label[0], texttype=label[1]))
-    return x_start + 1.4 * k
+            cell.add(gdstk.Label(net, (snap(bus_x[net]), snap(low + 0.5)), layer=label[0],
+                                 texttype=label[1]))
+    for net, layer, y, x in left:
+        if net in bus_x:
+            join(net, layer, y, x, bus_x[net])
+    return x_start - 1.4 * (len(slots) - 1) - 0.4
+
+
+def spine(x_start):
+    """Shielded lines for the virtual grounds and top plates, VSS lines between them."""
+    right = [e for e in exits if e[0] in SENSITIVE]
+    spine_x = [x_start + 2.0 * k for k in range(len(SPINE))]
+    line_of = {net: bx for net, bx in zip(SPINE, spine_x) if net != "VSS"}
+    for net, layer, y, x in right:
+        join(net, layer, y, x, line_of[net])
+    ys = [e[2] for e in right] + [y for y, x in shields]
+    y0, y1 = min(ys) - 1.5, max(ys) + 1.5
+    for net, bx in zip(SPINE, spine_x):
+        if net == "VSS":
+            rect(MET4, bx - 0.4, y0 - 0.6, bx + 0.4, y1 + 0.6)
+            square(VIA3, bx, y0, 0.2)
+            square(VIA3, bx, y1, 0.2)
+        else:
+            span = [e[2] for e in right if e[0] == net]
+            rect(MET4, bx - 0.4, min(span) - 0.5, bx + 0.4, max(span) + 0.5)
+    # join the VSS lines below and above every exit
+    for ys_strap in (y0, y1):
+        rect(MET3, spine_x[0] - 0.45, ys_strap - 0.4, spine_x[-1] + 0.45, ys_strap + 0.4)
+    for y, x in shields:
+        rect(MET3, x, y - 0.4, spine_x[0] + 0.45, y + 0.4)
+        square(VIA3, spine_x[0], y, 0.2)
+    return spine_x[-1] + 0.4
 
 
 def build():
+    ota_items = [items for name, items, right in OTA_ROWS]
+    x_right = max([row_width(items) for items in ota_items] + [array_width()])
     y = 0.0
-    x_right = 0.0
-    for name, items in ROWS:
-        kind = device(items[0])[1] if items[0] not in MATCHED else device(MATCHED[items[0]][0][0])[1]
-        y, x1 = mos_row(0.0, y, items, kind)
-        x_right = max(x_right, x1)
-        print(f"row {name}: top at {y:.2f} um, right end {x1:.2f} um")
+
+    def place_row(name, items, right):
+        nonlocal y
+        first = MATCHED[items[0]][0][0] if items[0] in MATCHED else items[0]
+        x0 = x_right - row_width(items) if right else 0.0
+        y, x1 = mos_row(x0, y, items, device(first)[1], TRACK_ORDER.get(name, ()))
+        print(f"row {name}: {x0:.2f} .. {x1:.2f} um, top at {y:.2f} um")
+
+    # groups bottom to top, each named on the plot
+    notes = []
+    y_start = y
+    for row in INPUT_ROWS:
+        place_row(*row)
+    notes.append(("input and DAC switches", 25.0, (y_start + y) / 2))
+    y_start = y
     y, x1 = resistor_row(0.0, y, RESISTORS)
-    x_right = max(x_right, x1)
+    notes.append(("DAC resistors", x1 + 3.0, (y_start + y) / 2))
     print(f"resistors: top at {y:.2f} um")
-    y, x1 = cap_row(0.0, y, CAPS)
-    x_right = max(x_right, x1)
-    print(f"capacitors: top at {y:.2f} um")
-    y, x1 = cap_array(0.0, y)
-    x_right = max(x_right, x1)
+    y_start = y
+    for row in CMFB_ROWS:
+        place_row(*row)
+    y = cap_row(0.0, y, CAPS)
+    notes.append(("CMFB switches and capacitors", 45.0, (y_start + y) / 2))
+    print(f"CMFB capacitors: top at {y:.2f} um")
+    y_start = y
+    for row in RESONATOR_ROWS:
+        place_row(*row)
+    for caps in RESONATOR_CAPS:
+        y = cap_row(0.0, y, caps, order=[caps[0][2], "VCMI", caps[0][1]])
+    notes.append(("resonator", 45.0, (y_start + y) / 2))
+    print(f"resonator capacitors: top at {y:.2f} um")
+    y_start = y
+    for row in OTA_ROWS:
+        place_row(*row)
+    notes.append(("OTA1", 25.0, y_start + 24.0))
+    notes.append(("top-plate switches", x_right - 55.0, y - 6.0))
+    y_start = y
+    y, x1 = cap_array(x_right - array_width(), y)
+    notes.append(("Cs1 and Ci1 array", x_right - array_width() / 2 - 25.0, (y_start + y) / 2))
     print(f"array: top at {y:.2f} um")
-    x_end = bus_field(x_right + 3.0, 0.0, y)
-    print(f"bus field ends at {x_end:.2f} um; cell {x_end + 1.5:.1f} x {y + 2.0:.1f} um")
+    x_left = bus_field(-4.0, y - 4.0)
+    x_end = spine(x_right + 3.0)
+    notes.append(("bus", x_left + 2.0, 200.0))
+    notes.append(("spine", x_right + 4.0, 200.0))
+    print(f"cell {x_end - x_left:.1f} x {y:.1f} um")
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(cell)
     os.makedirs(os.path.dirname(GDS_PATH), exist_ok=True)
     library.write_gds(GDS_PATH)
-    print(f"wrote {GDS_PATH}")
+    print(f"wrote {os.path.relpath(GDS_PATH, ROOT)}")
+    plot(notes)
+
+
+def plot(notes):
+    """Small PNG of the drawing: wells, diffusion, poly, metals and MIM"""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    style = [
+        (NWELL, "#d8d0a0", 1.0), (DIFF, "#3a9a3a", 1.0), (TAP, "#3a9a3a", 1.0),
+        (POLY, "#c03030", 1.0), (MET1, "#4060d0", 0.5), (MET2, "#c040c0", 0.5),
+        (MET3, "#30b0b0", 0.4), (CAPM, "#707070", 0.5), (MET4, "#e08020", 0.4),
+    ]
+    figure, axes = plt.subplots(figsize=(6, 6 * 300 / 245), dpi=110)
+    for layer, colour, alpha in style:
+        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                           alpha=alpha, label=layer_name(layer)))
+    for text, x, y in notes:
+        axes.text(x, y, text, fontsize=7, va="center",
+                  bbox=dict(facecolor="white", edgecolor="none", alpha=0.8, pad=1.0))
+    box = cell.bounding_box()
+    axes.set_xlim(box[0][0] - 2, box[1][0] + 2)
+    axes.set_ylim(box[0][1] - 2, box[1][1] + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title("hosta_int1")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(PNG_PATH), exist_ok=True)
+    figure.savefig(PNG_PATH)
+    print(f"wrote {os.path.relpath(PNG_PATH, ROOT)}")
+
+
+def layer_name(layer):
+    names = {NWELL: "nwell", DIFF: "diff", TAP: "tap", POLY: "poly", MET1: "met1",
+             MET2: "met2", MET3: "met3", CAPM: "capm", MET4: "met4"}
+    return names[layer]
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ import gmid  # noqa: E402  (shares the header, the deck runner and the MOS line)
 # name: (nfet W, nfet L, pfet W, pfet L) in um, as the cells draw them
 TGS = {
     "tg1": (1.0, 0.15, 2.0, 0.35),    # summer: Cx switches (hosta_quant)
-    "tgc": (1.0, 0.15, 1.0, 0.35),    # OTA CMFB switches, 0.7 .. 1.1 V (hosta_ota, hosta_ota2)
+    "tgc": (2.0, 0.15, 4.0, 0.35),    # OTA CMFB switches, 0.7 .. 1.1 V (hosta_ota, hosta_ota2)
     "tg2": (2.0, 0.15, 4.0, 0.35),    # summer: C1, C2 and reset switches (hosta_quant)
     "tg4": (4.0, 0.15, 8.0, 0.35),    # integrator 2, P1 top plates of integrator 1
     "tg8": (8.0, 0.15, 16.0, 0.35),   # integrator 1 bottom-plate, DAC and P2 switches
@@ -107,7 +107,7 @@ def note():
             parts.append(f"{c} {k}: {'/'.join(at)} kohm, worst {float(worst['ron_ohm']) / 1e3:.2f}"
                          f" kohm at {float(worst['vch_v']):.2f} V")
     text = ("On-resistance (tools/ron.py, build/gmid/ron_<corner>.csv; lvt TGs, nfet W/L + "
-            "pfet W/L: tg1 1/0.15 + 2/0.35, tgc 1/0.15 + 1/0.35, tg2 2/0.15 + 4/0.35, tg4 4/0.15 + 8/0.35, tg8 8/0.15 + 16/0.35), at "
+            "pfet W/L: tg1 1/0.15 + 2/0.35, tgc 2/0.15 + 4/0.35, tg2 2/0.15 + 4/0.35, tg4 4/0.15 + 8/0.35, tg8 8/0.15 + 16/0.35), at "
             + "/".join(f"{v:g}" for v in MARKS) + " V: " + "; ".join(parts) + ".\n")
     gmid.put_note("On-resistance (tools", text)
 

@@ -1,62 +1,77 @@
-Hosta ota1_step: OTA1 large-step settling in the first integrator (X - Y = +-1.7 V)
-* The largest DAC step: X = +0.7 V sampled and Y = -1 in one cycle, X = -0.7 V and Y = +1
-* in the next, so every P2 moves V1 by k1 (X - Y) = +-0.34 V differential, between
-* +0.01 and +0.35 V: the down step starts from V1's sampled peak in the tone bench (35% of
-* VREF at ss_cold), where the kick, opposite to the step, pushes outward (architecture,
-* "Timing"; design review R2, R3, S1; the project's rows dac_kick_high and dac_kick_low,
-* which read v1_max_v and v1_min_v: the fully differential circuit puts the P side's high
-* and the N side's low in the same step). hosta_int1 with hosta_int2 and the summer load as its
-* next stage, in benches/blocks/ota_fixture.sp (stand-in phases, bias and load), 12 cycles.
-* Writes ota1_step.dat; benches/ota1_step_post.py prints, for the last two steps (up and
-* down), the worse of:
-*   slew_ns        time in P2 with |Vid| > 0.2 V (OTA1's input pair over 80% steered)
-*   settle_ns      from the DAC edge until V1 stays within 1 mV of its value at the end of P2
-*   residue_mv     |V1 at the end of P2 - V1 held at the end of the next P1| (differential)
-*   step_error_mv  |sampled step - k1 (X - Y)|, X and VREF as they reached the pins
-*   v1_max_v, v1_min_v  extremes of either OTA1 output (the DAC kick, range 0.35..1.25 V)
-* Runs under signoff (which supplies models, corner and cells): signoff sim CONFIG BENCH
-* --corner CORNER, or make sweeps.
+Hosta ota1_step: first-integrator step response at three step sizes
+* hosta_int1 in place with hosta_int2 and the summer load (int_fixture.sp), without the AC
+* benches' DC fixtures, started from zero. Y runs -1, +1, +1, -1 and X = a Y, so that
+* X - Y = -(1 - a) Y and V1 moves by +d, -d, -d, +d around a base level in every four
+* cycles, with d = k1 (1 - a):
+*   cycles  0..23  priming, a = 0 (X - Y = +-1.0 V from cycle 8, no DAC step before)
+*   cycles 24..31  a = +0.7, X - Y = +-0.3 V
+*   cycles 32..39  a = 0, X - Y = +-1.0 V
+*   cycles 40..47  a = -0.7, X - Y = +-1.7 V; cycle 40 takes a = -0.75 (X - Y = +1.75 V),
+*                  which lifts the base by 10 mV, so that V1 swings between +0.01 and
+*                  +0.35 V and down to -0.33 V
+* benches/ota1_step_post.py reads the last four cycles of each size.
+*
+* Rows dac_kick_high and dac_kick_low read v1_max_v and v1_min_v, the extremes of either
+* OTA1 output over cycles 44 and 45: the up step to V1's sampled peak of +0.35 V and the
+* down step from it, where the kick pushes outward. Their 1.25 V bound is the folded
+* cascode's range at 1.62 V; the OTA's own ceiling at ss_cold is 1.22 V (hosta_ota,
+* output range), 30 mV under the row.
 .include ../../cells/hosta_int1.sp
 .include ../../cells/hosta_int2.sp
 .include ../../cells/hosta_bias.sp
 .include ota_bias.sp
-.include ota_fixture.sp
+.include int_fixture.sp
 VDD vdds 0 {vdd}
-* X and Y: cycle 0 takes X - Y = 1.05 - 1 = +0.05 V (V1 to +0.01 V, so that the steps
-* that follow swing V1 between +0.01 and +0.35 V; X = 1.05 V, past full scale, in this
-* priming cycle alone: pins at 1.425 / 0.375 V); then X = +0.7 V with Y = -1 in
-* odd cycles and X = -0.7 V with Y = +1 in even ones. X changes 140 ns into each cycle
-* (in P2, after P1D of that cycle has closed); 50 ohm + 10 pF a side. The one-shot source
-* in series gives cycle 0 its X = +1.05 V.
-VXP xps xp0 pulse(0.55 1.25 140n 1n 1n {tclk-1n} {2*tclk})
-VXP0 xp0 0 pulse(0.875 0 140n 1n 1n 1 2)
+
+* Input X = a Y
+* Both sources change 140 ns into the cycle before the one they feed (in P2, after P1D
+* opened), so each P1 samples one value.
+VXA xa 0 pwl(0 0
++ {140n+23*tclk} 0 {141n+23*tclk} 0.7
++ {140n+31*tclk} 0.7 {141n+31*tclk} 0
++ {140n+39*tclk} 0 {141n+39*tclk} -0.75
++ {140n+40*tclk} -0.75 {141n+40*tclk} -0.7)
+VXY xy 0 pulse(-1 1 140n 1n 1n {2*tclk-1n} {4*tclk})
+BXP xps 0 v = 0.9 + 0.5*v(xa)*v(xy)
+BXN xns 0 v = 0.9 - 0.5*v(xa)*v(xy)
 RXP xps inp 50
 CXP inp 0 10p
-VXN xns xn0 pulse(1.25 0.55 140n 1n 1n {tclk-1n} {2*tclk})
-VXN0 xn0 0 pulse(-0.875 0 140n 1n 1n 1 2)
 RXN xns inn 50
 CXN inn 0 10p
-* Y = +1 in even cycles (DP), -1 in odd ones (DN), with P2D's timing and 0.3 ns edges
-* (hosta_quant's DAC-select drivers give 0.14 to 0.31 ns).
-VDP dps 0 pulse(0 {vdd} 97.6n 0.3n 0.3n 91n {2*tclk})
-VDPB dpbs 0 pulse({vdd} 0 97.6n 0.3n 0.3n 91n {2*tclk})
-VDN dns 0 pulse(0 {vdd} {97.6n+tclk} 0.3n 0.3n 91n {2*tclk})
-VDNB dnbs 0 pulse({vdd} 0 {97.6n+tclk} 0.3n 0.3n 91n {2*tclk})
+
+* DAC select, Y = -1, +1, +1, -1 repeated from cycle 8
+* Both lines stay low in cycles 0..7, while OTA1 and its bias start: a DAC step into an OTA
+* that is not yet up leaves V1 off its base (about +0.09 V at tt when Y ran from cycle 0),
+* and V2 then ramps into its rail. With no step the circuit's symmetry keeps V1 and V2 at
+* zero. DP/DN follow P2D with 0.3 ns edges (hosta_quant's drivers give 0.14 to 0.31 ns);
+* each line is two pulse sources in series, one window a four-cycle period each.
+VDP1 dps dpm pulse(0 {vdd} {97.6n+9*tclk} 0.3n 0.3n 91n {4*tclk})
+VDP2 dpm 0 pulse(0 {vdd} {97.6n+10*tclk} 0.3n 0.3n 91n {4*tclk})
+VDPB1 dpbs dpbm pulse({vdd} 0 {97.6n+9*tclk} 0.3n 0.3n 91n {4*tclk})
+VDPB2 dpbm 0 pulse(0 {-vdd} {97.6n+10*tclk} 0.3n 0.3n 91n {4*tclk})
+VDN1 dns dnm pulse(0 {vdd} {97.6n+8*tclk} 0.3n 0.3n 91n {4*tclk})
+VDN2 dnm 0 pulse(0 {vdd} {97.6n+11*tclk} 0.3n 0.3n 91n {4*tclk})
+VDNB1 dnbs dnbm pulse({vdd} 0 {97.6n+8*tclk} 0.3n 0.3n 91n {4*tclk})
+VDNB2 dnbm 0 pulse(0 {-vdd} {97.6n+11*tclk} 0.3n 0.3n 91n {4*tclk})
 RDP dps dp 50
 RDPB dpbs dpb 50
 RDN dns dn 50
 RDNB dnbs dnb 50
+
+* The residue sought is microvolts of V1 at the end of P2, where ngspice's default reltol
+* of 1e-3 leaves tenths of a millivolt.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-17
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p1d) v(p2) v(dp) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) v(vdd)
-tran 0.1n 2.34375u
+save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.gp) v(xint1.gn) v(p1) v(p1d) v(p2) v(dp) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) v(vdd)
+tran 0.1n 9.55u uic
 let tend = time[length(time) - 1]
-if tend lt 2.34u
+if tend lt 9.54u
   echo "ERROR: ota1_step: the transient did not finish"
   quit 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata ota1_step.dat v(v1p) v(v1n) v(xint1.gp) v(xint1.gn) v(p1d) v(p2) v(dp) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) v(vdd)
+wrdata ota1_step.dat v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.gp) v(xint1.gn) v(p1) v(p1d) v(p2) v(dp) v(dn) v(inp) v(inn) v(vrefp) v(vrefn) v(vdd)
 .endc
 .end

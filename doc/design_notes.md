@@ -154,17 +154,98 @@ first integrator with and without the resistors.
   row, which also reads the tone bench, has no model figure. Fix: the target takes the
   bench's figures as its check and reports signoff's status as ignored.
 
-## Common-mode offset (open)
+## Common-mode offset (mended)
 
-- **OTA output common mode 20 to 40 mV above VCMO**: the startup bench reads cm_error
-  24.2 / 37.4 / 35.8 mV (tt / ss_cold / ff_hot, the README's sign-off run) against the
-  50 mV row, and with mismatch at ss_cold 5 of 30 psrr samples sit 51 to 61 mV above.
-  Likely cause, not yet shown: the bias block's input diode runs at Vds = Vgs (0.68 V)
-  while the OTA's sinks run at 0.25 V, so the sinks copy it a few per cent short and the
-  Castello loop can correct that only through the CMFB fifth of the sinks, which asks for
-  CMC (and so the output CM) above its reference. Attempt 1: a wide-swing cascode in the
-  bias block's input branch and in its two copies (nfet 8/1 under VCN), so every copy
-  works at 0.25 V; the ota1 bench then found OTA1's output CM at 0.05 V at all three
-  corners (the sinks far too strong), so the attempt was taken back and the cause is still
-  to be shown. Still open; the row itself is met at every corner.
+- **OTA output common mode 20 to 40 mV above VCMO**: the startup bench read cm_error
+  24.2 / 37.4 / 35.8 mV (tt / ss_cold / ff_hot, sign-off run SO-1) against the 50 mV row,
+  and with mismatch at ss_cold 6 of 30 psrr samples sat 51 to 63 mV off. A first attempt (a
+  wide-swing cascode in the bias block's input branch) put OTA1's output CM at 0.05 V and
+  was taken back. Cause, shown on the ota1 deck's operating point: the Castello loop forces
+  CMC - Vocm = VBN - VCMO, but the gate voltage that balances the branches is not VBN. At tt
+  the PMOS side delivers 105 uA a side (the IBIAS mirror into VBP's branch runs at a higher
+  Vds, and the tail sits at 0.53 V against its replica's 0.3 V), while the VBN-driven sinks
+  at 0.27 V carry 1.8% less than the VBN diode. With a fifth of each sink under feedback,
+  CMC sat 21 / 7.5 / 31 mV above VBN and the offset reached the output whole. Fix: the
+  reference is CMR, from a one-fifth replica of a half circuit whose CMFB sink is
+  diode-connected through its cascode, and half of each sink is under feedback. Putting the
+  whole sink under feedback was tried and rejected: CMC then carried about 7 pF of gate
+  against 0.5 pF of sense capacitance and was still 36 mV off after 32 cycles. The op CM
+  error is now 1.4 to 4.4 mV at the three corners and at most 4.5 mV over 30 mismatch
+  samples at ss_cold (schematic runs of ota1, ota2 and psrr; the op_cm_error row holds it).
+- **CMFB refresh stalled at ss_cold**: the Castello switches were regular-Vt 1/0.15 gates on
+  0.7 to 1.1 V channels, 0.5 to 3.8 Mohm at ss, -40 C and 1.62 V, so 0.1 pF did not charge
+  within a 90 ns phase (start-up 29 cycles, cm_error 38 mV). They are lvt gates now, nfet
+  2/0.15 and pfet 4/0.35 (tgc of tools/ron.py, at most 7.7 kohm, a 1.5 ns time constant).
+- **AC benches settled too briefly**: with 3.4 pF of gate on CMC the Castello loop needs
+  about 28 cycles from zero, and DAC steps taken before the bias was up left V1 60 mV off
+  centre, which V2 integrated into its rail. The AC decks now settle 64 cycles with both DAC
+  select lines low for the first 16.
+- **Device probes void on extraction**: Magic renumbers a drawn cell's devices, so the AC
+  decks' `@m.xint1.xota.xm1...` saturation probes failed on the extraction. signoff maps net
+  paths such as `xint1.xota.cmc` to the flattened `xint1.xota_cmc` (checked on an
+  extraction), so the check now reads node voltages against Vdsat margins from a schematic
+  run at ss_cold.
 
+## NTF zero pair
+
+- **The plain loop's own third harmonic**: model/loop.py swept over coherent tones at
+  -3 dBFS (two phases, 2^16 samples) gives 78.8 dB at 6.48 kHz, its third harmonic -79.8
+  dBc, against 84 to 87 dB where the harmonic leaves the band. Fix: the resonator, a
+  T-network of 40 fF, 552 fF and 40 fF a side in hosta_int1 that feeds -g1 V2 of the other
+  side into Cs1's top plate, g = 2.60e-4 (G_BUILT). The worst tone of the same sweep is then
+  83.0 dB (tests/test_loop.py holds both). The worst tone moves by about 1 dB for small
+  changes of g, so g is set by unit sizes only.
+
+## First-integrator charge transfer
+
+- **The bench read its own artefacts**: the first charge-transfer bench ran integrator 2 in
+  place, which started with V1 70 mV off centre and integrated it into V2's rail, and it fit
+  a line in X - Y, which reads any gain difference between the input path and the DAC (a
+  linear error) as a 1400 ppm departure. It also took X at the pins at the P1D edge, where
+  the input switch's own kick (0.2% of X, larger with a larger switch) reads as distortion.
+  Fix: Cs2's branch stands in for integrator 2 with V2 a bench source (+-0.3 V), the fit is
+  linear in X, Y, V1 and V2 apart, and X is read at the sources.
+- **Cubic of the transfer**: the fit adds X^3 and (X - Y)^3; in band the loop sees
+  a3 = a3x - 2 a3u, and a tone of amplitude A gains a third harmonic of a3 A^2 / 4 (checked
+  on model/loop.py with a cubic added: 1e-3 /V^2 in X - Y gives -71 to -73 dBc against
+  -72 dBc so estimated). The row holds a3 at 250 ppm/V^2, -90 dBc at -3 dBFS. On the
+  schematic (int1_transfer through `signoff sim` at each corner, before the drawing) OTA1's slewing gives a3u of -8e-5 /V^2 at tt, and the input
+  path a3x of -3.2e-4 /V^2 at ss_cold: 207 / 441 / 92 ppm/V^2 at tt / ss_cold / ff_hot.
+- **Three attempts at ss_cold**, on copies of the cells, each at ss_cold through the same
+  bench: (1) OTA1 at twice the current and width (slewing 100 uA a side): 268 ppm/V^2, and
+  at tt 153, at ff_hot 28; (2) the same with the input switches at twice the width: 250;
+  (3) the same with nfet-only top-plate switches in P1: 268. A 5 kohm DAC resistor (10 time
+  constants) moved nothing. Three times OTA1's current, tried with the CMFB replica left at
+  its size, lost the operating point and says nothing. The
+  input path's X^3 at ss_cold shrinks with OTA1's strength but not with the switches' size,
+  so its cause is not yet shown. OTA1 at twice the current (0.36 mW more) is not built
+  yet: it doubles OTA1's drawn area, and the drawing was finished first. The row stands
+  pending at ss_cold with its figure.
+
+## Step bench from zero
+
+- **V2 railed in the step bench**: with the DAC stepping from the first cycle, OTA1 was not
+  up yet and V1 was left at +0.09 V, which V2 integrated into its rail while the resonator
+  fed 0.75 mV a cycle back into V1. Fix: the DAC is held off for the first 8 cycles. V1
+  sampled 1 ns before P1D falls also carries a disturbance from P1's edge (0.39% of V1 at
+  tt), so the step bench reads V1 2 ns before P1 opens. The step bench gives 4.9 to 7.2
+  time constants of linear settling at the three corners (budget 10), and no slewing up to
+  1.0 V steps.
+- **Comparator ramp too slow**: one ramp of 328 cycles at a 0.1 ns step took 10 minutes,
+  and at the default reltol the flips moved by 4 mV of X between runs. Fix: a coarse pass
+  at 50 mV a cycle, then a fine pass of +-50 mV at 4 mV a cycle and reltol 1e-4.
+
+## First integrator layout
+
+- **Coupling into the virtual grounds**: the first drawing of hosta_int1 matched LVS, but
+  its extraction put 20 to 36 fF between resonator nodes (RFN, RMN, V2N) and TP, TN, GP and
+  GN, ten times the resonator's own 2.5 fF path. Every row's tracks ran the whole row and
+  out to one bus field, side by side at minimum spacing for up to 150 um. Fix: TP, TN, GP
+  and GN leave on the right into met4 lines with VSS lines between them, every other net
+  leaves on the left, each track ends at its last contact, and the resonator has its own
+  rows with one T-network a side. Every resonator and V2 coupling to those nets is now below
+  what Magic extracts, apart from the output capacitors' own 2.06 fF, equal on both sides.
+- **Off-grid contacts**: the sinks drawn as fingers of 9.375 um put contacts off the 5 nm
+  grid (licon.2, 99 errors). Fix: contacts are placed on the grid along each finger.
+- **Wire loads in the schematic**: LVS refuses ideal capacitors, so the estimated wire
+  loads left hosta_int1 and hosta_ota once drawn; hosta_ota2 keeps its own.
