@@ -20,64 +20,70 @@ quantization error and the first OTA keeps its headroom near full scale.
  CLK -> hosta_clkgen (P1, P2, delayed phases, PC)      IBIAS, VREFP/VREFN -> hosta_bias (cascode bias, VCMO, VCMI)
 ```
 
-Loop: V1[n+1] = V1[n] + k1 (X[n] - Y[n]), V2[n+1] = V2[n] + k2 V1[n],
-U[n] = X[n] + c1 V1[n] + c2 V2[n], Y[n] = sign(U[n]); k1 = 1/5, k2 = 1/2, c1 = c2 = 10, so
-NTF = (1 - z^-1)^2 and STF = 1.
+Loop: V1[n+1] = V1[n] + k1 (X[n] - Y[n]) - g1 V2[n], V2[n+1] = V2[n] + k2 V1[n],
+U[n] = X[n] + c1 V1[n] + c2 V2[n], Y[n] = sign(U[n]); k1 = 1/5, k2 = 1/2, c1 = c2 = 10 and
+g1 = g/k2 with g = 2.60e-4 (a capacitive T-network in the first integrator), so STF = 1 and
+the NTF's two zeros sit inside the band instead of at DC.
 
 ## Results
 
-Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Today the run ends
-`SIGNOFF OPEN`: what is not met yet, and the parts not built yet, stand in `signoff/pending`
-with their reasons. Every figure below names the run that made it; "schematic" means the
-transistor-level schematics with estimated wire loads (nothing is drawn yet).
+Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Today
+`signoff/int1.toml` (the drawn first integrator: DRC in Magic and the kit's KLayout deck, LVS
+in netgen, OTA1's phase margin on its own extraction, its planted layout fault) ends
+`SIGNOFF PASS`, and `signoff/hosta.toml` ends `SIGNOFF OPEN`: what is not met yet, and the
+parts not built yet, stand in `signoff/pending` with their reasons.
 
-Runs named below (the cells' devices are the same in all of them):
+The first integrator (hosta_int1 with OTA1) is drawn by layout/hosta_int1.py and every
+bench of `signoff/hosta.toml` simulates its extraction (Magic, capacitance only). The other
+blocks are transistor schematics with estimated wire loads. "Extracted" below means that
+netlist; "schematic" means every block as a schematic.
 
-- **SO-1**: `signoff run signoff/hosta.toml` on commit 0f5457c, 2026-12-23, 8 cores, 617 s
-  wall (CI runs the same command on every push and prints the same table).
-- **SW-1**: `make sweeps` (signoff sim, one ngspice thread a run) on commit d902aa6.
-- **CPU-1**: the CPU runs of the section "CPU" below, on commit c590ae1.
-- **CI-1**: `.ci/run` on a clean clone of commit a10ad32 with an empty HOME, 2026-12-23:
-  green, SIGNOFF OPEN, 636 s wall on 8 cores.
+Runs named below:
+
+- **CI-2**: `.ci/run` on a clean clone of commit cd11ff5 with an empty HOME, 2026-12-23,
+  8 cores: green, `signoff run signoff/int1.toml` SIGNOFF PASS and `signoff run
+  signoff/hosta.toml` SIGNOFF OPEN, 3417 s wall. Its sign-off table is the one below.
+- **CPU-2**: `signoff sim signoff/hosta.toml tone --corner tt`, one thread, on the tree of
+  commit cd11ff5 (run beside two other single-thread jobs): 774 s.
+- **CPU-1**: the tone bench at tt and ss_cold on the schematic of commit c590ae1, one thread
+  each.
+- **SO-1**, **SW-1**, **CI-1**: the runs of the first circuit (schematic only, before the
+  resonator and the common-mode repair), named in the datasheet.
 
 | row | limit | value | corner (worst) | netlist | run |
 |---|---|---|---|---|---|
-| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | 0.0149 dB | tt | schematic | SO-1 |
-| function: the same at every corner | at most 0.1 dB | 0.0170 dB (0.0111 to 0.0170) | ff_hot | schematic | SO-1 |
-| int1_swing: sampled V1, share of VREF | at most 50% | 33.4% (32.7 to 33.4) | tt | schematic | SO-1 |
-| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | 0% at all nine runs | all | schematic | SO-1 |
-| power at 1.8 V | at most 2 mW | 0.872 mW | tt | schematic | SO-1 |
-| ota1_gain: OTA1 DC gain | at least 60 dB | 66.7 dB (66.7 to 67.1) | ss_cold | schematic | SO-1 |
-| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | 79.6 deg (79.6 to 81.4) | ff_hot | schematic | SO-1 |
-| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | 61.4 dB (61.4 to 89.5) | tt, sample 12 | schematic | SO-1 |
-| ota1_psrr_stretch (stretch) | at least 50 dB | 61.4 dB | tt, sample 12 | schematic | SO-1 |
-| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | 74.6 deg (74.6 to 80.9) | ff_hot | schematic | SO-1 |
-| startup: cycles to settled common modes and a toggling bitstream | at most 64 | 30 (19 to 30) | ss_cold | schematic | SO-1 |
-| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | 37.4 mV (24.2 to 37.4) | ss_cold | schematic | SO-1 |
-| int1_peak (project row): highest OTA1 output over the tone | at most 1.25 V | 1.105 V (1.040 to 1.105) | ss_cold | schematic | SO-1 |
-| int1_low (project row): lowest OTA1 output over the tone | at least 0.35 V | 0.608 V (0.608 to 0.621) | tt | schematic | SO-1 |
-| dac_kick_high (project row): highest OTA1 output, X - Y = +-1.7 V steps from V1's peak | at most 1.25 V | 1.092 V (1.074 to 1.092) | ff_hot | schematic | SO-1 |
-| dac_kick_low (project row): lowest OTA1 output, the same steps | at least 0.35 V | 0.579 V (0.579 to 0.597) | tt | schematic | SO-1 |
+| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | 0.0068 dB | tt | extracted | CI-2 |
+| function: the same at every corner | at most 0.1 dB | 0.0152 dB (0.0068 to 0.0152) | ff_hot | extracted | CI-2 |
+| int1_swing: sampled V1, share of VREF | at most 50% | 35.1% (30.4 to 35.1) | tt | extracted | CI-2 |
+| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | 0% at all nine runs | all | extracted | CI-2 |
+| power at 1.8 V | at most 2 mW | 0.933 mW | tt | extracted | CI-2 |
+| ota1_gain: OTA1 DC gain | at least 60 dB | 66.4 dB (66.4 to 66.8) | ff_hot | extracted | CI-2 |
+| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | 81.7 deg (81.7 to 84.0) | ff_hot | extracted | CI-2 |
+| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | 81.7 deg (81.7 to 84.0) | ff_hot | extracted | CI-2 |
+| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | 57.0 dB (57.0 to 84.8) | tt, sample 15 | extracted | CI-2 |
+| ota1_psrr_stretch (stretch) | at least 50 dB | 57.0 dB | tt, sample 15 | extracted | CI-2 |
+| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | 75.0 deg (75.0 to 81.1) | ff_hot | extracted | CI-2 |
+| startup: cycles to settled common modes and a toggling bitstream | at most 64 | 23 (21 to 23) | ss_cold | extracted | CI-2 |
+| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | 8.4 mV (5.4 to 8.4) | ff_hot | extracted | CI-2 |
+| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | 16.3 mV (4.8 to 16.3) | ss_cold, sample 6 | extracted | CI-2 |
+| int1_peak (project row): highest OTA1 output over the tone | at most 1.25 V | 1.016 V (0.999 to 1.016) | tt | extracted | CI-2 |
+| int1_low (project row): lowest OTA1 output over the tone | at least 0.35 V | 0.554 V (0.554 to 0.591) | tt | extracted | CI-2 |
+| dac_kick_high (project row): highest OTA1 output, X - Y = +-1.7 V steps | at most 1.25 V | 1.031 V (1.007 to 1.031) | ff_hot | extracted | CI-2 |
+| dac_kick_low (project row): lowest OTA1 output, the same steps | at least 0.35 V | 0.543 V (0.543 to 0.561) | ff_hot | extracted | CI-2 |
+| quant_offset (project row): comparator offset at X, 10 samples at tt | within +-1000 mV | -289.6 mV (-289.6 to +206.5) | tt, sample 2 | schematic | CI-2 |
+| int1_transfer (project row): in-band cubic of the charge transfer | at most 250 ppm/V^2 | 21 ppm/V^2 at ff_hot; no figure at tt and ss_cold (pending) | - | extracted | CI-2 |
 | sndr, sndr_stretch (model) | at least 80 / 86 dB | not measured: the model is not built | - | - | pending |
 | swing_agreement (model against transistors) | at most 15% | not measured: the model is not built | - | - | pending |
 | decimator rows (bench, reset, route, setup, hold) | see the specification | not measured: the decimator is not built | - | - | pending |
 
-"Schematic" rows are met on the transistor schematics with estimated wire loads; the
-specification asks them of the extracted first integrator too, which is not drawn yet
-(pending). The project rows hold each OTA1 output, read continuously, inside the folded
-cascode's 0.35..1.25 V range (the DAC kick; design review, case S1). The tone bench also
-prints the first-integrator rms, 0.136 / 0.129 / 0.134 V at tt / ss_cold / ff_hot (SO-1),
-for the model's swing agreement to come.
-
-Records that no row reads (SW-1, schematic): with the largest DAC steps (X - Y = +-1.7 V,
-V1 swung between +0.01 and +0.35 V) OTA1's input pair slews for 0 to 6.4 ns and each step
-arrives 0.11 to 0.59% short, alike for both signs (the DAC's series resistors; design
-notes), with 1.6 to 1.9 mV of residue after P2. OTA1's input-referred noise, 78 Hz to
-20 kHz, is 8.2e-11 V^2 at tt and 8.7e-11 V^2 at ff_hot (budget 1.5e-10 V^2 of 1/f plus
-1.0e-10 V^2 thermal), 78 to 79% of it from the NMOS folding sinks (main and CMFB parts).
-The output common mode sits 24 to 37 mV above VCMO (cm_error above), an offset whose cause
-is still open (design notes, "Common-mode offset"). Each block's own deck
-(`make blocks`) is recorded in the Hosta datasheet, section "Blocks".
+The planted faults are caught in CI-2: a slip in the capacitor array's pattern fails LVS of
+the drawn first integrator, and OTA2's cascodes drawn at the sinks' length fail ota2_pm.
+The op CM error reads 16.3 mV on the extraction against at most 4.5 mV on the schematic,
+above the 15 mV aimed at (design notes). The charge-transfer row is open: on the schematic
+it reads 207 / 441 / 92 ppm/V^2 at tt / ss_cold / ff_hot, and on the extraction its post
+script refused two of the three records (`signoff/pending`). The records that no row reads
+(the corner crossings, the long record after the repairs, the mismatch and late start-up
+records) are make targets not yet run for this circuit; they stand in `signoff/pending`.
 
 ## Using it
 
@@ -96,52 +102,61 @@ bench printed no figures. The tests:
     make test
 
 runs the unit tests of the measurement code, the post scripts and the ideal loop. CI
-(`.ci/run`) installs, builds (`make all`: the sizing tables), runs `make test`, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+(`.ci/run`) installs, builds (`make all`: the sizing tables and the first integrator's
+drawing), runs `make test`, then `signoff run` on each configuration in `signoff/`
+(`hosta.toml`, the whole modulator with the extracted first integrator; `int1.toml`, the
+drawn first integrator's DRC, LVS and its own row), and prints `signoff/pending`.
 
 Other targets: `make tables` (gm/ID, fT, delay and switch on-resistance tables in
-build/gmid/), `make signoff` (the whole sign-off), `make blocks` (each block's own decks),
-`make sweeps` (the design review's OTA1 records: the large-step bench at three corners and
-the .noise run by device at tt and ff_hot, collected in build/sweeps.txt).
+build/gmid/), `make layout` (build/gds/hosta_int1.gds and its plot), `make signoff` (the
+whole sign-off), `make blocks` (each block's own decks), `make sweeps` (OTA1's step and
+noise records). Records too long for CI, each written to build/<target>.txt with failures:
+`make crossings` (each block's shortest bench at the corner crossings of
+sweeps/crossings.toml), `make long-record` (4128 cycles at tt beside the ideal loop, about
+70 minutes), `make startup-late` (reference and bias 3 us after the supply), `make
+mismatch` (30 samples of the comparator ramp and of OTA1's offset) and `make mismatch-dc`
+(the DC error at xin = 0 over ten samples).
 
 ### Tools the project needs
 
 - `signoff` (installed on this machine; `signoff help`): the project's sign-off. It runs the
   benches at the corners of the locked limits, with fixed-seed mismatch where a row asks, and
   judges every figure. The project writes no check of its own for what it judges.
-- ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib
-  and pytest (`requirements.txt`), GNU make.
+- ngspice 45, Magic, netgen and KLayout (signoff's DRC, LVS and extraction), the sky130A
+  kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest
+  (`requirements.txt`), GNU make.
 
 ## Layout of the repository
 
-    cells/      one block a file: hosta_ota, hosta_int1, hosta_int2, hosta_quant,
-                hosta_clkgen, hosta_bias, and hosta_mod (the top, which benches include)
+    cells/      one block a file: hosta_ota (OTA1), hosta_ota2, hosta_int1, hosta_int2,
+                hosta_quant, hosta_clkgen, hosta_bias, and hosta_mod (the top)
+    layout/     hosta_int1.py, the gdstk drawing of the first integrator
     benches/    plain ngspice decks run by signoff (tone, dc, startup, ota1, ota2, psrr), their
                 post scripts, and blocks/ with each block's own decks
     tools/      sizing tables (gmid.py, delay.py, ron.py), measurement code (measure.py), corner
                 headers for runs outside signoff (corner.py), the tone plot
     model/      the Python model; today its ideal loop (loop.py)
-    tests/      pytest for the measurement code and the ideal loop; tests/cases (own inputs)
-    signoff/    hosta.toml, hosta.limits.toml (the locked limits' copy), pending
+    tests/      pytest for the measurement code and the ideal loop; tests/cases (own inputs);
+                tests/faults (the planted faults' patches)
+    signoff/    hosta.toml, int1.toml, the locked limits' copies, pending
+    sweeps/     crossings.toml, the corner crossings that make crossings runs
     doc/        datasheet.md, design_review.rst, design_notes.md, plots/ (the datasheet's
-                curves; tone_tt.png is written by `make tone`)
+                curves; tone_tt.png is written by `make tone`, hosta_int1_layout.png by
+                `make layout`)
 
 ## CPU
 
 The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
-CI at 30 minutes or less on 8 cores.
+CI at 30 minutes or less on 8 cores. With the extracted first integrator both are missed
+(`signoff/pending`).
 
 | what | measured | budget | run |
 |---|---|---|---|
-| whole modulator, tone bench at tt (289 cycles) | 0.95 s a cycle (273 s) | 1.5 s | CPU-1: `make tone` |
-| whole modulator, tone bench at ss_cold (289 cycles) | 1.03 s a cycle (298 s) | 1.5 s | CPU-1: `signoff sim signoff/hosta.toml tone --corner ss_cold` |
-| `signoff run signoff/hosta.toml`, 8 cores | 617 s | - | SO-1 |
-| CI on a clean clone (`.ci/run`), 8 cores | 636 s (10.6 min) | 30 min | CI-1 |
+| whole modulator, extracted int1, tone bench at tt (289 cycles), one thread | 2.68 s a cycle (774 s) | 1.5 s | CPU-2 |
+| the same in CI, 8 runs side by side, tt / ss_cold / ff_hot | 2.94 / 3.22 / 2.72 s a cycle | 1.5 s | CI-2 (each run's files' times) |
+| CI on a clean clone (`.ci/run`), 8 cores | 3417 s (57 min) | 30 min | CI-2 |
+| the schematic before the drawing, tone at tt / ss_cold, one thread | 0.95 / 1.03 s a cycle | 1.5 s | CPU-1 |
 
-CPU-1: commit c590ae1, 2026-12-23 (the bias block's sizes changed since, not its device
-count), one ngspice thread each, timed with /usr/bin/time around
-the whole command (netlisting and the post script included, so the cost a cycle is an
-upper bound); the two ran side by side with the five `make sweeps` runs, seven
-single-thread jobs on 8 cores. Where the time goes in CI: the whole-modulator benches
-(tone, dc at three inputs, startup, at three corners: 15 runs of 4 to 5 minutes each)
-and the 30 psrr mismatch samples; signoff spreads them over the cores.
+Where the time goes in CI-2: the whole-modulator benches on the extraction (tone and startup
+at three corners and dc at three inputs each, 13 to 15 minutes a run), the 60 psrr mismatch
+samples, and the charge-transfer bench (tight tolerances, 20 minutes on the extraction).

@@ -1,18 +1,22 @@
-# Hosta datasheet (first circuit, schematic level)
+# Hosta datasheet (first integrator drawn and extracted)
 
 Hosta is a 20 kHz audio and sensor ADC front end for SKY130 (sky130A): a fully differential
 second-order input-feedforward switched-capacitor delta-sigma modulator with a one-bit
 quantizer at 5.12 MHz (OSR 128). The sinc3 decimator that follows it is not built yet.
 
-State of this issue of the datasheet: every figure comes from transistor-level schematics
-with estimated wire loads; nothing is drawn or extracted yet. Only `SIGNOFF PASS` from the
-project's sign-off command is signed off, and today's sign-off ends `SIGNOFF OPEN` (the open
-items stand in the project's pending list).
+State of this issue of the datasheet: the first integrator (hosta_int1 with OTA1) is drawn
+and every figure marked "extracted" simulates its extraction, with the other blocks as
+transistor schematics with estimated wire loads. Only `SIGNOFF PASS` from the project's
+sign-off command is signed off: the drawn first integrator's configuration ends `SIGNOFF
+PASS`, and the whole modulator's ends `SIGNOFF OPEN` (the open items stand in the project's
+pending list).
 
-Runs named here: **SO-1**, `signoff run signoff/hosta.toml` on commit 0f5457c
-(2026-12-23); **BL-1**, `make blocks` (each block's own deck through `signoff sim` at three
-corners) and **SW-1**, `make sweeps`, both on commit d902aa6, whose cells are those of
-0f5457c.
+Runs named here: **CI-2**, `.ci/run` on a clean clone of commit cd11ff5 (2026-12-23), whose
+sign-off gives every figure of the performance table; **SO-1**, `signoff run
+signoff/hosta.toml` on commit 0f5457c, **BL-1**, `make blocks` and **SW-1**, `make sweeps`,
+both on commit d902aa6: the first circuit's schematic, before the resonator, the
+common-mode repair and the drawing; **DEV**, runs through `signoff sim` on the schematic
+while the changes of commit cd11ff5 were made (recorded in the design notes).
 
 ## Pins
 
@@ -30,28 +34,36 @@ corners) and **SW-1**, `make sweeps`, both on commit d902aa6, whose cells are th
 Corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C),
 ff_hot (ff, 1.98 V, 85 C, low R and C).
 
-## Performance (SO-1, schematic)
+## Performance (CI-2, extracted first integrator)
 
 | quantity | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0149 dB | 0.0111 dB | 0.0170 dB | 0.1 dB |
-| first-integrator swing, sampled | -3 dBFS tone | 33.4% | 32.7% | 33.4% | 50% of VREF |
-| OTA1 outputs, continuous extremes | -3 dBFS tone | 0.608..1.040 V | 0.621..1.105 V | 0.618..1.057 V | 0.35..1.25 V (project rows) |
+| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0068 dB | 0.0119 dB | 0.0152 dB | 0.1 dB |
+| first-integrator swing, sampled | -3 dBFS tone | 35.1% | 34.1% | 30.4% | 50% of VREF |
+| OTA1 outputs, continuous extremes | -3 dBFS tone | 0.554..1.016 V | 0.591..1.010 V | 0.577..0.999 V | 0.35..1.25 V (project rows) |
 | bitstream density error | DC -0.5, 0, +0.5 FS | 0% | 0% | 0% | 2% of FS |
-| power, supply and bias current | -3 dBFS tone | 0.872 mW | 0.757 mW | 0.990 mW | 2 mW at tt |
-| OTA1 DC gain | in its integrator | 67.1 dB | 66.7 dB | 66.8 dB | 60 dB |
-| OTA1 phase margin | in its integrator | 81.4 deg | 80.3 deg | 79.6 deg | 55 deg |
-| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 61.4 dB | - | - | 40 dB |
-| OTA2 phase margin | in its integrator | 75.8 deg | 80.9 deg | 74.6 deg | 55 deg |
-| start-up from a supply ramp | cycles | 19 | 30 | 20 | 64 |
-| output common-mode error | last 64 cycles | 24.2 mV | 37.4 mV | 35.8 mV | 50 mV |
-| OTA1 outputs with X - Y = +-1.7 V steps from V1's sampled peak | extremes | 0.579..1.074 V | 0.597..1.074 V | 0.579..1.092 V | 0.35..1.25 V (project rows) |
+| DC offset at the output, from the density | DC 0 | 0.65 mV | 0.53 mV | 1.36 mV | - |
+| power, supply and bias current | -3 dBFS tone | 0.933 mW | 0.807 mW | 1.062 mW | 2 mW at tt |
+| OTA1 DC gain, phase margin | in its integrator | see README | | 66.4 dB, 81.7 deg (worst) | 60 dB, 55 deg |
+| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 57.0 dB | - | - | 40 dB |
+| OTA2 phase margin | in its integrator | see README | | 75.0 deg (worst) | 55 deg |
+| start-up from a supply ramp | cycles | 22 | 23 | 21 | 64 |
+| output common-mode error | last 64 cycles | 5.4 mV | 6.8 mV | 8.4 mV | 50 mV |
+| op common-mode error | worst of 30 mismatch samples | - | 16.3 mV | - | 50 mV (project row) |
+| comparator offset at X | 10 mismatch samples | -289.6 to +206.5 mV | - | - | +-1000 mV (project row) |
 
 Power at ss_cold and ff_hot is printed by the tone bench beside the row, which is judged at
-tt alone. PSRR is a mismatch figure, run at tt as its row asks.
+tt alone. PSRR is a mismatch figure, run at tt as its row asks. The README's results table
+gives each row's worst corner and range.
 
-Not characterised yet: SNDR (the model that gives it is not built), the decimator, the
-drawn and extracted first integrator.
+Not characterised yet: SNDR (the model that gives it is not built), the decimator, and the
+first integrator's charge-transfer linearity on the extraction (design notes).
+
+![The drawn first integrator: capacitor array on top, OTA1 and its switches, the resonator, the CMFB, the DAC resistors](plots/hosta_int1_layout.png)
+
+(layout/hosta_int1.py, as `make layout` draws it; 209 x 380 um, 84,311 um^2 in CI-2's DRC.)
+
+The tone plot below is the first circuit's (SO-1, schematic), kept until it is redrawn.
 
 ![One period of the -3 dBFS tone at tt: input, bitstream after a short sinc^2 filter, and the sampled first-integrator output](plots/tone_tt.png)
 

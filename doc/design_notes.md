@@ -249,3 +249,18 @@ first integrator with and without the resistors.
   grid (licon.2, 99 errors). Fix: contacts are placed on the grid along each finger.
 - **Wire loads in the schematic**: LVS refuses ideal capacitors, so the estimated wire
   loads left hosta_int1 and hosta_ota once drawn; hosta_ota2 keeps its own.
+
+## On the extraction (CI-2)
+
+- **Charge-transfer records refused**: on the extracted first integrator ngspice wrote two
+  equal time points into the int1_transfer record at tt and ss_cold, and the waveform reader
+  (tools/measure.py, read_wrdata) rejects any time that does not increase, so the post
+  script gave no figure there (21 ppm/V^2 at ff_hot). Fix still to make: accept a repeated
+  time point and keep its last row, still failing on a time that falls.
+- **Common-mode error grows on the extraction**: the op CM error over 30 mismatch samples at
+  ss_cold reads 16.3 mV at worst (sample 6) against 4.5 mV on the schematic, under the 50 mV
+  row but over the 15 mV aimed at. Not yet traced; the drawn CMFB node's wiring capacitance
+  (CAP/CAN/CBP/CBN) raised the error of the earlier OTA from 31 to 54 mV in the layout
+  trials, so it is the first suspect.
+- **CPU**: the extraction raises the whole modulator's cost from 0.95 to 2.7 s a cycle at tt,
+  and CI from 11 to 57 minutes (README, "CPU").
