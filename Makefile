@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hosta.toml
 
-.PHONY: all deps tables layout test tone signoff blocks sweeps crossings long-record startup-late mismatch mismatch-dc clean
+.PHONY: all deps tables layout extract test tone signoff blocks sweeps crossings long-record ripple-record startup-late mismatch mismatch-dc clean
 
-all: deps tables layout
+all: deps tables layout extract
 
 # Python packages the project imports (measurement code, model, plots, tests).
 deps:
@@ -24,6 +24,13 @@ tables:
 # (build/plots/hosta_int1_layout.png).
 layout: deps
 	$(PYTHON) layout/hosta_int1.py
+
+# Extract the drawing and merge its parallel fingers: the netlist that signoff/hosta.toml
+# simulates, about four times faster than one device a finger. The extraction goes through
+# int1.toml, since hosta.toml names the merged file and refuses to run without it.
+extract: layout
+	$(SIGNOFF) extract signoff/int1.toml hosta_int1
+	$(PYTHON) tools/merge_fingers.py build/extracted/hosta_int1.spice build/extracted/hosta_int1_merged.spice
 
 # Unit tests of the measurement code, the post scripts and the ideal loop.
 test: deps
@@ -72,17 +79,18 @@ sweeps: deps
 	  cat $$o.fig >> build/sweeps.txt; \
 	done; cat build/sweeps.txt; exit $$status
 
-# Record runs through signoff sim, never CI: each run's output goes to build/<target>/, its
-# figures and its verdict to build/<target>.txt. A run that fails or prints no figure is
-# recorded so, and the target then fails after the rest have run.
+# Record runs through signoff sim, never CI, JOBS at a time (one ngspice thread each): each
+# run's output goes to build/<target>/, its figures and its verdict to build/<target>.txt in
+# the list's order. A run that fails or prints no figure is recorded so, and the target then
+# fails after the rest have run.
+JOBS ?= 1
 define record
-	@mkdir -p build/$(1); rm -f build/$(1).txt; status=0; \
-	for s in $(2); do \
-	  b=$${s%%:*}; c=$${s##*:}; o=build/$(1)/$${b}_$$c; \
-	  echo "== $$b $$c ($(3) $(4))" >> build/$(1).txt; \
-	  $(SIGNOFF) sim $(3) $$b --corner $$c --out $$o $(4) > $$o.txt 2>&1 || { status=1; echo "status = failed (signoff sim exit, see $$o.txt)" >> build/$(1).txt; }; \
-	  find $$o -name run.log -o -name post.log | sort | xargs grep -H -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' > $$o.fig 2>/dev/null || { status=1; echo "status = failed (no figure printed)" >> build/$(1).txt; }; \
-	  cat $$o.fig >> build/$(1).txt; grep -E 'FAIL|PASS|fail|pass' $$o.txt >> build/$(1).txt || true; \
+	@mkdir -p build/$(1); rm -f build/$(1).txt build/$(1)/*.rec; \
+	printf '%s\n' $(2) | xargs -P $(JOBS) -I{} tools/record_one.sh $(1) {} $(3) $(4) $(SIM_OPTS); \
+	status=0; for s in $(2); do \
+	  f=build/$(1)/$${s%%:*}_$${s##*:}.rec; \
+	  if [ -f $$f ]; then cat $$f >> build/$(1).txt; else echo "== $$s: status = failed (no record)" >> build/$(1).txt; status=1; fi; \
+	  grep -q '^status = failed' $$f 2>/dev/null && status=1; \
 	done; cat build/$(1).txt; exit $$status
 endef
 
@@ -97,6 +105,10 @@ crossings: deps
 # the ideal loop fed the same sampled input: about 70 minutes on one thread.
 long-record: deps
 	$(call record,long,long:tt,$(CONFIG),)
+
+# The same record with 50 mV of supply ripple at 8.75 kHz, in band (design review R20).
+ripple-record: deps
+	$(call record,ripple,long:tt,$(CONFIG),--at ripple=0.05)
 
 # Start-up with the reference and the bias current 3 us after the supply.
 startup-late: deps

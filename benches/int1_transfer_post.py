@@ -26,11 +26,16 @@ def transfer_fit(x, y, dv1, v1, v2, full_step=FULL_STEP_V):
     modulator's gain, not its harmonics). k1 is the mean of kx and ky. The departure is the
     largest residue over the points against k1 full_step, in ppm.
 
+    Both fits also take a drift, linear and quadratic in the cycle's index: the bias and
+    common-mode lines still settle over the record at ss_cold, and since the groups follow
+    one another in time, a drift would otherwise read as a polynomial in X (design notes).
     The cubic fit adds X^2, u^2, X^3 and u^3 (u = X - Y) to the same terms, with coefficients
     k1 (a2x, a2u, a3x, a3u). In band Y follows X and Y^2 = 1, so u^3 reads as -2 X^3 there and
     the loop sees the cubic a3 = a3x - 2 a3u: its third harmonic at amplitude A is about
     a3 A^2 / 4 of the fundamental (design notes).
-    Returns a dict: k1, kx, ky, dev_ppm, a3x, a3u, a3 (per V^2), residue (per point, V)."""
+    a3_se is the standard error of a3 from the cubic fit's residues.
+    Returns a dict: k1, kx, ky, dev_ppm, a3x, a3u, a3, a3_se (per V^2), residue (per point,
+    V)."""
     xx = m._vec(x, "x", 10)
     yy = m._vec(y, "y", 10)
     dv = m._vec(dv1, "dv1", 10)
@@ -46,8 +51,10 @@ def transfer_fit(x, y, dv1, v1, v2, full_step=FULL_STEP_V):
     # drop a state that never moved (it would repeat the constant)
     states = [s for s in (s1, s2) if np.ptp(s) > 1e-9]
     one = np.ones_like(uu)
-    line = np.column_stack([one, xx, yy] + states)
-    cubic = np.column_stack([one, xx, yy] + states + [xx ** 2, uu ** 2, xx ** 3, uu ** 3])
+    t = np.arange(uu.size) / uu.size
+    line = np.column_stack([one, xx, yy] + states + [t, t ** 2])
+    cubic = np.column_stack([one, xx, yy] + states + [t, t ** 2,
+                                                      xx ** 2, uu ** 2, xx ** 3, uu ** 3])
     if np.linalg.matrix_rank(cubic) < cubic.shape[1]:
         raise m.MeasureError("the points do not determine the fit (too few distinct X?)")
     c, *_ = np.linalg.lstsq(line, dv, rcond=None)
@@ -60,9 +67,18 @@ def transfer_fit(x, y, dv1, v1, v2, full_step=FULL_STEP_V):
     p, *_ = np.linalg.lstsq(cubic, dv, rcond=None)
     k1_cubic = (p[1] - p[2]) / 2
     a3x, a3u = float(p[-2] / k1_cubic), float(p[-1] / k1_cubic)
+    # standard error of a3x - 2 a3u from the cubic fit's residues
+    rc = dv - cubic @ p
+    dof = uu.size - cubic.shape[1]
+    g = np.zeros(cubic.shape[1])
+    g[-2], g[-1] = 1.0, -2.0
+    a3_se = float("inf")
+    if dof > 0:
+        cov = (rc @ rc / dof) * np.linalg.inv(cubic.T @ cubic)
+        a3_se = float(np.sqrt(g @ cov @ g)) / k1_cubic
     return {"k1": k1, "kx": kx, "ky": ky,
             "dev_ppm": 1e6 * float(np.max(np.abs(residue))) / (k1 * full),
-            "a3x": a3x, "a3u": a3u, "a3": a3x - 2 * a3u,
+            "a3x": a3x, "a3u": a3u, "a3": a3x - 2 * a3u, "a3_se": a3_se,
             "residue": residue}
 
 
@@ -120,6 +136,7 @@ def main(path=None):
     print(f"transfer_k1 = {fit['k1']:.6f}")
     print(f"transfer_dev_ppm = {fit['dev_ppm']:.4g}")
     print(f"transfer_cubic_ppm = {1e6 * abs(fit['a3']):.4g}")
+    print(f"transfer_cubic_se_ppm = {1e6 * fit['a3_se']:.4g}")
     return 0
 
 

@@ -3,7 +3,12 @@ Hosta long: a long record of the whole modulator on a tone with its harmonics in
 * settling cycles, then 4096 analysed by benches/long_post.py beside the ideal loop fed the
 * sampled input. About 70 minutes on one thread: `make long-record`, never CI.
 .include fixture.sp
-VDD vdds 0 {vdd}
+
+* Supply ripple for the ripple record (make ripple-record): bin 7 of the window, clear of the
+* tone's harmonics
+.param ripple = 0
+.param fripple = 8.75k
+VDD vdds 0 dc {vdd} sin({vdd} {ripple} {fripple} 0 0 0)
 VINP inps 0 sin(0.9 0.35355 6.25k 0 0 0)
 VINN inns 0 sin(0.9 -0.35355 6.25k 0 0 0)
 .control

@@ -127,7 +127,7 @@ XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64
 * the DAC step (up to 0.85 V a side) reaches the virtual ground at once through Cs1 and kicks
 * V1 by about 0.85 Cs1/(Cs1 + Ci1 + Cp) before OTA1 can answer: 0.3 V a side; slow DAC gate
 * edges do not limit it (a TG to a fixed level is fully on within 0.1 V of overdrive). With R the step current starts at
-* 0.85 V / 10 kohm = 85 uA, near OTA1's 50 uA slew current a side, and decays with
+* 0.85 V / 10 kohm = 85 uA, under OTA1's 100 uA slew current a side, and decays with
 * tau = R (Cs1 + Cp) of 13 to 18 ns, 5.1 to 6.8 tau in the 88 ns DAC window. The ota1_step
 * bench (X - Y = +-1.7 V, V1 swung between +0.01 and +0.35 V) then keeps V1P/V1N within
 * 0.58..1.09 V at all three corners (0.29..1.33 V without the resistors), and the unsettled

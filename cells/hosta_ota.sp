@@ -1,6 +1,6 @@
 * hosta_ota: fully differential folded-cascode OTA with a Castello switched-capacitor CMFB.
 * PMOS-input pair (pfet_01v8_lvt), NMOS folding sinks and cascodes, cascoded PMOS sources.
-* Used in hosta_int1 (OTA1); cells/hosta_ota2.sp is OTA2's copy, the same devices.
+* Used in hosta_int1 (OTA1); cells/hosta_ota2.sp is OTA2, the same circuit at half the width.
 *
 * Ports:
 *   VDD VSS    1.62 .. 1.98 V supply, ground
@@ -24,66 +24,69 @@
 * Numbers that set the sizes (architecture "Budgets"; tables build/gmid/<device>_tt.csv
 * from tools/gmid.py; figures in place from
 * benches/ota1.sp, benches/blocks/ota1_step.sp and ota1_noise.sp):
-*   tail 100 uA: 50 uA a side of slewing into about 1 pC (DAC step 1.7 V x Cs1 0.6).
-*   top sources 50 uA a side = tail/2, so both cascodes stay on at full slew and the
-*   slewing current is +-50 uA a side; sinks carry 100 uA a side. With the 20 uA CMFB
-*   reference replica, 220 uA, 0.40 mW at 1.8 V.
-*   Loop UGF: gm1 = 0.635 mS in place (W=100 L=1 lvt at 0.5 uA/um, gm/ID 12.7; table:
-*   gm/ID 10 at 0.744 uA/um, L = 1 um), beta = Ci1/(Ci1 + Cs1 + Cin) = 0.77 into about
-*   1.7 pF: 0.77 x 0.635 mS / (2 pi 1.7 pF) = 46 MHz; measured crossover 44 to 76 MHz,
-*   phase margin 79.5 to 80.9 deg in integrator 1 over the corners (>= 25 MHz, >= 55 deg).
+*   tail 200 uA: 100 uA a side of slewing into about 1 pC (DAC step 1.7 V x Cs1 0.6). At
+*   100 uA (W/2 of every device) OTA1's settling in P2 bent the charge transfer (in-band cubic
+*   554 ppm/V^2 at ss_cold on the schematic, int1_transfer bench); twice the current and width
+*   gave 366 (design notes, "First-integrator charge transfer").
+*   top sources 100 uA a side = tail/2, so both cascodes stay on at full slew and the
+*   slewing current is +-100 uA a side; sinks carry 200 uA a side. With the 20 uA CMFB
+*   reference replica, 420 uA, 0.76 mW at 1.8 V.
+*   Loop UGF: gm1 about 1.27 mS in place (W=200 L=1 lvt at 0.5 uA/um, gm/ID 12.7; table:
+*   gm/ID 10 at 0.744 uA/um, L = 1 um), beta = Ci1/(Ci1 + Cs1 + Cin) about 0.7 into about
+*   2 pF: near 70 MHz; phase margin in integrator 1 in the ota1 bench (>= 55 deg).
 *   DC gain: gm1 Rout, Rout = (gm5 ro5 ro3) || (gm7 ro7 (ro9 || ro11 || ro1)); cascodes at
 *   L = 1 um (table gm/gds: nfet 158, lvt pfet 65); 67.1 dB tt, 66.8 dB ss_cold
 *   (ota1 bench, biased by hosta_bias).
 *   Output range at ss_cold: 0.25 V (sink Vds) + 0.08 V (cascode Vdsat) = 0.33 V low;
 *   1.62 - 0.30 - 0.10 = 1.22 V high.
-*   1/f: sinks 600 um^2 each at L = 4 um (>= 500 um^2 and L >= 4 um; the nfet's flicker
+*   1/f: sinks 1200 um^2 each at L = 4 um (>= 500 um^2 and L >= 4 um; the nfet's flicker
 *   coefficient is about 8x the lvt pfet's). In place they run at gm/ID 12.8 (Vdsat
-*   0.14 V of their 0.25 V) and give 79% of OTA1's in-band input noise; its 1/f is 7.6e-11 V^2
-*   at tt and 8.0e-11 at ff_hot against the 1.5e-10 V^2 budget (ota1_noise bench).
+*   0.14 V of their 0.25 V). At half the width they gave 79% of OTA1's in-band input noise,
+*   whose 1/f was 7.6e-11 V^2 at tt against the 1.5e-10 V^2 budget (ota1_noise bench).
 *   CMFB: sense Cc = 0.25 pF a side, Cs = 0.10 pF a side: each cycle removes
 *   Cs/(Cs + Cc) = 0.29 of the CMFB error. The loop settles where CMC - Vocm = CMR - VCMO,
 *   so the output CM error is CMR less the gate voltage that balances the branches. CMR
-*   comes from a one-fifth replica of a half circuit, with its CMFB sink diode-connected
+*   comes from a one-tenth replica of a half circuit, with its CMFB sink diode-connected
 *   through its cascode, so the bias lines' own errors cancel. Half of each sink is under
 *   feedback: an imbalance of 1% moves the CM by about 1.6 mV (gm/ID 12.8), against 4 mV
-*   with one fifth. Replica mismatch and the tail's Vsd (0.22 to 0.83 V against the
+*   with one fifth. The replica kept its size when the OTA doubled (same densities).
+*   Replica mismatch and the tail's Vsd (0.22 to 0.83 V against the
 *   replica's 0.3 V) are what is left.
 .subckt hosta_ota VDD VSS INP INN OUTP OUTN VBP VCP VCN VBN VCMO P1 P1B P2 P2B
 
-* Tail: 100 uA at 10 uA per 20 um (Vdsat 0.19 V tt, 0.15 V ss_cold); needs Vsd >= 0.26 V,
+* Tail: 200 uA at 10 uA per 20 um (Vdsat 0.19 V tt, 0.15 V ss_cold); needs Vsd >= 0.26 V,
 * has 1.62 - 0.55 - 0.77 = 0.30 V at ss_cold. L = 2 um for ro (CM rejection, PSRR).
-XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 ad=58 as=58 pd=400.58 ps=400.58
-* Input pair: lvt for headroom (Vsg 0.58 V tt, 0.77 V ss_cold at 50 uA), gm/ID 12.7,
-* 100 um^2 a device for 1/f (lvt pfet has the lowest flicker coefficient of the kit's MOS).
+XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=2 ad=116 as=116 pd=800.58 ps=800.58
+* Input pair: lvt for headroom (Vsg 0.58 V tt, 0.77 V ss_cold at 100 uA), gm/ID 12.7,
+* 200 um^2 a device for 1/f (lvt pfet has the lowest flicker coefficient of the kit's MOS).
 * INP's drain folds into the OUTN branch: INP up -> less current into FN -> OUTN falls.
-XM1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
-XM2 FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=1 ad=29 as=29 pd=200.58 ps=200.58
+XM1 FN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=1 ad=58 as=58 pd=400.58 ps=400.58
+XM2 FP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=1 ad=58 as=58 pd=400.58 ps=400.58
 
-* PMOS top sources: 50 uA = tail/2 (full slew keeps both cascodes on), same density as the
+* PMOS top sources: 100 uA = tail/2 (full slew keeps both cascodes on), same density as the
 * tail so one replica serves both; L = 2 um for ro and 1/f.
-XM3 SP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
-XM4 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
+XM3 SP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 ad=58 as=58 pd=400.58 ps=400.58
+XM4 SN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=2 ad=58 as=58 pd=400.58 ps=400.58
 * PMOS cascodes: L = 1 um (at L = 0.5 um gm/gds was 22 and the PMOS side held the gain
-* to 61 dB); Vdsat 0.14 V tt at 50 uA; gm 0.55 mS keeps their source pole near 1 GHz.
-XM5 OUTP VCP SP VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XM6 OUTN VCP SN VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* to 61 dB); Vdsat 0.14 V tt at 100 uA; gm 1.1 mS keeps their source pole near 1 GHz.
+XM5 OUTP VCP SP VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XM6 OUTN VCP SN VDD sky130_fd_pr__pfet_01v8_lvt W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* NMOS cascodes: 50 uA, L = 1 um for gm ro (the NMOS side's Rout), Vdsat 0.10 V tt;
-* gm 0.8 mS against about 0.5 pF on the folding node: non-dominant pole near 250 MHz,
-* 6x the loop UGF.
-XM7 OUTP VCN FP VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM8 OUTN VCN FN VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* Folding sinks, 100 uA a side at 10 uA per 15 um, L = 4 um (1/f budget, R5): fixed half
-* 50 uA on VBN, CMFB half 50 uA on CMC; 600 um^2 a side in all. Vdsat 0.14 V tt in 0.25 V
+* NMOS cascodes: 100 uA, L = 1 um for gm ro (the NMOS side's Rout), Vdsat 0.10 V tt;
+* gm 1.6 mS against about 1 pF on the folding node: non-dominant pole near 250 MHz,
+* about 3.5x the loop UGF.
+XM7 OUTP VCN FP VSS sky130_fd_pr__nfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM8 OUTN VCN FN VSS sky130_fd_pr__nfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Folding sinks, 200 uA a side at 10 uA per 15 um, L = 4 um (1/f budget, R5): fixed half
+* 100 uA on VBN, CMFB half 100 uA on CMC; 1200 um^2 a side in all. Vdsat 0.14 V tt in 0.25 V
 * (table nfet_01v8 L = 4 um: 0.67 uA/um is gm/ID about 12.5).
-XM9 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=75 L=4 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XM10 FN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=75 L=4 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XM11 FP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=75 L=4 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XM12 FN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=75 L=4 ad=21.75 as=21.75 pd=150.58 ps=150.58
+XM9 FP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM10 FN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM11 FP CMC VSS VSS sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XM12 FN CMC VSS VSS sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
 * Derive the CMFB reference CMR
-* One fifth of a half circuit at the OTA's densities and node voltages: top source and half
+* One tenth of a half circuit at the OTA's densities and node voltages: top source and half
 * tail in one device, both cascodes, and the split sink with its CMFB half diode-connected
 * through the NMOS cascode. 20 uA. Its sinks are 60 um^2 each; with mismatch the output CM
 * stays within 5 mV (psrr bench, 30 samples at ss_cold).

@@ -1,6 +1,7 @@
 * hosta_ota2: fully differential folded-cascode OTA with a Castello switched-capacitor CMFB.
 * PMOS-input pair (pfet_01v8_lvt), NMOS folding sinks and cascodes, cascoded PMOS sources.
-* OTA2 in hosta_int2: the devices of hosta_ota (OTA1), with its own estimated wire loads.
+* OTA2 in hosta_int2: hosta_ota's devices at half the width and current (OTA1 runs at twice),
+* with its own estimated wire loads.
 *
 * Ports:
 *   VDD VSS    1.62 .. 1.98 V supply, ground

@@ -13,19 +13,19 @@ PNG_PATH = os.path.join(ROOT, "build", "plots", "hosta_int1_layout.png")
 # Device sizes from cells/hosta_int1.sp and cells/hosta_ota.sp
 # name, kind, drain, gate, source, W, L, fingers (OTA nets in hosta_int1's names)
 DEVICES = [
-    ("XMT", "plvt", "TAIL", "VBP", "VDD", 200, 2, 20),
-    ("XM1", "plvt", "FN", "GN", "TAIL", 100, 1, 20),
-    ("XM2", "plvt", "FP", "GP", "TAIL", 100, 1, 20),
-    ("XM3", "plvt", "SP", "VBP", "VDD", 100, 2, 10),
-    ("XM4", "plvt", "SN", "VBP", "VDD", 100, 2, 10),
-    ("XM5", "plvt", "V1P", "VCP", "SP", 80, 1, 10),
-    ("XM6", "plvt", "V1N", "VCP", "SN", 80, 1, 10),
-    ("XM7", "n", "V1P", "VCN", "FP", 40, 1, 5),
-    ("XM8", "n", "V1N", "VCN", "FN", 40, 1, 5),
-    ("XM9", "n", "FP", "VBN", "VSS", 75, 4, 8),
-    ("XM10", "n", "FN", "VBN", "VSS", 75, 4, 8),
-    ("XM11", "n", "FP", "CMC", "VSS", 75, 4, 8),
-    ("XM12", "n", "FN", "CMC", "VSS", 75, 4, 8),
+    ("XMT", "plvt", "TAIL", "VBP", "VDD", 400, 2, 32),
+    ("XM1", "plvt", "FN", "GN", "TAIL", 200, 1, 20),
+    ("XM2", "plvt", "FP", "GP", "TAIL", 200, 1, 20),
+    ("XM3", "plvt", "SP", "VBP", "VDD", 200, 2, 16),
+    ("XM4", "plvt", "SN", "VBP", "VDD", 200, 2, 16),
+    ("XM5", "plvt", "V1P", "VCP", "SP", 160, 1, 16),
+    ("XM6", "plvt", "V1N", "VCP", "SN", 160, 1, 16),
+    ("XM7", "n", "V1P", "VCN", "FP", 80, 1, 8),
+    ("XM8", "n", "V1N", "VCN", "FN", 80, 1, 8),
+    ("XM9", "n", "FP", "VBN", "VSS", 150, 4, 16),
+    ("XM10", "n", "FN", "VBN", "VSS", 150, 4, 16),
+    ("XM11", "n", "FP", "CMC", "VSS", 150, 4, 16),
+    ("XM12", "n", "FN", "CMC", "VSS", 150, 4, 16),
     ("XRS", "plvt", "RS", "VBP", "VDD", 40, 2, 4),
     ("XRC", "plvt", "CMR", "VCP", "RS", 32, 1, 4),
     ("XRN", "n", "CMR", "VCN", "RF", 16, 1, 2),
@@ -86,6 +86,7 @@ DEVICES = [
 MATCHED = {
     "pair": (["XM1", "XM2"], "ABBAABBAABBAABBAABBA"),
     "sinks": (["XM9", "XM10", "XM11", "XM12"], "ABCDDCBAABCDDCBA"),
+    "sinks2": (["XM9", "XM10", "XM11", "XM12"], "ABCDDCBAABCDDCBA"),
 }
 
 # Nets that leave on the right, to the shielded spine; every other net leaves on the left
@@ -117,8 +118,10 @@ BUS_FIRST = ["RMP", "VCMI", "RMN", "VSS", "RFP", "VCMO", "RFN", "VDD", "V2N", "P
 
 OTA_ROWS = [
     ("sinks", ["sinks", "XRF", "XRM"], False),
+    ("sinks2", ["sinks2"], False),
     ("cascodes", ["XM7", "XM8", "XRN"], False),
-    ("sources", ["XM5", "XM3", "XMT", "XM4", "XM6", "XRS", "XRC"], False),
+    ("sources", ["XM5", "XM3", "XM4", "XM6"], False),
+    ("tail", ["XMT", "XRS", "XRC"], False),
     ("pair", ["pair"], True),
     ("ntop", ["XSTP1N", "XSTN1N", "XSTP2N", "XSTN2N"], True),
     ("ptop", ["XSTP1P", "XSTN1P", "XSTP2P", "XSTN2P"], True),
@@ -222,7 +225,9 @@ def finger_plan(item):
         for index, entry in enumerate(entries):
             letter = "ABCD"[index]
             units = pattern.count(letter)
-            assert entry[7] == 2 * units, f"{entry[0]}: {entry[7]} fingers, pattern has {2 * units}"
+            groups = sum(names == m[0] for m in MATCHED.values())
+            assert entry[7] == 2 * units * groups, \
+                f"{entry[0]}: {entry[7]} fingers, {groups} pattern(s) of {2 * units}"
             assert entry[4] == source and entry[6] == length
             widths.add(entry[5] / entry[7])
         assert len(widths) == 1, f"{item}: unequal finger widths"

@@ -331,6 +331,14 @@ def test_read_wrdata_bad(tmp_path):
         m.read_wrdata(_write(tmp_path / "t.dat", "time p1d\n0 0\n2 1\n1 2\n"), cols)
     with pytest.raises(m.MeasureError, match="row"):
         m.read_wrdata(_write(tmp_path / "r.dat", "time p1d\n0 0\n"), cols)
+    with pytest.raises(m.MeasureError, match="distinct"):
+        m.read_wrdata(_write(tmp_path / "d.dat", "time p1d\n1 0\n1 1\n"), cols)
+
+
+def test_read_wrdata_repeated_time(tmp_path):
+    d = m.read_wrdata(_write(tmp_path / "rep.dat", "time p1d\n0 0\n1 1\n1 5\n2 2\n"),
+                      ["time", "p1d"])
+    assert list(d["time"]) == [0, 1, 2] and list(d["p1d"]) == [0, 5, 2]
 
 
 def test_falling_edges_not_rising_and_hysteresis():

@@ -78,6 +78,25 @@ def test_cubic_terms_combine(a3x, a3u, a3):
     assert fit["a3"] == pytest.approx(a3, abs=1e-10)
 
 
+@pytest.mark.parametrize("a3", [0.0, 3e-4])
+def test_drift_apart_from_cubic(a3):
+    # a start-up drift of the offset over the record, falling by 1000 ppm of a full step
+    x, y, dv, v1, v2 = bench_points(a3=a3 / -2, leak=2e-4, g1=4.8e-4)
+    t = np.arange(dv.size) / dv.size
+    fit = tp.transfer_fit(x, y, dv + 0.2 * 1.7 * 1e-3 * (1 - t) ** 2, v1, v2)
+    assert fit["a3"] == pytest.approx(a3, abs=1e-9)
+    assert fit["a3_se"] < 1e-9
+
+
+def test_standard_error_of_cubic():
+    # scatter of 100 ppm of a full step gives a standard error of the same order as the limit
+    x, y, dv, v1, v2 = bench_points(leak=2e-4, g1=4.8e-4)
+    scatter = np.random.default_rng(1).standard_normal(dv.size) * 0.2 * 1.7 * 1e-4
+    fit = tp.transfer_fit(x, y, dv + scatter, v1, v2)
+    assert 30e-6 < fit["a3_se"] < 400e-6
+    assert abs(fit["a3"]) < 4 * fit["a3_se"]
+
+
 def test_level_of_the_row():
     # an in-band cubic of 250 ppm /V^2 puts the third harmonic at -90 dBc at -3 dBFS
     assert tp.h3_dbc(250e-6) == pytest.approx(-90.1, abs=0.1)
@@ -161,7 +180,8 @@ def test_post_on_record(tmp_path, a3):
     write_record(tmp_path / "int1_transfer.dat", a3=a3)
     rc, out, err = run_post(tmp_path)
     assert rc == 0, err
-    assert set(out) == {"transfer_k1", "transfer_dev_ppm", "transfer_cubic_ppm"}
+    assert set(out) == {"transfer_k1", "transfer_dev_ppm", "transfer_cubic_ppm",
+                        "transfer_cubic_se_ppm"}
     assert out["transfer_k1"] == pytest.approx(0.2 * (1 + 3.2 * a3), rel=2e-3)
     assert out["transfer_cubic_ppm"] == pytest.approx(2e6 * a3, abs=2.0)
     if a3 == 0:

@@ -336,7 +336,8 @@ def read_wrdata(path, columns):
     vector names, then one row a time point, whitespace separated. A name v(x) is taken as x.
     Returns {name: array} for the columns asked (time first). Raises MeasureError on a
     missing or empty file, a missing column, a row of the wrong length (truncated or garbled),
-    a non-numeric or NaN value, or a time that does not increase."""
+    a non-numeric or NaN value, or a time that goes back. Where ngspice writes one time point
+    twice (it does at a breakpoint), the later row is kept."""
     if not path or not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as f:
@@ -375,9 +376,14 @@ def read_wrdata(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: NaN or inf in the data")
+    if names[0] == "time":
+        dt = np.diff(data[:, 0])
+        if np.any(dt < 0):
+            raise MeasureError(f"{path}: time does not increase")
+        data = data[np.append(dt > 0, True)]  # keep the last row of each repeated time
+        if data.shape[0] < 2:
+            raise MeasureError(f"{path}: fewer than two distinct time points")
     out = {c: data[:, names.index(c)] for c in columns}
-    if "time" in out and np.any(np.diff(out["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
     return out
 
 

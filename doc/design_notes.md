@@ -1,8 +1,8 @@
 # Design notes
 
 Each design failure met while building Hosta, with its cause and its fix. Newest block of
-work last. Every circuit figure is from the transistor schematics (nothing is drawn yet);
-each section says which runs its figures come from.
+work last. Each section says which runs its figures come from, and whether they are from
+the schematics or from the drawn first integrator's extraction.
 
 ## Sizing tables and measurement code
 
@@ -247,6 +247,11 @@ first integrator with and without the resistors.
   what Magic extracts, apart from the output capacitors' own 2.06 fF, equal on both sides.
 - **Off-grid contacts**: the sinks drawn as fingers of 9.375 um put contacts off the 5 nm
   grid (licon.2, 99 errors). Fix: contacts are placed on the grid along each finger.
+- **Latch-up rules on wide fingers**: with OTA1 at twice the width (charge transfer, below),
+  the first redrawing kept the finger count and drew fingers of 20 um, and Magic flagged
+  LU.2 and LU.3 (diffusion too far from its well or substrate tap). Fix: more fingers of at
+  most 12.5 um (the tail 32, the sinks in two common-centroid groups of 16), so every
+  diffusion stays within reach of the row's taps; DRC is clean in Magic and KLayout.
 - **Wire loads in the schematic**: LVS refuses ideal capacitors, so the estimated wire
   loads left hosta_int1 and hosta_ota once drawn; hosta_ota2 keeps its own.
 
@@ -254,9 +259,10 @@ first integrator with and without the resistors.
 
 - **Charge-transfer records refused**: on the extracted first integrator ngspice wrote two
   equal time points into the int1_transfer record at tt and ss_cold, and the waveform reader
-  (tools/measure.py, read_wrdata) rejects any time that does not increase, so the post
-  script gave no figure there (21 ppm/V^2 at ff_hot). Fix still to make: accept a repeated
-  time point and keep its last row, still failing on a time that falls.
+  (tools/measure.py, read_wrdata) rejected any time that does not increase, so the post
+  script gave no figure there (21 ppm/V^2 at ff_hot). Fix: a repeated time point keeps its
+  last row; a time that falls, or fewer than two distinct times, still fails
+  (tests/test_measure.py).
 - **Common-mode error grows on the extraction**: the op CM error over 30 mismatch samples at
   ss_cold reads 16.3 mV at worst (sample 6) against 4.5 mV on the schematic, under the 50 mV
   row but over the 15 mV aimed at. Not yet traced; the drawn CMFB node's wiring capacitance
@@ -264,3 +270,10 @@ first integrator with and without the resistors.
   trials, so it is the first suspect.
 - **CPU**: the extraction raises the whole modulator's cost from 0.95 to 2.7 s a cycle at tt,
   and CI from 11 to 57 minutes (README, "CPU").
+- **CPU of the extraction**: Magic's flat netlist holds each finger as a device of its own
+  (410 MOS and MIM devices where the schematic has 102), and ngspice's time a step grows
+  with them. Fix: tools/merge_fingers.py (`make extract`) merges identical devices on the
+  same nets into one instance with m, keeping every parasitic capacitor; with mismatch off
+  the merged netlist gives the same operating point to the last printed digit. The
+  int1_transfer deck cut to 3 us at tt took 585 s on Magic's netlist and 162 s merged.
+
