@@ -26,9 +26,9 @@ def transfer_fit(x, y, dv1, v1, v2, full_step=FULL_STEP_V):
     modulator's gain, not its harmonics). k1 is the mean of kx and ky. The departure is the
     largest residue over the points against k1 full_step, in ppm.
 
-    Both fits also take a drift, linear and quadratic in the cycle's index: the bias and
-    common-mode lines still settle over the record at ss_cold, and since the groups follow
-    one another in time, a drift would otherwise read as a polynomial in X (design notes).
+    Both fits also take a drift, linear and quadratic in the cycle's index: the extracted
+    record at ss_cold still drifts (design notes), and since the groups follow one another
+    in time, a drift would otherwise read as a polynomial in X.
     The cubic fit adds X^2, u^2, X^3 and u^3 (u = X - Y) to the same terms, with coefficients
     k1 (a2x, a2u, a3x, a3u). In band Y follows X and Y^2 = 1, so u^3 reads as -2 X^3 there and
     the loop sees the cubic a3 = a3x - 2 a3u: its third harmonic at amplitude A is about

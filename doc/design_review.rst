@@ -219,7 +219,11 @@ closed and the first integrator was drawn. Its findings and their state:
        -78 dBc ideal in a long record) that no row sees.
      - blocker for the SNDR row
      - A charge-transfer bench (int1_transfer) and a project row on its in-band cubic
-       (at most 250 ppm/V^2, -90 dBc at -3 dBFS). OTA1's slewing (the cubic in X - Y) and
-       an input-path cubic at ss_cold were found; three attempts are recorded in the
-       design notes. OTA1 at twice the current is the next step.
-     - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``.
+       (at most 250 ppm/V^2, -90 dBc at -3 dBFS), fitted with the record's drift apart and
+       printed with its standard error. With OTA1 replaced by an ideal transconductor the
+       same cells give 5 to 6 ppm/V^2, so the cubic is the transistor OTA's large-signal
+       settling; OTA1 is built at twice the width and current (100 / 373 / 48 ppm/V^2 at
+       tt / ss_cold / ff_hot on the extraction, standard error about 200). The attempts
+       are in the design notes; the row stays open at ss_cold.
+     - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``
+       (run on the schematic, see the design notes).

@@ -209,18 +209,47 @@ first integrator with and without the resistors.
   a3 = a3x - 2 a3u, and a tone of amplitude A gains a third harmonic of a3 A^2 / 4 (checked
   on model/loop.py with a cubic added: 1e-3 /V^2 in X - Y gives -71 to -73 dBc against
   -72 dBc so estimated). The row holds a3 at 250 ppm/V^2, -90 dBc at -3 dBFS. On the
-  schematic (int1_transfer through `signoff sim` at each corner, before the drawing) OTA1's slewing gives a3u of -8e-5 /V^2 at tt, and the input
-  path a3x of -3.2e-4 /V^2 at ss_cold: 207 / 441 / 92 ppm/V^2 at tt / ss_cold / ff_hot.
-- **Three attempts at ss_cold**, on copies of the cells, each at ss_cold through the same
-  bench: (1) OTA1 at twice the current and width (slewing 100 uA a side): 268 ppm/V^2, and
-  at tt 153, at ff_hot 28; (2) the same with the input switches at twice the width: 250;
-  (3) the same with nfet-only top-plate switches in P1: 268. A 5 kohm DAC resistor (10 time
-  constants) moved nothing. Three times OTA1's current, tried with the CMFB replica left at
-  its size, lost the operating point and says nothing. The
-  input path's X^3 at ss_cold shrinks with OTA1's strength but not with the switches' size,
-  so its cause is not yet shown. OTA1 at twice the current (0.36 mW more) is not built
-  yet: it doubles OTA1's drawn area, and the drawing was finished first. The row stands
-  pending at ss_cold with its figure.
+  schematic (int1_transfer through `signoff sim` at each corner, before the drawing and
+  before the common-mode repair): 207 / 441 / 92 ppm/V^2 at tt / ss_cold / ff_hot. The
+  split of the cubic between X^3 and (X - Y)^3 is not identified by this bench (X = e Y),
+  so only a3 is read.
+- **Three attempts at ss_cold (schematic, before the drawing)**, on copies of the cells, each
+  through the same bench: (1) OTA1 at twice the current and width (slewing 100 uA a side):
+  268 ppm/V^2, and at tt 153, at ff_hot 28; (2) the same with the input switches at twice
+  the width: 250; (3) the same with nfet-only top-plate switches in P1: 268. A 5 kohm DAC
+  resistor (10 time constants) moved nothing.
+- **After the common-mode repair (schematic, ss_cold, copies of the cells)**: 554 ppm/V^2
+  with OTA1 at its first size; ideal top-plate switches 526 (P1) and 547 (P2), ideal input
+  switches 547, linear 10 kohm DAC resistors 566, the resonator's output capacitors removed
+  553, stiff input sources 553, DAC resistors of 5 and 7 kohm 616 and 587; OTA1 at twice
+  the width and current 366 (with 5 kohm 370). On the extraction (merged netlist, run by
+  `signoff sim ... int1_transfer --corner C` on each corner): 208 / 335 / 21 ppm/V^2 at
+  tt / ss_cold / ff_hot with OTA1 at its first size, 123 / 352 / 22 with it doubled.
+- **The bench's own drift and its resolution**: the residues of the extracted ss_cold run
+  fell steadily from +700 to -300 ppm over the record, whatever X and Y: something still
+  settles there (not traced; the bias and common-mode lines are the suspects), and since the bench's groups follow one another in
+  time, the drift read as a polynomial in X. The fit now takes a drift linear and quadratic
+  in the cycle's index, and prints the standard error of the cubic
+  (transfer_cubic_se_ppm). On the same records (run TX-3, below) the cubic reads 100 / 373 /
+  48 ppm/V^2 at tt / ss_cold / ff_hot, with standard errors of 152 / 196 / 204: the
+  earlier comparisons of 50 to 200 ppm/V^2 between variants lie within the bench's scatter,
+  and the row's 250 ppm/V^2 is not resolved by 44 points. More points, or a bench whose
+  groups are not ordered in time, are the next step.
+- **Where the cubic comes from**: with OTA1 replaced by an ideal transconductor of the same
+  gm (2.5 mS a side into 1 Mohm), with or without a 100 uA tanh slew limit, the same cells
+  and bench give 6 and 5 ppm/V^2 at ss_cold with a departure of 17 ppm: the switches,
+  capacitors, resonator and DAC resistors transfer charge linearly, and what is left is
+  the transistor OTA's large-signal settling. A larger top-source current, so that the
+  NMOS cascodes never cut off at full slew (top sources at 150 uA, sinks at 250 uA a side),
+  gave 465 ppm/V^2 on the schematic at ss_cold, and the same at OTA1's first tail current
+  542: the cascodes' cut-off is not the cause. The step bench at tt (extracted, OTA1
+  doubled) settles with the DAC's RC (14.9 ns, 5.6 time constants, residue 0.38% of a step,
+  within 110 ppm the same for 1.0 and 1.7 V steps).
+- **Built**: OTA1 at twice the width and current (0.36 mW more), which lowers the cubic at
+  tt and its thermal noise; the row stays open at ss_cold (`signoff/pending`).
+- **Run TX-3**: `signoff sim signoff/hosta.toml int1_transfer --corner C` for tt, ss_cold
+  and ff_hot on the extraction of commit 45eb837's drawing (merged fingers), three runs side
+  by side with three others; the post script of that commit re-run on their records.
 
 ## Step bench from zero
 
