@@ -306,3 +306,55 @@ first integrator with and without the resistors.
   the merged netlist gives the same operating point to the last printed digit. The
   int1_transfer deck cut to 3 us at tt took 585 s on Magic's netlist and 162 s merged.
 
+
+## Records outside CI
+
+Each record runs through `signoff sim` with the extracted first integrator (merged fingers)
+unless it says schematic; its figures, failures included, are in build/<target>.txt.
+
+- **Run CR-1**: `make crossings JOBS=3` on commit c293859 (sweeps/crossings.toml: ss, 1.62 V,
+  -40 C, low R and C; ff, 1.62 V, 85 C, high R and C; the same with low R and C), 21 runs,
+  all of which printed their figures. Every block works at the three crossings, and every
+  row met except int1_transfer (the open row): 379 ppm/V^2 at ss_cold_lowrc (standard error
+  213), 258 at ff_hot_lowv_highrc (157), 167 at ff_hot_lowv_lowrc (172).
+  - clock generator: non-overlap gaps 2.99 / 4.07 ns at ss_cold_lowrc and 2.26 / 2.68 ns at
+    both ff_hot crossings; phase widths 90.7 to 93.8 ns.
+  - quantizer: summer gain of X 0.0465 to 0.0469, weights of V1 and V2 10.00 +- 0.003,
+    kickback 2.1 to 3.4 mV, DP/DN switching within 0.31 ns.
+  - OTA1 in its integrator: DC gain 64.7 to 66.9 dB, phase margin 74.3 to 76.0 deg, op CM
+    error 10.9 to 13.8 mV (no mismatch); OTA2 phase margin 76.3 to 78.4 deg.
+  - step bench: no slewing; V1 stays within 0.568 to 0.995 V (dac_kick rows met). Linear
+    settling reaches 7.2 to 7.5 time constants at ss_cold_lowrc and 6.7 to 6.8 at
+    ff_hot_lowv_lowrc, but only 4.2 at ff_hot_lowv_highrc (tau 19.3 to 19.8 ns, residue
+    1.5% of a step, the same within 0.06% for 0.3, 1.0 and 1.7 V steps): high-resistance
+    DAC resistors at the low supply. A residue that does not depend on the step's size is a
+    gain error of the DAC path, which the loop takes as a change of k1; the model issue
+    reads it from the same bench.
+- **Run SL-1**: `make startup-late` on commit c293859: the startup bench with the reference
+  and the bias current ramping 3 us (15.4 cycles) after the supply, at tt / ss_cold /
+  ff_hot. The modulator settles (both output common modes held and the bitstream toggling)
+  after 43 / 45 / 41 cycles counted from the supply's ramp, against 64 for the startup row,
+  with output common-mode errors of 7.4 / 11.9 / 10.0 mV over the last 64 cycles (50 mV).
+  Nothing latches up waiting for the bias.
+- **Run MM-1**: `make mismatch JOBS=2` on commit c293859, 30 fixed-seed mismatch samples a
+  run (seeds 1 to 30).
+  - Comparator (quant_ramp, schematic of the quantizer, clock generator and bias): offset
+    referred to X of -289.6 to +334.7 mV at tt (mean 21, sigma 135 mV) and -309.5 to +370.3
+    mV at ss_cold (mean 27, sigma 149 mV), the worst at sample 20 in both; the quant_offset
+    row (+-1000 mV) holds at every sample. Referred to V2 that is at most 37 mV (U = X +
+    10 V1 + 10 V2), which OTA2 absorbs. Hysteresis (up flip minus down flip) of -1.9 to
+    +6.0 mV at tt and -1.8 to +2.2 mV at ss_cold, sigma 2.2 and 2.0 mV: within the fine
+    ramp's 4 mV step, so this deck resolves no hysteresis at X.
+  - OTA1's input-referred offset (ota1_offset, extracted first integrator, tt): -2.29 to
+    +3.57 mV, mean 0.14, sigma 1.25 mV; V1 stays within -14.7 to +6.8 mV while it holds.
+- **Run MD-1**: `make mismatch-dc SIM_OPTS="-j 2"` on commit c293859: the dc bench at
+  xin = 0, tt, ten fixed-seed mismatch samples (seeds 1 to 10) and the nominal run. The DC
+  error read from the bitstream is -1.05 to +3.73 mV (mean 0.61, sigma 1.33 mV; the worst
+  at sample 10), against 0.59 mV without mismatch; the density row (2% of FS) holds at every
+  sample (0 to 0.78%). The spread is OTA1's input-referred offset (sigma 1.25 mV in MM-1):
+  the first integrator's offset reaches the output unscaled, and nothing after it counts.
+- **Run CPU-3**: `/usr/bin/time signoff sim signoff/hosta.toml tone --corner C` for tt and
+  ss_cold on commit c293859 (the extraction with merged fingers), one ngspice thread each,
+  side by side with up to four other single-thread record runs: 412 s and 468 s of user
+  time for 289 cycles, 1.43 and 1.62 s a cycle, against 2.68 s at tt on Magic's unmerged
+  netlist (CPU-2). tt is within the 1.5 s budget, ss_cold 8% over it.
