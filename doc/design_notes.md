@@ -352,7 +352,8 @@ unless it says schematic; its figures, failures included, are in build/<target>.
   error read from the bitstream is -1.05 to +3.73 mV (mean 0.61, sigma 1.33 mV; the worst
   at sample 10), against 0.59 mV without mismatch; the density row (2% of FS) holds at every
   sample (0 to 0.78%). The spread is OTA1's input-referred offset (sigma 1.25 mV in MM-1):
-  the first integrator's offset reaches the output unscaled, and nothing after it counts.
+  the first integrator's offset reaches the output unscaled, while the later stages'
+  offsets are divided by the loop's gain ahead of them.
 - **Run CPU-3**: `/usr/bin/time signoff sim signoff/hosta.toml tone --corner C` for tt and
   ss_cold on commit c293859 (the extraction with merged fingers), one ngspice thread each,
   side by side with up to four other single-thread record runs: 412 s and 468 s of user
