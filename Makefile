@@ -102,7 +102,7 @@ crossings: deps
 	$(call record,crossings,$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(b):$(c))),sweeps/crossings.toml,)
 
 # The long record at tt (4128 cycles, -3 dBFS at 6.25 kHz, third harmonic in band) beside
-# the ideal loop fed the same sampled input: about 70 minutes on one thread.
+# the ideal loop fed the same sampled input (run times in the design notes).
 long-record: deps
 	$(call record,long,long:tt,$(CONFIG),)
 

@@ -1,7 +1,7 @@
 Hosta long: a long record of the whole modulator on a tone with its harmonics in band
 * -3 dBFS at 6.25 kHz (bin 5 of 4096 cycles, so the third harmonic falls in band), 32
 * settling cycles, then 4096 analysed by benches/long_post.py beside the ideal loop fed the
-* sampled input. About 70 minutes on one thread: `make long-record`, never CI.
+* sampled input. `make long-record`, never CI (run times in the design notes).
 .include fixture.sp
 
 * Supply ripple for the ripple record (make ripple-record): bin 7 of the window, clear of the

@@ -6,6 +6,8 @@ instants (the source's own value: the pins carry the switches' kicks, which foll
 
     sndr_db, h3_dbc              transistors
     ideal_sndr_db, ideal_h3_dbc  the ideal loop
+    ripple_dbc                   the bitstream's bin 7 (8.75 kHz, where the deck puts the
+                                 ripple record's supply ripple) against the tone
 
 Hann spectrum (a coherent tone keeps to three bins), tone in bin 5 of 4096, band 16 bins.
 """
@@ -26,6 +28,7 @@ WINDOW = "hann"
 BAND_BINS = 16
 TONE_HZ = 6.25e3      # the deck's VINP/VINN: 0.35355 V a side, phase 0
 TONE_V = 0.70711
+RIPPLE_BIN = 7        # the deck's fripple, 8.75 kHz
 
 
 def figures(path):
@@ -45,6 +48,7 @@ def figures(path):
     for prefix, bits in (("", y), ("ideal_", ideal)):
         out.append((prefix + "sndr_db", m.sndr_db(bits, SIGNAL_BIN, BAND_BINS, WINDOW)))
         out.append((prefix + "h3_dbc", m.harmonic_dbc(bits, SIGNAL_BIN, BAND_BINS, 3, WINDOW)))
+    out.append(("ripple_dbc", m.bin_dbc(y, SIGNAL_BIN, BAND_BINS, RIPPLE_BIN, WINDOW)))
     return out
 
 

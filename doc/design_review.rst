@@ -198,22 +198,27 @@ closed and the first integrator was drawn. Its findings and their state:
      - major
      - Reference and bias ramp with the supply; ``make startup-late`` records them 3 us
        late.
-     - startup at three corners in CI; the late record in the design notes when run.
+     - startup at three corners in CI; the late record SL-1 (design notes, "Records
+       outside CI"): 43 / 45 / 41 cycles at tt / ss_cold / ff_hot against 64.
    * - R19
      - The model's parameters lacked benches (comparator offset and hysteresis, clip levels,
        OTA2 gain, step sizes, noise at ss_cold, folded white noise).
      - major
      - A comparator ramp deck with mismatch (quant_ramp), OTA1's offset deck, the step
        bench at three sizes; clip levels, OTA2 gain and folded noise come with the model.
-     - Project row quant_offset (10 samples at tt) in CI; ``make mismatch``; the rest
-       pending with the model.
+     - Project row quant_offset (10 samples at tt) in CI; ``make mismatch`` (run MM-1:
+       comparator offset sigma 135 / 149 mV at X at tt / ss_cold, no hysteresis resolved;
+       OTA1's offset sigma 1.25 mV) and ``make mismatch-dc`` (run MD-1: DC error -1.05 to
+       +3.73 mV over ten samples); the rest pending with the model.
    * - R20
      - Resistors at widths the kit does not characterise; power counted the bias twice; the
        kick rows' 1.25 V against OTA1's 1.22 V ceiling at ss_cold; no supply-ripple run.
      - minor
      - DAC resistors at 2.85 um; power_mw without the second bias term; the ceiling stated
-       in the step deck. The ripple run is not made yet.
-     - LVS; tests/test_measure.py (power); the ripple record stays open.
+       in the step deck; ``make ripple-record``, the long record with 50 mV of ripple at
+       8.75 kHz.
+     - LVS; tests/test_measure.py (power); run RR-1 on the schematic (design notes): the
+       ripple's bin at -100.9 dBc, under the noise in that bin without ripple.
    * - R21
      - The transistor modulator adds in-band third-harmonic distortion (-72 dBc against
        -78 dBc ideal in a long record) that no row sees.
@@ -225,5 +230,7 @@ closed and the first integrator was drawn. Its findings and their state:
        settling; OTA1 is built at twice the width and current (100 / 373 / 48 ppm/V^2 at
        tt / ss_cold / ff_hot on the extraction, standard error about 200). The attempts
        are in the design notes; the row stays open at ss_cold.
-     - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``
-       (run on the schematic, see the design notes).
+     - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``:
+       H3 -82.2 dBc and SNDR 81.9 dB on the schematic after the repairs (LR-2) against
+       -78.8 dBc and 78.6 dB before (LR-1), the ideal loop -83.6 dBc; LR-3 on the
+       extraction (design notes).

@@ -17,13 +17,15 @@ T = 1 / 5.12e6
 STEP = 6.5e-9
 
 
-def write_record(path, a3=0.0, cut=False):
+def write_record(path, a3=0.0, cut=False, spur=0.0):
     """P1D falls through half the supply 93.5 ns into each cycle; YOUT holds the loop's
-    decision from the fall on."""
+    decision from the fall on. spur adds a sine of that amplitude at 8.75 kHz to the loop's
+    input, as supply ripple would reach it."""
     cycles = 32 + lp.CYCLES + 2
     falls = np.arange(cycles) * T + 93.5e-9
     x = lp.TONE_V * np.sin(2 * np.pi * lp.TONE_HZ * falls)
-    y = loop.loop(x + a3 * x ** 3, g=loop.G_BUILT)[0]
+    y = loop.loop(x + a3 * x ** 3 + spur * np.sin(2 * np.pi * 8.75e3 * falls),
+                  g=loop.G_BUILT)[0]
     t = np.arange(0, cycles * T, STEP)
     phase = t % T
     n = np.minimum((t // T).astype(int), cycles - 1)
@@ -70,6 +72,18 @@ def test_distortion_shows(tmp_path):
     assert rc == 0, err
     assert -75 < out["h3_dbc"] < -69
     assert out["h3_dbc"] > out["ideal_h3_dbc"] + 6
+
+
+def test_ripple_spur_shows(tmp_path):
+    # 1 mV at 8.75 kHz against 0.707 V: -57 dBc; the clean record's bin 7 is far below
+    write_record(tmp_path / "long.dat")
+    rc, out, err = run_post(tmp_path)
+    assert rc == 0, err
+    assert out["ripple_dbc"] < -80
+    write_record(tmp_path / "long.dat", spur=1e-3)
+    rc, out, err = run_post(tmp_path)
+    assert rc == 0, err
+    assert out["ripple_dbc"] == pytest.approx(-57.0, abs=1.0)
 
 
 def test_cut_record_fails(tmp_path):

@@ -418,6 +418,17 @@ def test_harmonic_dbc_known_and_out_of_band():
         m.sndr_db(y, 5, 16, "flat")
 
 
+def test_bin_dbc_spur_and_refusals():
+    k = np.arange(4096)
+    y = np.sin(2 * math.pi * 5 * k / 4096) + 1e-3 * np.sin(2 * math.pi * 7 * k / 4096 + 0.3)
+    assert m.bin_dbc(y, 5, 16, 7, "hann") == pytest.approx(-60.0, abs=0.05)
+    assert m.bin_dbc(y, 5, 16, 12, "hann") < -200
+    assert m.bin_dbc(y, 5, 16, 17, "hann") is None
+    for bad in (6, 1):
+        with pytest.raises(m.MeasureError, match="lobe"):
+            m.bin_dbc(y, 5, 16, bad, "hann")
+
+
 def test_spectrum_bad_input():
     y = _noisy_tone(4096, 41, 1.0, 1e-3)
     for bad in ((y, 2, 256), (y, 300, 256), (y, 41, 4096), (y[:10], 41, 256),

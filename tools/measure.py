@@ -265,6 +265,29 @@ def sndr_db(samples, signal_bin, band_bins, window="blackman-harris"):
     return 10 * math.log10(signal / rest)
 
 
+def bin_dbc(samples, signal_bin, band_bins, at_bin, window="blackman-harris"):
+    """A coherent spur in bin at_bin against the tone, in dBc; None out of band.
+
+    The spur is read from its centre bin alone, scaled by the window's main lobe against
+    its centre (1.5 for Hann), so that it may sit next to the tone's lobe: a coherent tone
+    leaves nothing outside its own 2 h + 1 bins. at_bin must lie outside the tone's and
+    the DC lobe."""
+    power, b, top, h = _band_power(samples, signal_bin, band_bins, window)
+    a = int(_num(at_bin, "at_bin"))
+    if a <= h or abs(a - b) <= h:
+        raise MeasureError(f"bin {a} lies in the tone's or the DC lobe")
+    if a > top:
+        return None
+    signal = power[b - h:b + h + 1].sum()
+    if signal <= 0:
+        raise MeasureError("no tone in the signal bin")
+    w = np.abs(np.fft.fft(WINDOWS[window][0](np.asarray(samples).size))) ** 2
+    lobe = (w[0] + 2 * w[1:h + 1].sum()) / w[0]
+    if power[a] <= 0:
+        return float("-inf")
+    return 10 * math.log10(lobe * power[a] / signal)
+
+
 def harmonic_dbc(samples, signal_bin, band_bins, order, window="blackman-harris"):
     """Power of harmonic order k (bins k b +- h) against the tone, in dBc; None where the
     harmonic falls out of band."""

@@ -34,56 +34,63 @@ in netgen, OTA1's phase margin on its own extraction, its planted layout fault) 
 parts not built yet, stand in `signoff/pending` with their reasons.
 
 The first integrator (hosta_int1 with OTA1) is drawn by layout/hosta_int1.py and every
-bench of `signoff/hosta.toml` simulates its extraction (Magic, capacitance only). The other
-blocks are transistor schematics with estimated wire loads. "Extracted" below means that
-netlist; "schematic" means every block as a schematic.
+bench of `signoff/hosta.toml` simulates its extraction (Magic, capacitance only, parallel
+fingers merged by tools/merge_fingers.py). The other blocks are transistor schematics with
+estimated wire loads. "Extracted" below means that netlist; "schematic" means every block as
+a schematic.
 
 Runs named below:
 
-- **CI-2**: `.ci/run` on a clean clone of commit cd11ff5 with an empty HOME, 2026-12-23,
-  8 cores: green, `signoff run signoff/int1.toml` SIGNOFF PASS and `signoff run
-  signoff/hosta.toml` SIGNOFF OPEN, 3417 s wall. Its sign-off table is the one below.
-- **CPU-2**: `signoff sim signoff/hosta.toml tone --corner tt`, one thread, on the tree of
-  commit cd11ff5 (run beside two other single-thread jobs): 774 s.
+- **CI-3**: `.ci/run` on a clean clone of commit 3824942 with an empty HOME, 2026-12-24,
+  8 cores, with one to three single-thread record runs beside it: green, `signoff run
+  signoff/int1.toml` SIGNOFF PASS and `signoff run signoff/hosta.toml` SIGNOFF OPEN, 2050 s
+  wall. Its sign-off table is the one below.
+- **CPU-3**: `signoff sim signoff/hosta.toml tone --corner C` at tt and ss_cold, one thread
+  each, on the circuit of commit c293859 (the same as CI-3's), side by side with up to four
+  other single-thread runs (design notes, "Records outside CI").
+- **CPU-2**, **CI-2**: the same on commit cd11ff5, before the fingers were merged and before
+  OTA1 was doubled.
 - **CPU-1**: the tone bench at tt and ss_cold on the schematic of commit c590ae1, one thread
   each.
+- **CR-1**, **SL-1**, **MM-1**, **MD-1**, **LR-1** to **LR-3**, **RR-1**, **TX-3**: the
+  records outside CI (corner crossings, late start-up, mismatch, DC error with mismatch,
+  long records, supply ripple, charge transfer), in the design notes.
 - **SO-1**, **SW-1**, **CI-1**: the runs of the first circuit (schematic only, before the
   resonator and the common-mode repair), named in the datasheet.
 
 | row | limit | value | corner (worst) | netlist | run |
 |---|---|---|---|---|---|
-| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | 0.0068 dB | tt | extracted | CI-2 |
-| function: the same at every corner | at most 0.1 dB | 0.0152 dB (0.0068 to 0.0152) | ff_hot | extracted | CI-2 |
-| int1_swing: sampled V1, share of VREF | at most 50% | 35.1% (30.4 to 35.1) | tt | extracted | CI-2 |
-| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | 0% at all nine runs | all | extracted | CI-2 |
-| power at 1.8 V | at most 2 mW | 0.933 mW | tt | extracted | CI-2 |
-| ota1_gain: OTA1 DC gain | at least 60 dB | 66.4 dB (66.4 to 66.8) | ff_hot | extracted | CI-2 |
-| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | 81.7 deg (81.7 to 84.0) | ff_hot | extracted | CI-2 |
-| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | 81.7 deg (81.7 to 84.0) | ff_hot | extracted | CI-2 |
-| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | 57.0 dB (57.0 to 84.8) | tt, sample 15 | extracted | CI-2 |
-| ota1_psrr_stretch (stretch) | at least 50 dB | 57.0 dB | tt, sample 15 | extracted | CI-2 |
-| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | 75.0 deg (75.0 to 81.1) | ff_hot | extracted | CI-2 |
-| startup: cycles to settled common modes and a toggling bitstream | at most 64 | 23 (21 to 23) | ss_cold | extracted | CI-2 |
-| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | 8.4 mV (5.4 to 8.4) | ff_hot | extracted | CI-2 |
-| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | 16.3 mV (4.8 to 16.3) | ss_cold, sample 6 | extracted | CI-2 |
-| int1_peak (project row): highest OTA1 output over the tone | at most 1.25 V | 1.016 V (0.999 to 1.016) | tt | extracted | CI-2 |
-| int1_low (project row): lowest OTA1 output over the tone | at least 0.35 V | 0.554 V (0.554 to 0.591) | tt | extracted | CI-2 |
-| dac_kick_high (project row): highest OTA1 output, X - Y = +-1.7 V steps | at most 1.25 V | 1.031 V (1.007 to 1.031) | ff_hot | extracted | CI-2 |
-| dac_kick_low (project row): lowest OTA1 output, the same steps | at least 0.35 V | 0.543 V (0.543 to 0.561) | ff_hot | extracted | CI-2 |
-| quant_offset (project row): comparator offset at X, 10 samples at tt | within +-1000 mV | -289.6 mV (-289.6 to +206.5) | tt, sample 2 | schematic | CI-2 |
-| int1_transfer (project row): in-band cubic of the charge transfer | at most 250 ppm/V^2 | 21 ppm/V^2 at ff_hot; no figure at tt and ss_cold (pending) | - | extracted | CI-2 |
+| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | 0.0144 dB | tt | extracted | CI-3 |
+| function: the same at every corner | at most 0.1 dB | 0.0144 dB (0.0113 to 0.0144) | tt | extracted | CI-3 |
+| int1_swing: sampled V1, share of VREF | at most 50% | 31.7% (29.6 to 31.7) | ff_hot | extracted | CI-3 |
+| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | 0.78% (0 to 0.78) | tt | extracted | CI-3 |
+| power at 1.8 V | at most 2 mW | 1.309 mW | tt | extracted | CI-3 |
+| ota1_gain: OTA1 DC gain | at least 60 dB | 66.7 dB (66.7 to 67.1) | ff_hot | extracted | CI-3 |
+| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | 73.6 deg (73.6 to 74.8) | ss_cold | extracted | CI-3 |
+| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | 73.6 deg (73.6 to 74.8) | ss_cold | extracted | CI-3 |
+| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | 56.6 dB (56.6 to 91.4) | tt, sample 16 | extracted | CI-3 |
+| ota1_psrr_stretch (stretch) | at least 50 dB | 56.6 dB | tt, sample 16 | extracted | CI-3 |
+| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | 75.0 deg (75.0 to 81.1) | ff_hot | extracted | CI-3 |
+| startup: cycles to settled common modes and a toggling bitstream | at most 64 | 30 (27 to 30) | ss_cold | extracted | CI-3 |
+| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | 7.7 mV (3.3 to 7.7) | ff_hot | extracted | CI-3 |
+| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | 14.3 mV (4.3 to 14.3) | ss_cold, sample 10 | extracted | CI-3 |
+| int1_peak (project row): highest OTA1 output over the tone | at most 1.25 V | 1.064 V (0.985 to 1.064) | ss_cold | extracted | CI-3 |
+| int1_low (project row): lowest OTA1 output over the tone | at least 0.35 V | 0.602 V (0.602 to 0.629) | ff_hot | extracted | CI-3 |
+| dac_kick_high (project row): highest OTA1 output, X - Y = +-1.7 V steps | at most 1.25 V | 1.005 V (0.976 to 1.005) | ff_hot | extracted | CI-3 |
+| dac_kick_low (project row): lowest OTA1 output, the same steps | at least 0.35 V | 0.571 V (0.571 to 0.577) | ss_cold | extracted | CI-3 |
+| quant_offset (project row): comparator offset at X, 10 samples at tt | within +-1000 mV | -289.6 mV (-289.6 to +206.5) | tt, sample 2 | schematic | CI-3 |
+| int1_transfer (project row): in-band cubic of the charge transfer | at most 250 ppm/V^2 | 372.6 ppm/V^2, standard error 196 (47.7 to 372.6); missed at ss_cold (pending) | ss_cold | extracted | CI-3 |
 | sndr, sndr_stretch (model) | at least 80 / 86 dB | not measured: the model is not built | - | - | pending |
 | swing_agreement (model against transistors) | at most 15% | not measured: the model is not built | - | - | pending |
 | decimator rows (bench, reset, route, setup, hold) | see the specification | not measured: the decimator is not built | - | - | pending |
 
-The planted faults are caught in CI-2: a slip in the capacitor array's pattern fails LVS of
-the drawn first integrator, and OTA2's cascodes drawn at the sinks' length fail ota2_pm.
-The op CM error reads 16.3 mV on the extraction against at most 4.5 mV on the schematic,
-above the 15 mV aimed at (design notes). The charge-transfer row is open: on the schematic
-it reads 207 / 441 / 92 ppm/V^2 at tt / ss_cold / ff_hot, and on the extraction its post
-script refused two of the three records (`signoff/pending`). The records that no row reads
-(the corner crossings, the long record after the repairs, the mismatch and late start-up
-records) are make targets not yet run for this circuit; they stand in `signoff/pending`.
+The planted faults are caught in CI-3: a slip in the capacitor array's pattern fails LVS of
+the drawn first integrator, and OTA2's cascodes drawn at the sinks' length fail ota2_pm
+(44.2 deg at ff_hot). The charge-transfer row is open at ss_cold (100.2 and 47.7 ppm/V^2 at
+tt and ff_hot, each with a standard error of 150 to 200): `signoff/pending` has its
+attempts, and the design notes its cause (OTA1's large-signal settling). The records that
+no row reads (corner crossings, late start-up, mismatch, long records, supply ripple) are in
+the design notes, "Records outside CI".
 
 ## Using it
 
@@ -112,8 +119,8 @@ build/gmid/), `make layout` (build/gds/hosta_int1.gds and its plot), `make signo
 whole sign-off), `make blocks` (each block's own decks), `make sweeps` (OTA1's step and
 noise records). Records too long for CI, each written to build/<target>.txt with failures:
 `make crossings` (each block's shortest bench at the corner crossings of
-sweeps/crossings.toml), `make long-record` (4128 cycles at tt beside the ideal loop, about
-70 minutes), `make startup-late` (reference and bias 3 us after the supply), `make
+sweeps/crossings.toml), `make long-record` (4128 cycles at tt beside the ideal loop), `make
+ripple-record` (the same with supply ripple), `make startup-late` (reference and bias 3 us after the supply), `make
 mismatch` (30 samples of the comparator ramp and of OTA1's offset) and `make mismatch-dc`
 (the DC error at xin = 0 over ten samples).
 
@@ -147,16 +154,19 @@ mismatch` (30 samples of the comparator ramp and of OTA1's offset) and `make mis
 ## CPU
 
 The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
-CI at 30 minutes or less on 8 cores. With the extracted first integrator both are missed
+CI at 30 minutes or less on 8 cores. With the extracted first integrator (fingers merged)
+the modulator is within it at tt and 8% over at ss_cold, and CI takes 34 minutes
 (`signoff/pending`).
 
 | what | measured | budget | run |
 |---|---|---|---|
-| whole modulator, extracted int1, tone bench at tt (289 cycles), one thread | 2.68 s a cycle (774 s) | 1.5 s | CPU-2 |
-| the same in CI, 8 runs side by side, tt / ss_cold / ff_hot | 2.94 / 3.22 / 2.72 s a cycle | 1.5 s | CI-2 (each run's files' times) |
-| CI on a clean clone (`.ci/run`), 8 cores | 3417 s (57 min) | 30 min | CI-2 |
+| whole modulator, extracted int1, tone bench (289 cycles), one thread, tt / ss_cold | 1.43 / 1.62 s a cycle (412 / 468 s user time) | 1.5 s | CPU-3 |
+| the same in CI, 8 runs side by side, tt / ss_cold / ff_hot | 2.01 / 2.18 / 1.99 s a cycle | 1.5 s | CI-3 (each run's files' times) |
+| CI on a clean clone (`.ci/run`), 8 cores | 2050 s (34 min) | 30 min | CI-3 |
+| the same before the fingers were merged, tone at tt, one thread | 2.68 s a cycle (774 s) | 1.5 s | CPU-2 |
+| CI before the fingers were merged | 3417 s (57 min) | 30 min | CI-2 |
 | the schematic before the drawing, tone at tt / ss_cold, one thread | 0.95 / 1.03 s a cycle | 1.5 s | CPU-1 |
 
-Where the time goes in CI-2: the whole-modulator benches on the extraction (tone and startup
-at three corners and dc at three inputs each, 13 to 15 minutes a run), the 60 psrr mismatch
-samples, and the charge-transfer bench (tight tolerances, 20 minutes on the extraction).
+Where the time goes in CI-3: the whole-modulator benches on the extraction (tone at three
+corners, about 10 minutes a run side by side, and dc at three inputs each, 8 to 10
+minutes), the 60 psrr and op_cm_error mismatch samples, and the charge-transfer bench.

@@ -11,12 +11,12 @@ sign-off command is signed off: the drawn first integrator's configuration ends 
 PASS`, and the whole modulator's ends `SIGNOFF OPEN` (the open items stand in the project's
 pending list).
 
-Runs named here: **CI-2**, `.ci/run` on a clean clone of commit cd11ff5 (2026-12-23), whose
-sign-off gives every figure of the performance table; **SO-1**, `signoff run
-signoff/hosta.toml` on commit 0f5457c, **BL-1**, `make blocks` and **SW-1**, `make sweeps`,
-both on commit d902aa6: the first circuit's schematic, before the resonator, the
-common-mode repair and the drawing; **DEV**, runs through `signoff sim` on the schematic
-while the changes of commit cd11ff5 were made (recorded in the design notes).
+Runs named here: **CI-3**, `.ci/run` on a clean clone of commit 3824942 (2026-12-24), whose
+sign-off gives every figure of the performance table; **MM-1**, **MD-1**, **SL-1**, **CR-1**,
+**LR-2**, **RR-1**, records outside CI on the same circuit (the project's design notes,
+"Records outside CI"); **SO-1**, `signoff run signoff/hosta.toml` on commit 0f5457c, **BL-1**,
+`make blocks` and **SW-1**, `make sweeps`, both on commit d902aa6: the first circuit's
+schematic, before the resonator, the common-mode repair and the drawing.
 
 ## Pins
 
@@ -34,41 +34,55 @@ while the changes of commit cd11ff5 were made (recorded in the design notes).
 Corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C),
 ff_hot (ff, 1.98 V, 85 C, low R and C).
 
-## Performance (CI-2, extracted first integrator)
+## Performance (CI-3, extracted first integrator)
 
 | quantity | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
-| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0068 dB | 0.0119 dB | 0.0152 dB | 0.1 dB |
-| first-integrator swing, sampled | -3 dBFS tone | 35.1% | 34.1% | 30.4% | 50% of VREF |
-| OTA1 outputs, continuous extremes | -3 dBFS tone | 0.554..1.016 V | 0.591..1.010 V | 0.577..0.999 V | 0.35..1.25 V (project rows) |
-| bitstream density error | DC -0.5, 0, +0.5 FS | 0% | 0% | 0% | 2% of FS |
-| DC offset at the output, from the density | DC 0 | 0.65 mV | 0.53 mV | 1.36 mV | - |
-| power, supply and bias current | -3 dBFS tone | 0.933 mW | 0.807 mW | 1.062 mW | 2 mW at tt |
-| OTA1 DC gain, phase margin | in its integrator | see README | | 66.4 dB, 81.7 deg (worst) | 60 dB, 55 deg |
-| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 57.0 dB | - | - | 40 dB |
-| OTA2 phase margin | in its integrator | see README | | 75.0 deg (worst) | 55 deg |
-| start-up from a supply ramp | cycles | 22 | 23 | 21 | 64 |
-| output common-mode error | last 64 cycles | 5.4 mV | 6.8 mV | 8.4 mV | 50 mV |
-| op common-mode error | worst of 30 mismatch samples | - | 16.3 mV | - | 50 mV (project row) |
+| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0144 dB | 0.0113 dB | 0.0128 dB | 0.1 dB |
+| first-integrator swing, sampled | -3 dBFS tone | 31.3% | 29.6% | 31.7% | 50% of VREF |
+| OTA1 outputs, continuous extremes | -3 dBFS tone | 0.623..0.985 V | 0.629..1.064 V | 0.602..0.989 V | 0.35..1.25 V (project rows) |
+| bitstream density error | DC -0.5, 0, +0.5 FS, 256 cycles | 0.78%, 0.78%, 0% | 0% | 0% | 2% of FS |
+| DC offset at the output, from the density | DC 0 | 0.59 mV | 0.52 mV | 1.23 mV | - |
+| power, supply and bias current | -3 dBFS tone | 1.309 mW | 1.133 mW | 1.487 mW | 2 mW at tt |
+| OTA1 DC gain | in its integrator | 67.1 dB | 66.9 dB | 66.7 dB | 60 dB |
+| OTA1 phase margin | in its integrator | 74.2 deg | 73.6 deg | 74.8 deg | 55 deg |
+| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 56.6 dB | - | - | 40 dB |
+| OTA2 phase margin | in its integrator | 76.2 deg | 81.1 deg | 75.0 deg | 55 deg |
+| start-up from a supply ramp | cycles | 28 | 30 | 27 | 64 |
+| output common-mode error | last 64 cycles | 3.3 mV | 6.7 mV | 7.7 mV | 50 mV |
+| op common-mode error | no mismatch; worst of 30 mismatch samples at ss_cold | 7.5 mV | 10.8 mV; 14.3 mV | 13.0 mV | 50 mV (project row) |
 | comparator offset at X | 10 mismatch samples | -289.6 to +206.5 mV | - | - | +-1000 mV (project row) |
+| charge-transfer cubic, in band | 44 points, standard error 150 to 200 | 100 ppm/V^2 | 373 ppm/V^2 | 48 ppm/V^2 | 250 ppm/V^2 (project row; open at ss_cold) |
 
 Power at ss_cold and ff_hot is printed by the tone bench beside the row, which is judged at
 tt alone. PSRR is a mismatch figure, run at tt as its row asks. The README's results table
-gives each row's worst corner and range.
+gives each row's worst corner and range. A density error of 0.78% is two bits in the 256
+cycles of the record.
 
-Not characterised yet: SNDR (the model that gives it is not built), the decimator, and the
-first integrator's charge-transfer linearity on the extraction (design notes).
+Records outside CI on the same circuit:
+
+| quantity | condition | value | run |
+|---|---|---|---|
+| comparator offset at X | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV, worst +334.7 / +370.3 mV | MM-1 |
+| comparator hysteresis at X | the same | not resolved: within the ramp's 4 mV step | MM-1 |
+| OTA1 input-referred offset | 30 mismatch samples, tt | sigma 1.25 mV, -2.29 to +3.57 mV | MM-1 |
+| DC error of the modulator | xin = 0, 10 mismatch samples, tt | sigma 1.33 mV, -1.05 to +3.73 mV | MD-1 |
+| start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 43 / 45 / 41 | SL-1 |
+| SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | schematic, tt | 81.9 dB, -82.2 dBc (ideal loop 83.4 dB, -83.6 dBc) | LR-2 |
+| supply ripple, 50 mV at 8.75 kHz | the same record; the ripple's bin | -100.9 dBc, under that bin's noise without ripple | RR-1 |
+| corner crossings | 1.62 V at ss and ff, low and high R and C | every block works; every row met except the charge-transfer cubic | CR-1 |
+
+Not characterised yet: SNDR at each corner (the model that gives it is not built) and the
+decimator.
 
 ![The drawn first integrator: capacitor array on top, OTA1 and its switches, the resonator, the CMFB, the DAC resistors](plots/hosta_int1_layout.png)
 
-(layout/hosta_int1.py, as `make layout` draws it; 209 x 380 um, 84,311 um^2 in CI-2's DRC.)
-
-The tone plot below is the first circuit's (SO-1, schematic), kept until it is redrawn.
+(layout/hosta_int1.py, as `make layout` draws it; 209 x 422 um, 93,518 um^2 in CI-3's LVS.)
 
 ![One period of the -3 dBFS tone at tt: input, bitstream after a short sinc^2 filter, and the sampled first-integrator output](plots/tone_tt.png)
 
-(tools/plot_tone.py on the tt tone run of SO-1, as `make tone` draws it; the filter's first and last few cycles show its own
-transient.)
+(tools/plot_tone.py on the tt tone run of CI-3, extracted first integrator, as `make tone`
+draws it; the filter's first and last few cycles show its own transient.)
 
 ## Blocks (BL-1 and SW-1, schematic)
 

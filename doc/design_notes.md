@@ -296,9 +296,11 @@ first integrator with and without the resistors.
   ss_cold reads 16.3 mV at worst (sample 6) against 4.5 mV on the schematic, under the 50 mV
   row but over the 15 mV aimed at. Not yet traced; the drawn CMFB node's wiring capacitance
   (CAP/CAN/CBP/CBN) raised the error of the earlier OTA from 31 to 54 mV in the layout
-  trials, so it is the first suspect.
-- **CPU**: the extraction raises the whole modulator's cost from 0.95 to 2.7 s a cycle at tt,
-  and CI from 11 to 57 minutes (README, "CPU").
+  trials, so it is the first suspect. With OTA1 at twice the width and current the worst of
+  the same 30 samples is 14.3 mV (sample 10, CI-3), inside the aim.
+- **CPU**: the extraction raised the whole modulator's cost from 0.95 to 2.7 s a cycle at
+  tt, and CI from 11 to 57 minutes (CI-2); with the fingers merged (below) they are 1.43 s
+  and 34 minutes (README, "CPU").
 - **CPU of the extraction**: Magic's flat netlist holds each finger as a device of its own
   (410 MOS and MIM devices where the schematic has 102), and ngspice's time a step grows
   with them. Fix: tools/merge_fingers.py (`make extract`) merges identical devices on the
@@ -359,3 +361,21 @@ unless it says schematic; its figures, failures included, are in build/<target>.
   side by side with up to four other single-thread record runs: 412 s and 468 s of user
   time for 289 cycles, 1.43 and 1.62 s a cycle, against 2.68 s at tt on Magic's unmerged
   netlist (CPU-2). tt is within the 1.5 s budget, ss_cold 8% over it.
+- **Long record, before and after** (benches/long.sp: -3 dBFS at 6.25 kHz, 4128 cycles at
+  tt, its third harmonic in band; the ideal loop fed the bench's sine at the same sampling
+  instants; Hann, 4096 cycles). One record scatters: the ideal loop alone reads 83.4 dB in
+  one run and 86.0 dB in another whose sampling instants differ by the ripple's jitter, so
+  only differences of several dB count.
+
+  | run | circuit | SNDR | H3 | ideal loop SNDR, H3 |
+  |---|---|---|---|---|
+  | LR-1 | schematic, before the common-mode repair (commit 58a321e's circuit) | 78.6 dB | -78.8 dBc | 83.4 dB, -83.6 dBc |
+  | LR-2 | schematic, OTA1 doubled (commit c293859), `--schematic` | 81.9 dB | -82.2 dBc | 83.4 dB, -83.6 dBc |
+  | RR-1 | as LR-2, 50 mV of supply ripple at 8.75 kHz (`make ripple-record`, schematic) | 81.6 dB | -81.8 dBc | 86.0 dB, -86.3 dBc |
+
+  The circuit's third harmonic came down 3.4 dB with the repairs and OTA1 at twice the
+  current, and stands 1.4 dB above the ideal loop's own. The ripple (in band, 50 mV on
+  the supply, 23 dB under the tone's 0.71 V) leaves its bin at -100.9 dBc, below the -95.6 dBc
+  that the same bin reads without ripple: no supply tone shows through. LR-2 took about 80
+  minutes on one thread beside up to eight other runs. The post script that prints
+  ripple_dbc was re-run on both records. The same record on the extraction is LR-3.
