@@ -73,7 +73,7 @@ sweeps: deps
 	@mkdir -p build/sweeps; rm -f build/sweeps.txt; status=0; \
 	for s in $(SWEEPS); do \
 	  b=$${s%%:*}; c=$${s##*:}; o=build/sweeps/$${b}_$$c; \
-	  echo "== $$b $$c (signoff sim, schematic)" >> build/sweeps.txt; \
+	  echo "== $$b $$c (signoff sim)" >> build/sweeps.txt; \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out $$o > $$o.txt 2>&1 || { status=1; echo "status = failed (signoff sim exit $$?, see $$o.txt)" >> build/sweeps.txt; }; \
 	  cat $$o/spec/$$b/$$c/run.log $$o/spec/$$b/$$c/post.log 2>/dev/null | grep -E '^[a-z0-9_]+ = [-+0-9.eE]+$$' > $$o.fig || { status=1; echo "status = failed (no figure printed)" >> build/sweeps.txt; }; \
 	  cat $$o.fig >> build/sweeps.txt; \

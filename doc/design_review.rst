@@ -67,7 +67,9 @@ state today. "Pending" means the covering part is not built yet and the case sta
        pfet_01v8_lvt.
      - ota1 .noise deck integrated 78 Hz to 20 kHz by device (benches/blocks/ota1_noise.sp,
        ``make sweeps``) at tt and ff_hot: 8.2e-11 and 8.7e-11 V^2 in all, 78 to 79% from
-       the sinks (SW-1), within the 1.5e-10 V^2 1/f budget; model SNDR at ff_hot: pending.
+       the sinks (SW-1), within the 1.5e-10 V^2 1/f budget; with OTA1 at twice the width
+       and current 4.06e-11 and 4.34e-11 V^2, 79 and 78% from the sinks (SW-2 of the
+       datasheet, extracted); model SNDR at ff_hot: pending.
    * - R6
      - A rectangular one-period gain fit errs by up to 0.19 dB in an ideal loop, so a
        faultless modulator would fail the 0.1 dB row about one time in four.

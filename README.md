@@ -55,8 +55,10 @@ Runs named below:
 - **CR-1**, **SL-1**, **MM-1**, **MD-1**, **LR-1** to **LR-3**, **RR-1**, **TX-3**: the
   records outside CI (corner crossings, late start-up, mismatch, DC error with mismatch,
   long records, supply ripple, charge transfer), in the design notes.
-- **SO-1**, **SW-1**, **CI-1**: the runs of the first circuit (schematic only, before the
-  resonator and the common-mode repair), named in the datasheet.
+- **SO-1** (`signoff run signoff/hosta.toml` on commit 0f5457c), **SW-1** (`make sweeps` on
+  commit d902aa6) and **CI-1** (`.ci/run` on a clean clone of commit a10ad32): the runs of
+  the first circuit (schematic only, before the resonator and the common-mode repair), which
+  the design review cites.
 
 | row | limit | value | corner (worst) | netlist | run |
 |---|---|---|---|---|---|

@@ -12,11 +12,10 @@ PASS`, and the whole modulator's ends `SIGNOFF OPEN` (the open items stand in th
 pending list).
 
 Runs named here: **CI-3**, `.ci/run` on a clean clone of commit 3824942 (2026-12-24), whose
-sign-off gives every figure of the performance table; **MM-1**, **MD-1**, **SL-1**, **CR-1**,
+sign-off gives every figure of the performance table; **BL-2** (`make blocks`) and **SW-2**
+(`make sweeps`) on commit 0065f1b, the same circuit; **MM-1**, **MD-1**, **SL-1**, **CR-1**,
 **LR-2**, **RR-1**, records outside CI on the same circuit (the project's design notes,
-"Records outside CI"); **SO-1**, `signoff run signoff/hosta.toml` on commit 0f5457c, **BL-1**,
-`make blocks` and **SW-1**, `make sweeps`, both on commit d902aa6: the first circuit's
-schematic, before the resonator, the common-mode repair and the drawing.
+"Records outside CI").
 
 ## Pins
 
@@ -61,16 +60,16 @@ cycles of the record.
 
 Records outside CI on the same circuit:
 
-| quantity | condition | value | run |
-|---|---|---|---|
-| comparator offset at X | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV, worst +334.7 / +370.3 mV | MM-1 |
-| comparator hysteresis at X | the same | not resolved: within the ramp's 4 mV step | MM-1 |
-| OTA1 input-referred offset | 30 mismatch samples, tt | sigma 1.25 mV, -2.29 to +3.57 mV | MM-1 |
-| DC error of the modulator | xin = 0, 10 mismatch samples, tt | sigma 1.33 mV, -1.05 to +3.73 mV | MD-1 |
-| start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 43 / 45 / 41 | SL-1 |
-| SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | schematic, tt | 81.9 dB, -82.2 dBc (ideal loop 83.4 dB, -83.6 dBc) | LR-2 |
-| supply ripple, 50 mV at 8.75 kHz | the same record; the ripple's bin | -100.9 dBc, under that bin's noise without ripple | RR-1 |
-| corner crossings | 1.62 V at ss and ff, low and high R and C | every block works; every row met except the charge-transfer cubic | CR-1 |
+| quantity | condition | value | netlist | run |
+|---|---|---|---|---|
+| comparator offset at X | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV, worst +334.7 / +370.3 mV | schematic | MM-1 |
+| comparator hysteresis at X | the same | not resolved: within the ramp's 4 mV step | schematic | MM-1 |
+| OTA1 input-referred offset | 30 mismatch samples, tt | sigma 1.25 mV, -2.29 to +3.57 mV | extracted | MM-1 |
+| DC error of the modulator | xin = 0, 10 mismatch samples, tt | sigma 1.33 mV, -1.05 to +3.73 mV | extracted | MD-1 |
+| start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 43 / 45 / 41 | extracted | SL-1 |
+| SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | schematic, tt | 81.9 dB, -82.2 dBc (ideal loop 83.4 dB, -83.6 dBc) | schematic | LR-2 |
+| supply ripple, 50 mV at 8.75 kHz | the same record; the ripple's bin | -100.9 dBc, under that bin's noise without ripple | schematic | RR-1 |
+| corner crossings | 1.62 V at ss and ff, low and high R and C | every block works; every row met except the charge-transfer cubic | extracted | CR-1 |
 
 Not characterised yet: SNDR at each corner (the model that gives it is not built) and the
 decimator.
@@ -84,7 +83,7 @@ decimator.
 (tools/plot_tone.py on the tt tone run of CI-3, extracted first integrator, as `make tone`
 draws it; the filter's first and last few cycles show its own transient.)
 
-## Blocks (BL-1 and SW-1, schematic)
+## Blocks (BL-2, schematic; OTA1 rows SW-2, extracted first integrator)
 
 | block | quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -92,11 +91,11 @@ draws it; the filter's first and last few cycles show its own transient.)
 | clock generator | P1 to P1D delay | 1.37 ns | 1.88 ns | 1.10 ns |
 | clock generator | supply current | 11.5 uA | 9.3 uA | 17.3 uA |
 | quantizer | summer gain of X; weights of V1, V2 against X | 0.0467; 10.00, 10.00 | 0.0468; 10.00, 10.00 | 0.0466; 10.00, 10.00 |
-| quantizer | comparator and latch, PC to YOUT, 1 mV input | 1.05 ns | 2.07 ns | 0.86 ns |
+| quantizer | comparator and latch, PC to YOUT, 1 mV input | 1.05 ns | 2.06 ns | 0.86 ns |
 | quantizer | kickback on the summer node | 2.3 mV | 2.1 mV | 3.9 mV |
 | quantizer | DP/DN low before the next P1D | 3.0 ns | 4.6 ns | 2.3 ns |
 | quantizer | VCMO step at the summer's reset | 0.70 mV | 0.15 mV | 1.60 mV |
 | bias | VCMO, VCMI | 0.800, 0.550 V | 0.800, 0.550 V | 0.800, 0.550 V |
 | bias | power of the bias block | 73 uW | 65 uW | 82 uW |
-| OTA1, largest DAC steps from V1's peak (SW-1) | slewing; step short by; residue after P2 | 4.8 ns; 0.11%; 1.8 mV | 0 ns; 0.59%; 1.6 mV | 6.4 ns; 0.15%; 1.9 mV |
-| OTA1 noise, 78 Hz to 20 kHz (SW-1) | input-referred | 8.2e-11 V^2 | - | 8.7e-11 V^2 |
+| OTA1 step bench, 1.0 V step from zero | slewing; time constant; time constants in P2; residue of the step | 0 ns; 14.9 ns; 5.6; 0.38% | 0 ns; 18.0 ns; 4.6; 0.97% | 0 ns; 12.1 ns; 6.9; 0.10% |
+| OTA1 noise, 78 Hz to 20 kHz | input-referred; flicker share | 4.06e-11 V^2 (6.4 uV rms); 93% | - | 4.34e-11 V^2 (6.6 uV rms); 91% |

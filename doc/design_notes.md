@@ -46,7 +46,7 @@ Figures from `make tables` (tools/gmid.py, delay.py, ron.py) and from `make test
 ## Quantizer and clock generator (block benches benches/blocks/quant.sp and clkgen.sp)
 
 Figures from the block decks run through `signoff sim` while each failure was met, on the
-sizes of that time; the blocks' present figures are the datasheet's run BL-1.
+sizes of that time; the blocks' present figures are the datasheet's run BL-2.
 
 - **Comparator hysteresis of several mV**: the SR latch's NAND inputs loaded the StrongARM's
   two outputs unequally, and a NAND input's capacitance depends on the state of its other
@@ -61,7 +61,7 @@ sizes of that time; the blocks' present figures are the datasheet's run BL-1.
   window the DAC needs). Fix: an lvt pull-up of L 2 um in the driver's last stage.
 - **P2 to P2D delay of 4.5 ns**: a long chain of starved stages. Fix: a short chain.
 - **Comparator too slow at ss_cold**: an input pair of W = 2 um decided a 1 mV input in
-  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.07 ns PC to YOUT at ss_cold, block run BL-1 of the datasheet).
+  3.1 ns at ss_cold, -40 C, 1.62 V. Fix: W = 4 um (2.06 ns PC to YOUT at ss_cold, block run BL-2 of the datasheet).
 
 ## Benches
 
