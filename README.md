@@ -103,7 +103,7 @@ Set-up and the main job, on a fresh machine with the tools below on PATH:
 installs the Python packages the project imports, runs the whole transistor-level modulator
 on a -3 dBFS 20 kHz tone at the typical corner through `signoff sim`, prints its figures, and
 writes `build/plots/tone_tt.png` (the sampled input, the bitstream after a short sinc^2 filter,
-and the sampled first-integrator output; about 5 minutes on one core). `signoff sim` itself
+and the sampled first-integrator output; about 7 minutes on one core, CPU-3). `signoff sim` itself
 exits non-zero there while the swing_agreement row, which also reads the tone bench, has no
 model figure (pending); make reports that status as ignored and fails instead when the
 bench printed no figures. The tests:
