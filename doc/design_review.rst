@@ -234,5 +234,5 @@ closed and the first integrator was drawn. Its findings and their state:
        are in the design notes; the row stays open at ss_cold.
      - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``:
        H3 -82.2 dBc and SNDR 81.9 dB on the schematic after the repairs (LR-2) against
-       -78.8 dBc and 78.6 dB before (LR-1), the ideal loop -83.6 dBc; LR-3 on the
-       extraction (design notes).
+       -78.8 dBc and 78.6 dB before (LR-1), the ideal loop -83.6 dBc; on the extraction
+       -87.3 dBc and 86.0 dB (LR-3, design notes).

@@ -14,7 +14,7 @@ pending list).
 Runs named here: **CI-3**, `.ci/run` on a clean clone of commit 3824942 (2026-12-24), whose
 sign-off gives every figure of the performance table; **BL-2** (`make blocks`) and **SW-2**
 (`make sweeps`) on commit 0065f1b, the same circuit; **MM-1**, **MD-1**, **SL-1**, **CR-1**,
-**LR-2**, **RR-1**, records outside CI on the same circuit (the project's design notes,
+**LR-2**, **LR-3**, **RR-1**, records outside CI on the same circuit (the project's design notes,
 "Records outside CI").
 
 ## Pins
@@ -68,6 +68,7 @@ Records outside CI on the same circuit:
 | DC error of the modulator | xin = 0, 10 mismatch samples, tt | sigma 1.33 mV, -1.05 to +3.73 mV | extracted | MD-1 |
 | start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 43 / 45 / 41 | extracted | SL-1 |
 | SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | schematic, tt | 81.9 dB, -82.2 dBc (ideal loop 83.4 dB, -83.6 dBc) | schematic | LR-2 |
+| SNDR and H3, the same record | extracted first integrator, tt | 86.0 dB, -87.3 dBc (ideal loop 83.4 dB, -83.8 dBc) | extracted | LR-3 |
 | supply ripple, 50 mV at 8.75 kHz | the same record; the ripple's bin | -100.9 dBc, under that bin's noise without ripple | schematic | RR-1 |
 | corner crossings | 1.62 V at ss and ff, low and high R and C | every block works; every row met except the charge-transfer cubic | extracted | CR-1 |
 

@@ -372,10 +372,17 @@ unless it says schematic; its figures, failures included, are in build/<target>.
   | LR-1 | schematic, before the common-mode repair (commit 58a321e's circuit) | 78.6 dB | -78.8 dBc | 83.4 dB, -83.6 dBc |
   | LR-2 | schematic, OTA1 doubled (commit c293859), `--schematic` | 81.9 dB | -82.2 dBc | 83.4 dB, -83.6 dBc |
   | RR-1 | as LR-2, 50 mV of supply ripple at 8.75 kHz (`make ripple-record`, schematic) | 81.6 dB | -81.8 dBc | 86.0 dB, -86.3 dBc |
+  | LR-3 | extracted first integrator, OTA1 doubled (commit c293859's circuit), `make long-record` | 86.0 dB | -87.3 dBc | 83.4 dB, -83.8 dBc |
 
   The circuit's third harmonic came down 3.4 dB with the repairs and OTA1 at twice the
   current, and stands 1.4 dB above the ideal loop's own. The ripple (in band, 50 mV on
   the supply, 23 dB under the tone's 0.71 V) leaves its bin at -100.9 dBc, below the -95.6 dBc
   that the same bin reads without ripple: no supply tone shows through. LR-2 took about 80
   minutes on one thread beside up to eight other runs. The post script that prints
-  ripple_dbc was re-run on both records. The same record on the extraction is LR-3.
+  ripple_dbc was re-run on both records.
+- **LR-3** ran the same record on the extraction at tt: 94 minutes on one thread, 1.37 s a
+  cycle. Its bitstream reads 86.0 dB and -87.3 dBc, better than the ideal loop fed the same
+  sampling instants (83.4 dB, -83.8 dBc), which is the record's own scatter again. At tt
+  the charge transfer's cubic (100 ppm/V^2, CI-3) predicts a third harmonic near -98 dBc,
+  far under the loop's own, so a long record at tt cannot show it. The open cubic is at
+  ss_cold, where a long record costs about two hours.
