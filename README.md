@@ -45,6 +45,8 @@ Runs named below:
   8 cores, with one to three single-thread record runs beside it: green, `signoff run
   signoff/int1.toml` SIGNOFF PASS and `signoff run signoff/hosta.toml` SIGNOFF OPEN, 2050 s
   wall. Its sign-off table is the one below.
+- **CI-4**: the same on commit c853602 (documents only changed since CI-3), with nothing
+  beside it: green, the same verdicts and figures, 1775 s wall.
 - **CPU-3**: `signoff sim signoff/hosta.toml tone --corner C` at tt and ss_cold, one thread
   each, on the circuit of commit c293859 (the same as CI-3's), side by side with up to four
   other single-thread runs (design notes, "Records outside CI").
@@ -157,14 +159,15 @@ mismatch` (30 samples of the comparator ramp and of OTA1's offset) and `make mis
 
 The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
 CI at 30 minutes or less on 8 cores. With the extracted first integrator (fingers merged)
-the modulator is within it at tt and 8% over at ss_cold, and CI takes 34 minutes
-(`signoff/pending`).
+the modulator is within it at tt and 8% over at ss_cold (`signoff/pending`), and CI takes
+30 minutes on a machine of its own.
 
 | what | measured | budget | run |
 |---|---|---|---|
 | whole modulator, extracted int1, tone bench (289 cycles), one thread, tt / ss_cold | 1.43 / 1.62 s a cycle (412 / 468 s user time) | 1.5 s | CPU-3 |
 | the same in CI, 8 runs side by side, tt / ss_cold / ff_hot | 2.01 / 2.18 / 1.99 s a cycle | 1.5 s | CI-3 (each run's files' times) |
-| CI on a clean clone (`.ci/run`), 8 cores | 2050 s (34 min) | 30 min | CI-3 |
+| CI on a clean clone (`.ci/run`), 8 cores, nothing beside it | 1775 s (29.6 min) | 30 min | CI-4 |
+| the same with one to three record runs beside it | 2050 s (34 min) | 30 min | CI-3 |
 | the same before the fingers were merged, tone at tt, one thread | 2.68 s a cycle (774 s) | 1.5 s | CPU-2 |
 | CI before the fingers were merged | 3417 s (57 min) | 30 min | CI-2 |
 | the schematic before the drawing, tone at tt / ss_cold, one thread | 0.95 / 1.03 s a cycle | 1.5 s | CPU-1 |
