@@ -300,7 +300,7 @@ first integrator with and without the resistors.
   the same 30 samples is 14.3 mV (sample 10, CI-3), inside the aim.
 - **CPU**: the extraction raised the whole modulator's cost from 0.95 to 2.7 s a cycle at
   tt, and CI from 11 to 57 minutes (CI-2); with the fingers merged (below) they are 1.43 s
-  and 34 minutes (README, "CPU").
+  and 30 minutes (README, "CPU").
 - **CPU of the extraction**: Magic's flat netlist holds each finger as a device of its own
   (410 MOS and MIM devices where the schematic has 102), and ngspice's time a step grows
   with them. Fix: tools/merge_fingers.py (`make extract`) merges identical devices on the
