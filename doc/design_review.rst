@@ -172,7 +172,8 @@ closed and the first integrator was drawn. Its findings and their state:
      - major
      - A replica-derived reference CMR and half of each sink under feedback.
      - Project row op_cm_error (psrr deck, 30 samples at ss_cold, at most 50 mV) in CI;
-       schematic runs: 1.4 to 4.4 mV at three corners, at most 4.5 mV over the samples.
+       schematic runs of the design notes: 1.4 to 4.4 mV at three corners, at most 4.5 mV
+       over the samples; on the extraction 14.3 mV at worst (CI-3).
    * - R15
      - The AC benches probe device internals and hierarchical names, voided on an
        extraction.
@@ -186,15 +187,15 @@ closed and the first integrator was drawn. Its findings and their state:
      - major
      - hosta_ota2 in its own file keeps its estimates; hosta_int1 and hosta_ota lost theirs
        when drawn.
-     - LVS of signoff/int1.toml in CI; ota2_pm in CI (74.7 to 80.9 deg on the schematic
-       before and after the split).
+     - LVS of signoff/int1.toml in CI; ota2_pm in CI (75.0 to 81.1 deg in CI-3, with
+       OTA2's estimated loads in its own cell).
    * - R17
      - The step bench ran with the AC decks' DC fixtures (about 54 dB of effective gain).
      - major
      - The step bench includes the integrators alone, starts from zero and steps 0.3, 1.0
        and 1.7 V, printing slewing and linear settling apart.
-     - ota1_step at three corners in CI (dac_kick rows); its settling figures for the
-       model.
+     - ota1_step at three corners in CI (dac_kick rows): no slewing, 4.6 to 6.9 time
+       constants of linear settling (CI-3); its settling figures for the model.
    * - R18
      - Start-up began with the reference and bias present while VDD was 0 V.
      - major
