@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hosta.toml
 
-.PHONY: all deps tables layout extract test tone signoff blocks sweeps crossings long-record ripple-record startup-late mismatch mismatch-dc clean
+.PHONY: all deps tables layout extract test tone signoff blocks sweeps crossings long-record ripple-record startup-late mismatch mismatch-dc decimator clean
 
 all: deps tables layout extract
 
@@ -122,6 +122,14 @@ mismatch: deps
 # The whole modulator's DC error at xin = 0 over ten fixed-seed mismatch samples at tt.
 mismatch-dc: deps
 	$(call record,mismatch_dc,dc:tt,$(CONFIG),--samples 10 --at xin=0)
+
+# The sinc3 decimator: its bench against the bit-exact reference, its reset test and its ORFS
+# flow on sky130hd at two cores (about 3 minutes), in build/decim_bench, build/decim_reset and
+# build/decim. CI runs the same three through signoff/hosta.toml, so `all` leaves them out.
+decimator:
+	$(PYTHON) tb/decim_bench.py
+	bash tb/decim_reset.sh
+	bash flow/decim_flow.sh build/decim
 
 clean:
 	rm -rf build
