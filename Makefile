@@ -102,7 +102,8 @@ crossings: deps
 	$(call record,crossings,$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(b):$(c))),sweeps/crossings.toml,)
 
 # The long record at tt (4128 cycles, -3 dBFS at 6.25 kHz, third harmonic in band) beside
-# the ideal loop fed the same sampled input (run times in the design notes).
+# the model, with its block decks run at the same corner, and the ideal loop, both fed the
+# same sampled input (run times in the design notes).
 long-record: deps
 	$(call record,long,long:tt,$(CONFIG),)
 

@@ -9,8 +9,9 @@ Hosta ota2: OTA2 differential-loop phase margin in the second integrator
 *    without a figure otherwise.
 * 3. Middlebrook's double injection at the loop point between Ci2 (2 units) and the
 *    virtual ground of OTA2: T = (Tv Ti - 1)/(Tv + Ti + 2); pm = 180 + phase(T) at |T| = 1.
-* Prints: pm_deg (lower of P1 and P2), op_cm_error_mv (the worst |output CM - VCMO| of both
-* integrators at the two .op points).
+* Prints: pm_deg (lower of P1 and P2), dc_gain_db (OTA2's gain, lower of the two, for the
+* model), op_cm_error_mv (the worst |output CM - VCMO| of both integrators at the two .op
+* points).
 .include ../cells/hosta_int1.sp
 .include ../cells/hosta_int2.sp
 .include ../cells/hosta_bias.sp
@@ -219,7 +220,7 @@ let gmin = ga
 if gb lt ga
   let gmin = gb
 end
-echo "ota2: OTA2 gain (lower configuration) $&gmin dB"
+echo "dc_gain_db = $&gmin"
 echo "pm_deg = $&pmin"
 echo "op_cm_error_mv = $&cmw"
 .endc

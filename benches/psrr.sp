@@ -18,6 +18,8 @@ Hosta psrr: OTA1 differential supply rejection at 100 kHz in the first integrato
 * .ac runs (supply ripple on the bench source before its 1 ohm; differential reference
 * ripple, +-0.5 on VREFP/VREFN's sources before their 10 ohm).
 * Prints: psrr_db, op_cm_error_mv (the worse integrator's |output CM - VCMO| at the .op).
+* Writes psrr_vdd.dat and psrr_in.dat, |H_vdd| and |H_in| from 1 kHz to 100 MHz, for the
+* datasheet's curve (tools/plot_curves.py).
 .include ../cells/hosta_int1.sp
 .include ../cells/hosta_int2.sp
 .include ../cells/hosta_bias.sp
@@ -135,6 +137,9 @@ ac dec 10 1k 100meg
 let hs = abs(v(v1p) - v(v1n))
 meas ac hvdd find hs at=100k
 set hvdd = "$&hvdd"
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_vdd.dat hs
 * Run R: differential reference ripple.
 alter vdd acmag = 0
 alter vrp acmag = 0.5
@@ -143,6 +148,7 @@ alter vrn acphase = 180
 ac dec 10 1k 100meg
 let hr = abs(v(v1p) - v(v1n))
 meas ac hin find hr at=100k
+wrdata psrr_in.dat hr
 let hv = $hvdd
 if hv lt 1e-10
   let hv = 1e-10

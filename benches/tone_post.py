@@ -11,6 +11,10 @@ after 32 (one period of the 20 kHz tone at 5.12 MHz; sampling in tools/measure.p
     int1_low_v      lowest continuous value of V1P or V1N over the window, V
     power_mw        mean(vdd) mean(vdd_i), time-weighted means over the window, mW (the bias
                     current source hangs from the same supply source)
+    swing_agreement_pct  100 |rms V1 model - rms V1| / rms V1 over the window, the model
+                    (model/modulator.py) run from cycle 0 with the loop coefficients of this
+                    run's capacitors (cells.spice, MIM units in mim.txt) on the source's sine
+                    at the same P1D falls
 
 Run by signoff from the project root (post = "python3 benches/tone_post.py"); exits
 non-zero with a message when the file is missing, garbled or too short.
@@ -18,16 +22,42 @@ non-zero with a message when the file is missing, garbled or too short.
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                "tools"))
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "model")]
 import measure as m  # noqa: E402
+import modulator  # noqa: E402
+import params  # noqa: E402
 
 COLUMNS = ("time", "p1d", "inp", "inn", "v1p", "v1n", "v2p", "v2n", "yout", "vdd_i", "vdd")
 F_OVER_FS = 20e3 / 5.12e6  # exactly 1/256: one tone period in the window
+TONE_HZ, TONE_V = 20e3, 0.70711   # the deck's VINP/VINN
+
+
+def model_rms(rec, folder):
+    """rms of the model's V1 over the window, run on the source's sine at the P1D falls with
+    the loop coefficients of the run's own capacitors."""
+    try:
+        with open(os.path.join(folder, "mim.txt")) as f:
+            mim = params.mim_units(f.read())
+        with open(os.path.join(folder, "cells.spice")) as f:
+            caps = params.loop_caps(params.subcircuit_caps(f.read(), mim))
+    except (OSError, params.ParamError) as e:
+        raise m.MeasureError(f"model capacitors: {e}") from None
+    s = m.sample_cycles(rec, skip=0, count=m.SKIP + m.WINDOW)
+    x = TONE_V * np.sin(2 * np.pi * TONE_HZ * s["fall"]) / m.VREF_V
+    e = modulator.Errors(**{k: caps[k] for k in ("k1", "k2", "c1", "c2", "g")})
+    v1 = modulator.modulate(x, e)[1][m.SKIP:] * m.VREF_V
+    print(f"# model: k1 {caps['k1']:.5f}, k2 {caps['k2']:.5f}, c1 {caps['c1']:.4f}, "
+          f"c2 {caps['c2']:.4f}, g {caps['g']:.3e}; V1 rms {m.rms_v(v1):.5f} V", file=sys.stderr,
+          flush=True)
+    return m.rms_v(v1)
 
 
 def figures(path):
     rec = m.read_wrdata(path, COLUMNS)
+    folder = os.path.dirname(path)
     s = m.sample_cycles(rec)
     y = (2 * s["bits"] - 1) * m.VREF_V
     v1p = m.window_slice(rec, s["t0"], s["t1"], "v1p")
@@ -39,7 +69,8 @@ def figures(path):
             ("int1_rms_v", m.rms_v(s["v1"])),
             ("int1_peak_v", m.peak_v(v1p, v1n)),
             ("int1_low_v", m.low_v(v1p, v1n)),
-            ("power_mw", m.power_mw(vdd, idd))]
+            ("power_mw", m.power_mw(vdd, idd)),
+            ("swing_agreement_pct", m.agreement_pct(model_rms(rec, folder), m.rms_v(s["v1"])))]
 
 
 def main():

@@ -122,21 +122,17 @@ XSDNPP BPR DNB VREFN VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64
 XSDNNN BNR DN VREFP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSDNNP BNR DNB VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* DAC series resistors: 10 kohm of res_high_po at the kit's width of 2.85 um (L 87.4 um,
-* the square count of the first 2 x 61.3 um) between the DAC switches and each bottom plate. Without them
-* the DAC step (up to 0.85 V a side) reaches the virtual ground at once through Cs1 and kicks
-* V1 by about 0.85 Cs1/(Cs1 + Ci1 + Cp) before OTA1 can answer: 0.3 V a side; slow DAC gate
-* edges do not limit it (a TG to a fixed level is fully on within 0.1 V of overdrive). With R the step current starts at
-* 0.85 V / 10 kohm = 85 uA, under OTA1's 100 uA slew current a side, and decays with
-* tau = R (Cs1 + Cp) of 13 to 18 ns, 5.1 to 6.8 tau in the 88 ns DAC window. The ota1_step
-* bench (X - Y = +-1.7 V, V1 swung between +0.01 and +0.35 V) then keeps V1P/V1N within
-* 0.58..1.09 V at all three corners (0.29..1.33 V without the resistors), and the unsettled
-* part (0.11 to 0.59% of X - Y, the same for both signs) scales X and Y alike: a linear
-* change of k1 to first order. 15 kohm left 2.8% at ss_cold. Only the DAC path has
-* them: X's sampling in P1D does not pass through them. The charge-transfer bench
-* (int1_transfer) reads the cubic left by this settling and by OTA1's slewing.
-XRDP BPR BP VSS sky130_fd_pr__res_high_po W=2.85 L=87.4
-XRDN BNR BN VSS sky130_fd_pr__res_high_po W=2.85 L=87.4
+* DAC series resistors: 6 kohm of res_high_po at the kit's width of 2.85 um (L 52.4 um)
+* between the DAC switches and each bottom plate. Without them the DAC step (up to 0.85 V a
+* side) reaches the virtual ground at once through Cs1 and kicks V1 by about
+* 0.85 Cs1/(Cs1 + Ci1 + Cp) before OTA1 can answer (0.29..1.33 V at the outputs).
+* 6 kohm, not 10: at 10 kohm the step kept about 1% unsettled at ss_cold on the extraction,
+* and that share fell with the step's size (1.07% at 0.3 V, 0.97% at 1.7 V), which the model
+* turns into in-band harmonics of a 1 kHz tone (76.6 dB at ss_cold). At 6 kohm the schematic
+* settles 9.2 time constants at ss_cold (100 ppm left, ota1_step); 4 kohm starts OTA1
+* slewing at 1.7 V and lifts the kick to 1.07 V.
+XRDP BPR BP VSS sky130_fd_pr__res_high_po W=2.85 L=52.4
+XRDN BNR BN VSS sky130_fd_pr__res_high_po W=2.85 L=52.4
 
 * Resonator: NTF zero pair, V1[n+1] -= g1 V2[n] with g1 = g/k2 (architecture, "Loop").
 * g1 Ci1 is 2.5 fF, too small for a MIM unit, so a charge-sharing T-network makes it. RIN

@@ -129,8 +129,8 @@ OTA_ROWS = [
 
 # DAC resistors (res_high_po): name, first terminal, second terminal, W, L
 RESISTORS = [
-    ("XRDP", "BPR", "BP", 2.85, 87.4),
-    ("XRDN", "BNR", "BN", 2.85, 87.4),
+    ("XRDP", "BPR", "BP", 2.85, 52.4),
+    ("XRDN", "BNR", "BN", 2.85, 52.4),
 ]
 
 # Capacitors outside the matched array: name, top plate, bottom plate, W, L

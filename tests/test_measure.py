@@ -141,6 +141,18 @@ def test_rms():
             m.rms_v(bad)
 
 
+def test_agreement_both_signs_and_orders():
+    assert m.agreement_pct(0.23, 0.20) == pytest.approx(15.0)
+    assert m.agreement_pct(0.17, 0.20) == pytest.approx(15.0)
+    # the reference is the divisor: swapping the two gives another figure
+    assert m.agreement_pct(0.20, 0.10) == pytest.approx(100.0)
+    assert m.agreement_pct(0.10, 0.20) == pytest.approx(50.0)
+    assert m.agreement_pct(-0.3, -0.2) == pytest.approx(50.0)
+    for model, ref in ((0.1, 0.0), (None, 0.2), (0.1, "x"), (float("nan"), 0.2), (0.1, None)):
+        with pytest.raises(m.MeasureError):
+            m.agreement_pct(model, ref)
+
+
 def test_peak_and_low_both_orders():
     a, b = [0.9, 1.2, 0.5], [0.6, 1.25, 0.3]
     assert m.peak_v(a, b) == 1.25 and m.peak_v(b, a) == 1.25

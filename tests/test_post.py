@@ -3,6 +3,7 @@ answers that the generator knows; a garbled, a cut and a short file must fail.""
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -32,11 +33,56 @@ def test_tone_ok():
     assert rc == 0, err
     e = EXP["tone_ok"]
     assert set(out) == {"gain_error_db", "int1_swing_pct", "int1_rms_v", "int1_peak_v",
-                        "int1_low_v", "power_mw"}
+                        "int1_low_v", "power_mw", "swing_agreement_pct"}
+    # the case is the ideal loop on the source's samples: the model reproduces it
+    assert out["swing_agreement_pct"] < 1e-3
     for k in ("int1_swing_pct", "int1_rms_v", "power_mw"):
         assert out[k] == pytest.approx(e[k], rel=1e-4), k
     assert out["int1_peak_v"] == pytest.approx(1.31) and out["int1_low_v"] == pytest.approx(0.29)
     assert 0 <= out["gain_error_db"] < e["gain_error_db_max"]
+
+
+def copy_case(tmp_path, name="tone_ok"):
+    d = tmp_path / name
+    shutil.copytree(os.path.join(CASES, name), d)
+    return d
+
+
+def test_tone_agreement_sees_a_factor_of_two(tmp_path):
+    # V1 twice as large in the record: |m - 2m| / 2m = 50%
+    d = copy_case(tmp_path)
+    lines = (d / "tone.dat").read_text().splitlines()
+    head = lines[0].split()
+    cols = [head.index("v1p"), head.index("v1n")]
+    out_lines = [lines[0]]
+    for ln in lines[1:]:
+        f = ln.split()
+        for c in cols:
+            f[c] = f"{0.9 + 2 * (float(f[c]) - 0.9):.7g}"
+        out_lines.append(" ".join(f))
+    (d / "tone.dat").write_text("\n".join(out_lines) + "\n")
+    rc, out, err = run("tone_post.py", str(d))
+    assert rc == 0, err
+    assert out["swing_agreement_pct"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_tone_agreement_follows_the_netlist(tmp_path):
+    # C1 halved a side: the model's loop has c1 = 5 and another V1
+    d = copy_case(tmp_path)
+    text = (d / "cells.spice").read_text()
+    (d / "cells.spice").write_text(text.replace("C1P SP B1P 400f", "C1P SP B1P 200f")
+                                   .replace("C1N SN B1N 400f", "C1N SN B1N 200f"))
+    rc, out, err = run("tone_post.py", str(d))
+    assert rc == 0, err
+    assert out["swing_agreement_pct"] > 2.0
+
+
+@pytest.mark.parametrize("drop", ["cells.spice", "mim.txt"])
+def test_tone_without_the_model_files_fails(tmp_path, drop):
+    d = copy_case(tmp_path)
+    (d / drop).unlink()
+    rc, out, err = run("tone_post.py", str(d))
+    assert rc != 0 and "model capacitors" in err and not out
 
 
 @pytest.mark.parametrize("case,msg", [("tone_short", "truncated"),

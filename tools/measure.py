@@ -138,6 +138,15 @@ def rms_v(samples):
     return float(np.sqrt(np.mean(v * v)))
 
 
+def agreement_pct(model, reference):
+    """Agreement of a model's figure with the reference's: 100 |model - reference| / |reference|."""
+    a = _num(model, "model")
+    b = _num(reference, "reference")
+    if b == 0:
+        raise MeasureError("reference is zero: no agreement can be formed")
+    return 100 * abs(a - b) / abs(b)
+
+
 def peak_v(*waveforms):
     """Highest value over all waveforms given (continuous peak of the outputs)."""
     if not waveforms:

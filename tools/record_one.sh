@@ -11,7 +11,7 @@ b=${item%%:*}; c=${item##*:}; o=build/$rec/${b}_$c
   if ! signoff sim "$cfg" "$b" --corner "$c" --out "$o" "$@" > "$o.txt" 2>&1; then
     echo "status = failed (signoff sim exit, see $o.txt)"
   fi
-  if ! find "$o" -name run.log -o -name post.log | sort | xargs grep -H -E '^[a-z0-9_]+ = [-+0-9.eE]+$'; then
+  if ! find "$o" -name run.log -o -name post.log -o -name command.log | sort | xargs grep -H -E '^[a-z0-9_]+ = [-+0-9.eE]+$'; then
     echo "status = failed (no figure printed)"
   fi
   grep -E 'FAIL|PASS|fail|pass' "$o.txt" || true

@@ -20,10 +20,15 @@ so a sampler that follows the bench's rules (V1 1 ns before the P1D fall, X at t
 Y a quarter period after it) reads back exactly the sequences written here.
 
 Cases (directory/file):
-    tone_ok/tone.dat         ideal loop (model/loop.py), -3 dBFS 20 kHz, 288 cycles; a
-                             kick on V1P at cycle 100 and on V1N at cycle 150 (inside the
-                             window) and larger ones at cycle 10 (before it); supply current
-                             0.3 mA + 0.2 mA while P1D is high, 3 mA in cycles 0 .. 29
+    tone_ok/tone.dat         ideal loop (model/loop.py with the built resonator) on the tone
+                             bench's source, 0.70711 V at 20 kHz read at each P1D fall,
+                             288 cycles; a kick on V1P at cycle 100 and on V1N at cycle 150
+                             (inside the window) and larger ones at cycle 10 (before it);
+                             supply current 0.3 mA + 0.2 mA while P1D is high, 3 mA in
+                             cycles 0 .. 29
+    tone_ok/cells.spice      the loop's capacitors as plain capacitors, giving exactly the
+                             ideal loop's k1, k2, c1, c2 and g (model/params.py reads them)
+    tone_ok/mim.txt          two MIM unit values (the netlist above uses none)
     tone_short/tone.dat      the same cut to its first 100 cycles (too short)
     tone_garbled/tone.dat    20 rows, one value replaced by text
     tone_cut/tone.dat        20 rows, the last one cut in the middle
@@ -85,11 +90,41 @@ def write(path, cols, rows):
                              for i, v in enumerate(r)) + "\n")
 
 
+CELLS = """* loop capacitors of the tone_ok case
+.subckt hosta_int1 TP BP TN BN GP GN V1P V1N RMP RMN RFP RFN VCMI
+CS1P TP BP {cs1}
+CS1N TN BN {cs1}
+CI1P GP V1P {ci1}
+CI1N GN V1N {ci1}
+CINP RMP RFP {cin}
+CINN RMN RFN {cin}
+COUTP TP RMP {cout}
+COUTN TN RMN {cout}
+CMIDP RMP VCMI {cmid}
+CMIDN RMN VCMI {cmid}
+.ends
+.subckt hosta_int2 TP BP TN BN GP GN V2P V2N
+CS2P TP BP 0.25p
+CS2N TN BN 0.25p
+CI2P GP V2P 0.5p
+CI2N GN V2N 0.5p
+.ends
+.subckt hosta_quant SP SN BXP BXN B1P B1N B2P B2N
+CXP SP BXP 40f
+CXN SN BXN 40f
+C1P SP B1P 400f
+C1N SN B1N 400f
+C2P SP B2P 400f
+C2N SN B2N 400f
+.ends
+"""
+
+
 def tone_case():
     n = 288
-    a = 10 ** (-3 / 20)
-    x = loop.tone(n, a, 1 / 256, 0.3)
-    y, v1, v2 = loop.loop(x)
+    fall = np.arange(n) * T + T / 2 + 0.5 * NS
+    x = 0.70711 * np.sin(2 * math.pi * 20e3 * fall)
+    y, v1, v2 = loop.loop(x, g=loop.G_BUILT)
 
     def held(seq, k, slot):
         """The value of cycle k from slot 1 to 4 (slot 4 is the start of P2 of cycle k)."""
@@ -121,6 +156,11 @@ def tone_case():
 
     rows = rows_of(n, TONE_COLS, value)
     write(os.path.join(HERE, "tone_ok", "tone.dat"), TONE_COLS, rows)
+    with open(os.path.join(HERE, "tone_ok", "cells.spice"), "w") as f:
+        f.write(CELLS.format(cs1=loop.K1 * loop.C_I1_F, ci1=loop.C_I1_F, cin=loop.C_IN_F, cout=loop.C_OUT_F,
+                             cmid=loop.C_MID_F))
+    with open(os.path.join(HERE, "tone_ok", "mim.txt"), "w") as f:
+        f.write("@c.xmima.c1[capacitance] = 2.4334e-13\n@c.xmimb.c1[capacitance] = 3.7325e-14\n")
     write(os.path.join(HERE, "tone_short", "tone.dat"), TONE_COLS, rows[:5 * 100 + 1])
     bad = [list(r) for r in rows[:20]]
     write(os.path.join(HERE, "tone_garbled", "tone.dat"), TONE_COLS, bad)
