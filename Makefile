@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/hosta.toml
 
-.PHONY: all deps tables layout extract test tone signoff blocks sweeps crossings long-record ripple-record startup-late mismatch mismatch-dc decimator clean
+.PHONY: all deps tables layout extract test tone signoff blocks sweeps crossings long-record ripple-record startup-late mismatch mismatch-dc decimator plots clean
 
 all: deps tables layout extract
 
@@ -131,6 +131,21 @@ decimator:
 	$(PYTHON) tb/decim_bench.py
 	bash tb/decim_reset.sh
 	bash flow/decim_flow.sh build/decim
+
+# The datasheet's curves in doc/plots/: the model at the three corners (SNDR against tone
+# and amplitude, spectra, overload), OTA1's PSRR against frequency without mismatch and the
+# start-up, both at tt, each bench through signoff sim side by side (about 15 minutes on
+# five cores). A figure that is missing stops the target.
+PLOT_RUNS := build/plot_runs
+plots: deps
+	@mkdir -p $(PLOT_RUNS)
+	@for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model --corner $$c --out $(PLOT_RUNS)/model_$$c > $(PLOT_RUNS)/model_$$c.txt 2>&1 & done; \
+	$(SIGNOFF) sim $(CONFIG) psrr --corner tt --samples 0 --out $(PLOT_RUNS)/psrr > $(PLOT_RUNS)/psrr.txt 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --out $(PLOT_RUNS)/startup > $(PLOT_RUNS)/startup.txt 2>&1 & \
+	wait
+	$(PYTHON) tools/plot_model.py doc/plots $(foreach c,$(CORNERS),$(PLOT_RUNS)/model_$(c)/spec/model/$(c)/model.json)
+	$(PYTHON) tools/plot_curves.py psrr $(PLOT_RUNS)/psrr/spec/psrr/tt doc/plots/psrr_tt.png
+	$(PYTHON) tools/plot_curves.py startup $(PLOT_RUNS)/startup/spec/startup/tt doc/plots/startup_tt.png
 
 clean:
 	rm -rf build

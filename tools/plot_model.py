@@ -103,12 +103,14 @@ def main(argv):
     n = 3 * 2 ** 12
     t = np.arange(n)
     x = 0.5 * np.sin(2 * math.pi * 1e3 / loop.FS_HZ * t)
-    x[n // 3:2 * n // 3] = 1.2 * np.sign(x[n // 3:2 * n // 3])
+    x[n // 3:2 * n // 3] = 1.2
     y, v1, _ = modulator.modulate(x, e)
     box = np.ones(128) / 128
     avg = np.convolve(np.convolve(np.convolve(y, box, "same"), box, "same"), box, "same")
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)
     ms = t / loop.FS_HZ * 1e3
+    ax[0].set_title(f"model, {worst['corner']}: 0.5 FS at 1 kHz, 1.2 FS held for "
+                    f"{n // 3 / loop.FS_HZ * 1e3:.1f} ms", fontsize=9)
     ax[0].plot(ms, x, lw=0.8, label="input X (FS)")
     ax[0].plot(ms, avg, lw=0.8, label="bitstream, sinc$^3$ 128")
     ax[0].legend(fontsize=8)
