@@ -38,13 +38,9 @@ test: deps
 
 # The main job: the whole transistor-level modulator converting a -3 dBFS 20 kHz tone at
 # the typical corner; prints the figures and writes build/plots/tone_tt.png.
-# signoff sim exits non-zero while the swing_agreement row, which also reads the tone bench,
-# has no model figure (the model is not built: signoff/pending); so its status is not taken
-# here, and the target fails instead when the tone bench printed no figures or wrote no data.
 TONE_DIR := build/signoff/hosta.sim.tone/spec/tone/tt
 tone: deps
-	-$(SIGNOFF) sim $(CONFIG) tone --corner tt
-	@grep -q '^gain_error_db = ' $(TONE_DIR)/post.log || { echo "tone: the bench printed no figures; see $(TONE_DIR)"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) tone --corner tt
 	@cat $(TONE_DIR)/post.log
 	$(PYTHON) tools/plot_tone.py $(TONE_DIR)/tone.dat build/plots/tone_tt.png
 

@@ -4,8 +4,8 @@ v1p v1n yout vdd), samples 4096 cycles after 32, and prints for the bitstream an
 ideal loop (model/loop.py, the built resonator) fed the bench's sine at the same sampling
 instants (the source's own value: the pins carry the switches' kicks, which follow the loop):
 
-    sndr_db, h3_dbc              transistors
-    ideal_sndr_db, ideal_h3_dbc  the ideal loop
+    sndr_db, h2_dbc, h3_dbc      transistors
+    ideal_sndr_db, ideal_h2_dbc, ideal_h3_dbc  the ideal loop
     ripple_dbc                   the bitstream's bin 7 (8.75 kHz, where the deck puts the
                                  ripple record's supply ripple) against the tone
 
@@ -31,23 +31,35 @@ TONE_V = 0.70711
 RIPPLE_BIN = 7        # the deck's fripple, 8.75 kHz
 
 
-def figures(path):
+def samples(path):
+    """The record's bitstream over the window (+-1) and the source's sine at every sampling
+    instant from the first cycle (FS), as the circuit ran."""
     rec = m.read_wrdata(path, COLUMNS)
     print(f"long_post: {rec['time'].size} time points read", file=sys.stderr)
-    # run the ideal loop from the record's first cycle, as the circuit ran, and judge both
-    # over the same window after the settling cycles
     s = m.sample_cycles(rec, skip=0, count=m.SKIP + CYCLES)
     y = (2 * s["bits"] - 1)[m.SKIP:]
-    x = TONE_V * np.sin(2 * np.pi * TONE_HZ * s["fall"])
-    ideal = loop.loop(x / m.VREF_V, g=loop.G_BUILT)[0][m.SKIP:]
+    x = TONE_V * np.sin(2 * np.pi * TONE_HZ * s["fall"]) / m.VREF_V
+    return y, x, s
+
+
+def spectrum_figures(bits, prefix=""):
+    """SNDR and the in-band harmonics (2 and 3) of a bitstream over the window."""
+    out = [(prefix + "sndr_db", m.sndr_db(bits, SIGNAL_BIN, BAND_BINS, WINDOW))]
+    for k in (2, 3):
+        out.append((f"{prefix}h{k}_dbc", m.harmonic_dbc(bits, SIGNAL_BIN, BAND_BINS, k, WINDOW)))
+    return out
+
+
+def figures(path):
+    y, x, s = samples(path)
+    # run the ideal loop from the record's first cycle, as the circuit ran, and judge both
+    # over the same window after the settling cycles
+    ideal = loop.loop(x, g=loop.G_BUILT)[0][m.SKIP:]
     pins = loop.loop(s["x"] / m.VREF_V, g=loop.G_BUILT)[0][m.SKIP:]
     print(f"# ideal loop fed the pins' samples: SNDR "
           f"{m.sndr_db(pins, SIGNAL_BIN, BAND_BINS, WINDOW):.2f} dB, H3 "
           f"{m.harmonic_dbc(pins, SIGNAL_BIN, BAND_BINS, 3, WINDOW):.2f} dBc")
-    out = []
-    for prefix, bits in (("", y), ("ideal_", ideal)):
-        out.append((prefix + "sndr_db", m.sndr_db(bits, SIGNAL_BIN, BAND_BINS, WINDOW)))
-        out.append((prefix + "h3_dbc", m.harmonic_dbc(bits, SIGNAL_BIN, BAND_BINS, 3, WINDOW)))
+    out = spectrum_figures(y) + spectrum_figures(ideal, "ideal_")
     out.append(("ripple_dbc", m.bin_dbc(y, SIGNAL_BIN, BAND_BINS, RIPPLE_BIN, WINDOW)))
     return out
 

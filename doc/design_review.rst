@@ -99,8 +99,9 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - The 22-bit sinc3 overflows: its DC gain is 2^21.
      - blocker
      - Bit as 0/1, modular 22-bit registers, output minus 2^20.
-     - decimator bench with all-ones and all-zeros held: pending (the decimator is not
-       built).
+     - decim_bench in CI: every output word against a direct-convolution reference, with
+       all-ones and all-zeros held over 4 to 6 frames and model bitstreams at +-0.95 FS;
+       0 failures in 1368 words in run SO-2.
    * - R10
      - CPU: PSRR's 30 samples, AC settles, the model and fault reruns push CI to 35 to
        47 minutes on 8 cores.
@@ -160,7 +161,8 @@ closed and the first integrator was drawn. Its findings and their state:
      - NTF zero pair: a resonator T-network in hosta_int1 (g = 2.60e-4); the SNDR figure is
        to be the worst over a set of tones.
      - tests/test_loop.py: the sweep's worst tone 78.8 dB without g, 83.0 dB with the built
-       g. The model bench at every corner: pending with the model.
+       g. The model bench at every corner in CI (sndr_db is the worst of 22 records, printed
+       beside the ideal loop's SQNR and the 997 Hz figure; datasheet, run SO-2).
    * - R13
      - The CMFB's regular-Vt switches read 0.5 to 3.8 Mohm at ss_cold and stall the refresh.
      - major
@@ -208,11 +210,14 @@ closed and the first integrator was drawn. Its findings and their state:
        OTA2 gain, step sizes, noise at ss_cold, folded white noise).
      - major
      - A comparator ramp deck with mismatch (quant_ramp), OTA1's offset deck, the step
-       bench at three sizes; clip levels, OTA2 gain and folded noise come with the model.
+       bench at three sizes, OTA2's gain printed by its deck, a DC transfer sweep of both
+       OTAs for their clip levels (ota_clip), .noise at every corner, and the white noise
+       sampled through the settling bandwidth and folded into the band in the model.
      - Project row quant_offset (10 samples at tt) in CI; ``make mismatch`` (run MM-1:
        comparator offset sigma 135 / 149 mV at X at tt / ss_cold, no hysteresis resolved;
        OTA1's offset sigma 1.25 mV) and ``make mismatch-dc`` (run MD-1: DC error -1.05 to
-       +3.73 mV over ten samples); the rest pending with the model.
+       +3.73 mV over ten samples); the model bench runs every deck at each corner in CI
+       (its parameters are in the datasheet, run SO-2).
    * - R20
      - Resistors at widths the kit does not characterise; power counted the bias twice; the
        kick rows' 1.25 V against OTA1's 1.22 V ceiling at ss_cold; no supply-ripple run.

@@ -1,10 +1,4 @@
-"""Model parameters from block runs.
-
-Capacitors come from the netlist that a run simulated (the drawn first integrator as its
-extraction, parasitic capacitors included), with the kit's MIM model evaluated at the run's
-corner from two unit sizes that the run printed. The other errors come from the figures of
-the block decks (see benches/model_run.py).
-"""
+"""Model parameters from block runs"""
 import math
 import re
 
@@ -101,7 +95,8 @@ def at_node(caps, cell, node, exclude):
 
 
 def loop_caps(caps):
-    """Loop coefficients and the sampling capacitors from the netlist's capacitors.
+    """Loop coefficients and the sampling capacitors from the netlist's capacitors (the
+    drawn first integrator's extraction, parasitic capacitors included).
 
     k1 = Cs1/Ci1, k2 = Cs2/Ci2, c1 = C1/Cx, c2 = C2/Cx (each the mean of the two sides);
     g = k2 Cin Cout / (Cin + Cout + Cmid) / Ci1 for the resonator's T network, Cmid with

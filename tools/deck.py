@@ -1,13 +1,4 @@
-"""Block decks inside a command bench.
-
-signoff runs a command bench with $SIGNOFF_HEADER (models, corner, temperature, .param vdd)
-and $SIGNOFF_NETLIST (the listed cells, a drawn cell as its extraction). A deck of the
-project is written for signoff's own deck runs, which drop the deck's copies of the cells:
-assemble() does the same here. It keeps the deck's title, includes the header and the
-netlist, and inlines every other .include, except a file under cells/ whose subcircuit the
-netlist already defines. run() simulates the result in a folder of its own on one ngspice
-thread and returns the figures that it printed ("name = number").
-"""
+"""Block decks inside a command bench"""
 import os
 import re
 import subprocess
@@ -98,6 +89,13 @@ def _expand(path, defined, seen):
 
 def assemble(deck, header, netlist, out_path, params=None):
     """Write deck (a path under the project) as a self-contained deck at out_path.
+
+    signoff runs a command bench with $SIGNOFF_HEADER (models, corner, temperature, .param
+    vdd) and $SIGNOFF_NETLIST (the listed cells, a drawn cell as its extraction), and its
+    own deck runs drop a deck's copies of the cells. This does the same: it keeps the
+    deck's title, includes the header and the netlist, inlines every other .include except
+    a file under cells/ whose subcircuit the netlist defines, and points probes into a
+    drawn cell at its extracted nets.
 
     params: {name: value} written as .param lines after the header, in place of the deck's
     own .param line of that name (a row's `at`)."""

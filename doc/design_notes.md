@@ -309,6 +309,68 @@ first integrator with and without the resistors.
   int1_transfer deck cut to 3 us at tt took 585 s on Magic's netlist and 162 s merged.
 
 
+## The model and the DAC resistors
+
+The model (model/modulator.py) runs the loop's difference equations with the errors that
+the block decks measure at the corner, and benches/model_run.py is the command bench that
+runs those decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (tools/deck.py) and then
+the model. What each parameter comes from:
+
+| parameter | source |
+|---|---|
+| k1, k2, c1, c2, g | capacitors between the named nets of the netlist (the extraction's for int1, parasitic capacitors included), MIM values from two units printed by benches/blocks/mim.sp at the corner |
+| OTA1 and OTA2 DC gain | dc_gain_db of benches/ota1.sp and benches/ota2.sp, in place |
+| settling | residues of benches/blocks/ota1_step.sp at X - Y of 0.3, 1.0 and 1.7 V, linear between them |
+| kT/C | 4 kT/C of Cs1 and Cs2, 2 kT Csum/Cx^2 at the summer, at the corner's temperature |
+| OTA1 noise | benches/blocks/ota1_noise.sp: the 1/f part as a 1/f sequence of the same in-band power; the white density sampled through 1/(4 tau), tau from the step bench |
+| comparator | offset and hysteresis of benches/blocks/quant_ramp.sp at the corner, plus three times the 149 mV sigma of run MM-1 |
+| clip levels | benches/blocks/ota_clip.sp: each OTA's differential output where its gain falls to 10% |
+
+OTA1's noise and clip levels come from its schematic (hosta_ota), not from the extraction:
+the extraction adds capacitance only, and a .noise or DC sweep of the OTA inside the
+extracted integrator has no place to put an input source. ngspice has no periodic noise
+analysis, so the OTA noise in the model is an estimate from .noise. OTA2's noise and the
+comparator's are left out: both are shaped by the loop.
+
+- **Probes into the drawn cell**: ota1.sp reads node voltages such as
+  v(xint1.xota.tail), which the extraction names xint1.xota_tail. signoff renames them in
+  its own deck runs; tools/deck.py now does the same for each instance of a cell whose
+  netlist carries flattened nets (the first model runs stopped there with "RHS invalid").
+- **SNDR under 80 dB at 1 kHz with 10 kohm DAC resistors**: run MO-1 gave 79.9 / 76.6 /
+  82.1 dB at tt / ss_cold / ff_hot, the worst tone 1016 Hz at every corner, with settling
+  as 56% and 73% of the in-band error at tt and ss_cold. The step left 1.07% of a 0.3 V
+  step unsettled at ss_cold and 0.97% of a 1.7 V step: the unsettled share falls with the
+  step's size, so the charge transferred per cycle bends with X - Y. A 1 kHz tone has its
+  harmonics in band up to the 19th, and that bend lands there; at 6.25 kHz the same bend
+  partly cancels the loop's own third harmonic, which is how LR-3 read better than the
+  ideal loop. Fix: DAC resistors of 6 kohm (L 52.4 um). On the schematic at ss_cold (run
+  ST-1) 10, 6 and 4 kohm leave 2722, 100 and 3 ppm of a 0.3 V step, and the DAC kick
+  reaches 1.007, 1.035 and 1.066 V; 4 kohm starts OTA1 slewing (4.1 ns at 1.7 V). With
+  6 kohm drawn and extracted (int1.toml ends SIGNOFF PASS, 88,222 um^2) run MO-2 gives 82.8
+  / 83.3 / 82.4 dB, the worst tone 6484 Hz at tt and ff_hot, where the ideal loop itself
+  reads 83.0 dB, and 1016 Hz at ss_cold.
+- **A planted fault that broke a deck instead of the row**: the first circuit fault for
+  the model's row left one of Ci2's two units out (k2 = 1.0). The model bench then stopped
+  in benches/ota2.sp, whose loop-gain check failed, and a bench that errors is no fault
+  caught. The fault is now C1 of the summer at five units a side (c1 = 5): every deck runs,
+  and the model's loop goes unstable.
+- **Run MO-1**: `signoff sim signoff/hosta.toml model --corner C` at tt, ss_cold and ff_hot,
+  side by side, on the circuit of commit 80a9e74 (10 kohm DAC resistors), with the model
+  code of commit 4a624f3 before its last two changes (error shares over four phases, the
+  clip sweep in 0.25 mV steps), which do not move sndr_db.
+- **Run ST-1**: `signoff sim signoff/hosta.toml ota1_step --corner ss_cold --schematic` on
+  three copies of commit 80a9e74's cells with the DAC resistors at 87.4, 52.4 and 35.0 um.
+- **Run MO-2**: as MO-1 on the circuit of commit 4a624f3 (6 kohm, drawn and extracted).
+
+## Sinc3 decimator
+
+- **OpenSTA refused the netlist**: its Verilog reader rejected `output signed [21:0]`
+  (STA-0171). The port is plain `[21:0]` and carries a two's-complement word.
+- **Hold repair ran out of buffers**: after the clock tree, repair stopped with "Max buffer
+  count reached" (RSZ-0060), because the 0.5 ns clock uncertainty applied to hold as well
+  and a 0.2 ns hold margin was asked on top. Fix: a hold uncertainty of 0.05 ns and
+  HOLD_SLACK_MARGIN = 0.1.
+
 ## Records outside CI
 
 Each record runs through `signoff sim` with the extracted first integrator (merged fingers)
