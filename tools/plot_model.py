@@ -8,14 +8,18 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "model")]
+sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "model"),
+                os.path.join(ROOT, "tb")]
 import loop  # noqa: E402
 import measure as m  # noqa: E402
 import modulator  # noqa: E402
+import sinc3_ref  # noqa: E402
 
 N = loop.SWEEP_SAMPLES
 BAND = int(loop.BAND_HZ / loop.FS_HZ * N)
 AMPLITUDE = 10 ** (-3 / 20)
+WORDS, WORDS_SKIP = 2048, 8
+WORD_TONES_HZ = (997.0, 4e3, 9.9e3, 18.8e3)
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
 
 
@@ -31,6 +35,19 @@ def spectrum_db(y):
     w = m.blackman_harris(y.size)
     p = np.abs(np.fft.rfft(y * w)) ** 2 / (np.sum(w) ** 2 / 4)
     return 10 * np.log10(np.maximum(p, 1e-30))
+
+
+def decimated(e, f_hz):
+    """The decimator's words (FS) for a -3 dBFS tone at the coherent bin of 2048 words
+    nearest f_hz, and that bin: the model's bitstream through the bit-exact reference."""
+    r = sinc3_ref.RATIO
+    n = (WORDS + WORDS_SKIP) * r
+    b = int(round(f_hz / (loop.FS_HZ / r / WORDS)))
+    b = b if b % 2 else b + 1
+    y = modulator.modulate(loop.tone(n, AMPLITUDE, b / (WORDS * r)), e)[0]
+    raw = np.convolve(((y + 1) // 2).astype(np.int64), sinc3_ref.impulse_response())[:n]
+    words = (raw[r - 1::r] - sinc3_ref.OFFSET) / sinc3_ref.OFFSET
+    return words[WORDS_SKIP:WORDS_SKIP + WORDS], b
 
 
 def main(argv):
@@ -123,7 +140,27 @@ def main(argv):
         a.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "overload.png"), dpi=90)
-    print(f"plot_model: four plots in {out}", file=sys.stderr)
+    # Plot the decimator's words
+    print("plot_model: decimated words", file=sys.stderr, flush=True)
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    rate = loop.FS_HZ / sinc3_ref.RATIO
+    for f_hz in WORD_TONES_HZ:
+        w, b = decimated(e, f_hz)
+        sndr = m.sndr_db(w, b, WORDS // 2 - 1)
+        print(f"words_sndr_db = {sndr:.2f} at {b * rate / WORDS:.1f} Hz ({worst['corner']})")
+        if f_hz == WORD_TONES_HZ[0]:
+            freq = np.arange(WORDS // 2 + 1) * rate / WORDS
+            ax.plot(freq[1:] / 1e3, spectrum_db(w)[1:], lw=0.6,
+                    label=f"{b * rate / WORDS:.0f} Hz, SNDR {sndr:.1f} dB")
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("dBFS")
+    ax.set_title(f"decimator words, 40 kS/s, model {worst['corner']}, -3 dBFS", fontsize=9)
+    ax.set_ylim(-160, 5)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "words.png"), dpi=90)
+    print(f"plot_model: five plots in {out}", file=sys.stderr)
 
 
 if __name__ == "__main__":
