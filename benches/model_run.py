@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench"""
 import json
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 import math
 import os
@@ -27,30 +28,25 @@ def log(text):
     print(f"# {text}", flush=True)
 
 
-def block_figures(work):
-    """Run the block decks at the corner; returns (figures, netlist capacitors)."""
-    fig = {}
+def step_figures(work):
+    """The step bench's settling at its three sizes."""
+    d = os.path.join(work, "ota1_step")
+    deck.run("benches/blocks/ota1_step.sp", d)
+    found = deck.post("benches/ota1_step_post.py", os.path.join(d, "ota1_step.dat"))
+    names = [f"{k}{t}_{u}" for t in params.STEP_TAGS
+             for k, u in (("residue", "ppm"), ("tau", "ns"), ("slew", "ns"))]
+    return dict(zip(names, deck.need(found, names, "ota1_step")))
 
-    # Read the capacitors
-    deck.run("benches/blocks/mim.sp", os.path.join(work, "mim"))
-    with open(os.path.join(work, "mim", "mim.txt")) as f:
-        mim = params.mim_units(f.read())
-    with open(os.environ["SIGNOFF_NETLIST"]) as f:
-        caps = params.loop_caps(params.subcircuit_caps(f.read(), mim))
+
+def other_figures(work):
+    """Both OTA gains in place, OTA1's noise, the comparator and both OTAs' clip levels."""
+    fig = {}
 
     # Measure both OTA gains in place
     found, _ = deck.run("benches/ota1.sp", os.path.join(work, "ota1"))
     fig["ota1_gain_db"], = deck.need(found, ["dc_gain_db"], "ota1")
     found, _ = deck.run("benches/ota2.sp", os.path.join(work, "ota2"))
     fig["ota2_gain_db"], = deck.need(found, ["dc_gain_db"], "ota2")
-
-    # Step the first integrator
-    d = os.path.join(work, "ota1_step")
-    deck.run("benches/blocks/ota1_step.sp", d)
-    found = deck.post("benches/ota1_step_post.py", os.path.join(d, "ota1_step.dat"))
-    names = [f"{k}{t}_{u}" for t in params.STEP_TAGS
-             for k, u in (("residue", "ppm"), ("tau", "ns"), ("slew", "ns"))]
-    fig.update(zip(names, deck.need(found, names, "ota1_step")))
 
     # Integrate OTA1's noise
     d = os.path.join(work, "ota1_noise")
@@ -74,6 +70,28 @@ def block_figures(work):
         low, high = params.clip_levels(rows[:, cols])
         fig[f"clip{i}_low_v"], fig[f"clip{i}_high_v"] = low, high
         fig[f"clip{i}_v"] = min(-low, high)
+    return fig
+
+
+def block_figures(work):
+    """Run the block decks at the corner; returns (figures, netlist capacitors).
+
+    The step bench, the longest deck, runs beside the others: two ngspice runs at a time,
+    each on one thread in a folder of its own."""
+
+    # Read the capacitors
+    deck.run("benches/blocks/mim.sp", os.path.join(work, "mim"))
+    with open(os.path.join(work, "mim", "mim.txt")) as f:
+        mim = params.mim_units(f.read())
+    with open(os.environ["SIGNOFF_NETLIST"]) as f:
+        caps = params.loop_caps(params.subcircuit_caps(f.read(), mim))
+
+    # Run the decks, two at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        step = pool.submit(step_figures, work)
+        other = pool.submit(other_figures, work)
+        fig = other.result()
+        fig.update(step.result())
     return fig, caps
 
 

@@ -108,8 +108,10 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - major
      - 1.5 s a cycle budget, measured and recorded; AC benches settle 32 cycles; faults
        only on short benches.
-     - README, "CPU": 0.95 s a cycle at tt and 1.03 s at ss_cold, and CI's wall time on a
-       clean clone, with their runs.
+     - README, "CPU", with the runs: 1.43 / 1.62 s a cycle at tt / ss_cold on the
+       extraction (CPU-3). The sign-off takes 56 minutes (SO-2), since the model bench
+       costs 12 minutes a corner and its planted fault reruns it at three corners: the
+       case stands, listed in ``signoff/pending`` (cpu_extracted).
    * - R11
      - The density window's own error reaches 1.15% of FS in the ideal loop, not "well
        under 1%".
@@ -175,7 +177,8 @@ closed and the first integrator was drawn. Its findings and their state:
      - A replica-derived reference CMR and half of each sink under feedback.
      - Project row op_cm_error (psrr deck, 30 samples at ss_cold, at most 50 mV) in CI;
        schematic runs of the design notes: 1.4 to 4.4 mV at three corners, at most 4.5 mV
-       over the samples; on the extraction 14.3 mV at worst (CI-3).
+       over the samples; on the extraction 14.3 mV at worst (CI-3), 16.2 mV with the 6 kohm
+       DAC resistors (SO-2).
    * - R15
      - The AC benches probe device internals and hierarchical names, voided on an
        extraction.
@@ -236,9 +239,13 @@ closed and the first integrator was drawn. Its findings and their state:
        printed with its standard error. With OTA1 replaced by an ideal transconductor the
        same cells give 5 to 6 ppm/V^2, so the cubic is the transistor OTA's large-signal
        settling; OTA1 is built at twice the width and current (100 / 373 / 48 ppm/V^2 at
-       tt / ss_cold / ff_hot on the extraction, standard error about 200). The attempts
+       tt / ss_cold / ff_hot on the extraction, standard error about 200), and the DAC
+       resistors at 6 kohm settle the step to 7.3 time constants at ss_cold. The attempts
        are in the design notes; the row stays open at ss_cold.
-     - int1_transfer at three corners in CI (pending at ss_cold); ``make long-record``:
-       H3 -82.2 dBc and SNDR 81.9 dB on the schematic after the repairs (LR-2) against
-       -78.8 dBc and 78.6 dB before (LR-1), the ideal loop -83.6 dBc; on the extraction
-       -87.3 dBc and 86.0 dB (LR-3, design notes).
+     - int1_transfer at three corners in CI (pending at ss_cold; 69 / 415 / 61 ppm/V^2 in
+       SO-2, standard error about 200). The model reads the step bench's residue at three
+       step sizes: with 10 kohm DAC resistors the residue fell with the step's size and
+       cost the 1 kHz tone 76.6 dB at ss_cold (MO-1); the resistors were cut to 6 kohm and
+       the sndr row is met at every corner (SO-2). ``make long-record``: LR-1 to LR-3 on
+       the earlier circuits and LR-4, the transistors against the model fed the same
+       samples (design notes, "Records outside CI").

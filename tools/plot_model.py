@@ -122,6 +122,11 @@ def main(argv):
     x = 0.5 * np.sin(2 * math.pi * 1e3 / loop.FS_HZ * t)
     x[n // 3:2 * n // 3] = 1.2
     y, v1, _ = modulator.modulate(x, e)
+    # Count the cycles until V1 stays within 1.25 times its largest swing before the overload
+    normal = 1.25 * np.max(np.abs(v1[:n // 3]))
+    out_of_range = np.nonzero(np.abs(v1[2 * n // 3:]) > normal)[0]
+    recovery = int(out_of_range[-1]) + 1 if out_of_range.size else 0
+    print(f"recovery_cycles = {recovery} (|V1| under {normal:.3f} FS from then on)")
     box = np.ones(128) / 128
     avg = np.convolve(np.convolve(np.convolve(y, box, "same"), box, "same"), box, "same")
     fig, ax = plt.subplots(2, 1, figsize=(6.4, 4.4), sharex=True)

@@ -247,6 +247,12 @@ first integrator with and without the resistors.
   within 110 ppm the same for 1.0 and 1.7 V steps).
 - **Built**: OTA1 at twice the width and current (0.36 mW more), which lowers the cubic at
   tt and its thermal noise; the row stays open at ss_cold (`signoff/pending`).
+- **With the DAC resistors at 6 kohm** (settling 7.3 time constants at ss_cold instead of
+  4.6, for the model's SNDR; "The model and the DAC resistors"): 69 / 415 / 61 ppm/V^2 at
+  tt / ss_cold / ff_hot, standard errors 157 / 191 / 211 (SO-2). Against TX-3 (100 / 373
+  / 48) the change lies within the bench's scatter, which agrees with the schematic trials
+  above where 5 and 7 kohm moved nothing: the cubic that this bench reads is not the DAC's
+  settling, and the row stays open at ss_cold.
 - **Run TX-3**: `signoff sim signoff/hosta.toml int1_transfer --corner C` for tt, ss_cold
   and ff_hot on the extraction of commit 45eb837's drawing (merged fingers), three runs side
   by side with three others; the post script of that commit re-run on their records.
@@ -297,7 +303,9 @@ first integrator with and without the resistors.
   row but over the 15 mV aimed at. Not yet traced; the drawn CMFB node's wiring capacitance
   (CAP/CAN/CBP/CBN) raised the error of the earlier OTA from 31 to 54 mV in the layout
   trials, so it is the first suspect. With OTA1 at twice the width and current the worst of
-  the same 30 samples is 14.3 mV (sample 10, CI-3), inside the aim.
+  the same 30 samples is 14.3 mV (sample 10, CI-3), inside the aim; with the DAC resistors
+  at 6 kohm it is 16.2 mV (sample 10, SO-2), over the aim again. The cause is still not
+  traced; the row's 50 mV is met.
 - **CPU**: the extraction raised the whole modulator's cost from 0.95 to 2.7 s a cycle at
   tt, and CI from 11 to 57 minutes (CI-2); with the fingers merged (below) they are 1.43 s
   and 30 minutes (README, "CPU").
@@ -374,7 +382,9 @@ comparator's are left out: both are shaped by the loop.
 ## Records outside CI
 
 Each record runs through `signoff sim` with the extracted first integrator (merged fingers)
-unless it says schematic; its figures, failures included, are in build/<target>.txt.
+unless it says schematic; its figures, failures included, are in build/<target>.txt. The
+records on commit c293859 ran with the DAC resistors at 10 kohm, before the model's first
+runs had them cut to 6 kohm.
 
 - **Run CR-1**: `make crossings JOBS=3` on commit c293859 (sweeps/crossings.toml: ss, 1.62 V,
   -40 C, low R and C; ff, 1.62 V, 85 C, high R and C; the same with low R and C), 21 runs,
