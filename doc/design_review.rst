@@ -131,8 +131,9 @@ state today. "Pending" means the covering part is not built yet and the case sta
        within about 0.1 V of overdrive) and let DP overlap the next P1D at ff_hot; the fix
        is a 10 kohm resistor in series with each side's DAC switches in the first
        integrator, which holds the step current near OTA1's slew current, with strong
-       DAC-select drivers again. The model's settling is to take full-size DAC steps from
-       V1's extremes (a rule for the model, not built yet).
+       DAC-select drivers again (6 kohm since the model's runs, with OTA1 at twice its first
+       current; R21). The model's settling takes the step bench's full-size DAC steps from
+       V1's extremes.
      - The case held. Project rows in signoff/hosta.toml, at every corner in CI:
        dac_kick_high and dac_kick_low on the ota1 step bench (X - Y = +-1.7 V, V1 swung
        between +0.01 and +0.35 V, its sampled peak), and int1_peak and int1_low on the

@@ -117,7 +117,8 @@ first integrator with and without the resistors.
   0.63..0.98 V at tt, ss_cold and ff_hot, slewing for 4 to 7 ns instead of 13 to 15 ns,
   and a step 0.1 to 0.7% short (the same for both signs: a linear change of k1). 15 kohm
   left the step 2.8% short at ss_cold, so 10 kohm stays. OTA1's phase margin with 10 kohm
-  is 80.3 to 81.5 deg over the corners (ota1 bench in the README's sign-off run).
+  is 80.3 to 81.5 deg over the corners (ota1 bench in the README's sign-off run). The
+  resistors are 6 kohm since the model's first runs ("The model and the DAC resistors").
 - **The step bench first missed the worst case**: it swung V1 between -0.17 and +0.17 V,
   centred, where the kick had 0.3 V of room either way. The second review's case starts the
   down step at V1's sampled peak (0.35 V differential at ss_cold), where the kick pushes
