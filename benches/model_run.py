@@ -180,7 +180,7 @@ def main():
            "int1_swing_pct": 100 * np.max(np.abs(swing[1024:])),
            "ota1_gain_db": fig["ota1_gain_db"], "ota2_gain_db": fig["ota2_gain_db"],
            "settle_residue17_ppm": fig["residue17_ppm"], "settle_tau_ns": fig["tau03_ns"],
-           "ota1_noise_inband_v2": e.ota_flicker_v2 + e.ota_white_v2 / loop.SWEEP_SAMPLES * 2 * BAND_BINS,
+           "ota1_noise_inband_v2": e.ota_flicker_v2 + e.ota_white_v2 * 2 * BAND_BINS / SAMPLES,
            "ktc1_inband_v2": e.ktc1_v2 * 2 * BAND_BINS / SAMPLES,
            "offset_mv": 1e3 * e.offset, "hysteresis_mv": 1e3 * e.hysteresis,
            "clip1_v": e.clip1, "clip2_v": e.clip2, "k1": e.k1, "g_ppm": 1e6 * e.g,

@@ -8,7 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 NESTED = re.compile(r"\b(x\w+)\.(x\w+)\.(\w+)", re.I)
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+FIGURE = re.compile(rf"^([a-z][a-z0-9_]*) = ({NUMBER})\s*$")
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 
