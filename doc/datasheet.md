@@ -188,7 +188,7 @@ c293859's), which the design notes give with its run.
 
 | quantity | condition | value | netlist | run |
 |---|---|---|---|---|
-| SNDR, H2, H3, -3 dBFS at 6.25 kHz, 4096 cycles | tt; the model and the ideal loop fed the same sampling instants | «LR4» | extracted | LR-4 |
+| SNDR, H2, H3, -3 dBFS at 6.25 kHz, 4096 cycles | tt; the model and the ideal loop fed the same sampling instants | 83.2 dB, -100.2 dBc, -83.4 dBc (model 89.5 dB, -98.6 dBc, -94.5 dBc; ideal loop 83.4 dB, H3 -83.8 dBc) | extracted; model | LR-4 |
 | comparator offset at X | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV, worst +334.7 / +370.3 mV | schematic | MM-1 |
 | comparator hysteresis at X | the same | not resolved: within the ramp's 4 mV step | schematic | MM-1 |
 | OTA1 input-referred offset | 30 mismatch samples, tt | sigma 1.25 mV, -2.29 to +3.57 mV | extracted, 10 kohm | MM-1 |

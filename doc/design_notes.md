@@ -446,6 +446,7 @@ runs had them cut to 6 kohm.
   | LR-2 | schematic, OTA1 doubled (commit c293859), `--schematic` | 81.9 dB | -82.2 dBc | 83.4 dB, -83.6 dBc |
   | RR-1 | as LR-2, 50 mV of supply ripple at 8.75 kHz (`make ripple-record`, schematic) | 81.6 dB | -81.8 dBc | 86.0 dB, -86.3 dBc |
   | LR-3 | extracted first integrator, OTA1 doubled (commit c293859's circuit), `make long-record` | 86.0 dB | -87.3 dBc | 83.4 dB, -83.8 dBc |
+  | LR-4 | extracted first integrator, 6 kohm DAC resistors (commit 2d5262b's circuit), `make long-record` | 83.2 dB | -83.4 dBc | 83.4 dB, -83.8 dBc |
 
   The circuit's third harmonic came down 3.4 dB with the repairs and OTA1 at twice the
   current, and stands 1.4 dB above the ideal loop's own. The ripple (in band, 50 mV on
@@ -459,3 +460,20 @@ runs had them cut to 6 kohm.
   the charge transfer's cubic (100 ppm/V^2, CI-3) predicts a third harmonic near -98 dBc,
   far under the loop's own, so a long record at tt cannot show it. The open cubic is at
   ss_cold, where a long record costs about two hours.
+- **LR-4** ran the record on the circuit with 6 kohm DAC resistors, now as a command bench
+  (benches/long_run.py) that also runs the model's block decks at tt and drives the model
+  with the same sampling instants: 106 minutes of transient on one thread beside the whole
+  of SO-2 (1.55 s a cycle), then 4 minutes of block decks. The bitstream reads 83.2 dB, H2
+  -100.2 dBc and H3 -83.4 dBc, next to the ideal loop's own 83.4 dB and -83.8 dBc. The
+  model reads 89.5 dB, H2 -98.6 dBc and H3 -94.5 dBc, and the ideal loop with the
+  extraction's capacitors (k1 0.2003, g 2.75e-4 against the design's 2.60e-4) 85.7 dB and
+  -85.9 dBc. So the model is 6.4 dB more optimistic than the transistors on this record and
+  its third harmonic 11 dB lower, while the transistors sit where the ideal loop does. One
+  4096-cycle record of this tone moves by 2 to 3 dB between two loops that differ only in
+  g by 6%, and the model's 2^16-sample records at 6328 and 6484 Hz read within 0.6 dB of
+  the ideal loop (SO-2), so this record does not show a circuit distortion beyond the
+  loop's own, and it does not confirm the model's lower H3 either. The long record's own
+  post script (benches/long_post.py, run on LR-4's long.dat) gives the same transistor and
+  ideal-loop figures. The record's ideal loop in long_run.py at that commit was the one
+  with the extraction's capacitors; it now prints the design's ideal loop beside the
+  model.
