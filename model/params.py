@@ -9,7 +9,7 @@ import modulator
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_A_UM, UNIT_B_UM = 11.03, 4.32           # the MIM units that the decks print
 MIM_PRINT = re.compile(r"^@c\.xmim([ab])\.c1\[capacitance\]\s*=\s*(\S+)", re.I | re.M)
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # Comparator offset: the ramp deck gives the corner's own offset without mismatch; the model
 # adds three sigma of the mismatch record (MM-1: 149 mV at X, the larger of tt and ss_cold).
@@ -35,11 +35,12 @@ def mim_units(text):
 
 
 def _value(token):
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", token.lower())
-    if not m:
-        raise ParamError(f"not a value: {token}")
-    scale = SI.get(m.group(2)[:1], 1.0) if m.group(2) and not m.group(2).startswith("meg") else 1.0
-    return float(m.group(1)) * scale
+    """A capacitor's value in farads: a number with an optional SPICE scale (f, p, n, u, m)
+    and an F after it; any other suffix is refused."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnum]?)f?", token.lower())
+    if not m or m.group(2) == "meg":
+        raise ParamError(f"not a capacitor value: {token}")
+    return float(m.group(1)) * SI[m.group(2)]
 
 
 def subcircuit_caps(text, mim):

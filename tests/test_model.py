@@ -211,6 +211,15 @@ def test_loop_caps_from_a_netlist():
     assert wide["k2"] == pytest.approx(0.5)
 
 
+def test_capacitor_values_and_their_scales():
+    for token, want in (("4f", 4e-15), ("0.05p", 5e-14), ("50e-15", 5e-14), ("1.2pF", 1.2e-12),
+                        ("2.3E-13", 2.3e-13), ("3n", 3e-9)):
+        assert params._value(token) == pytest.approx(want)
+    for bad in ("1meg", "x", "", "4g"):
+        with pytest.raises(params.ParamError):
+            params._value(bad)
+
+
 def test_loop_caps_fail_on_a_missing_capacitor():
     cut = NETLIST.replace("XCS2N TN BN", "XCS2N TN XX")
     with pytest.raises(params.ParamError):

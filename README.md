@@ -81,6 +81,8 @@ Runs named here:
 
 - **SO-2**: `signoff run signoff/int1.toml` and `signoff run signoff/hosta.toml` on commit
   2d5262b (8 cores, one long record beside it). Its sign-off table is the one above.
+- **CI-5**: `.ci/run` on a clean clone of commit 3127d03 with an empty HOME and nothing
+  beside it: green, the same verdicts and figures as SO-2; its time is in the CPU table.
 - **MO-1**, **MO-2**, **ST-1**: the model before and after the DAC resistors went from 10
   to 6 kohm, and the step bench that chose 6 kohm (design notes, "The model and the DAC
   resistors"). **MO-3**: `signoff sim signoff/hosta.toml model --corner ss_cold` on the
@@ -166,16 +168,17 @@ The records write build/<target>.txt, failures included.
 
 The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
 CI at 30 minutes or less on 8 cores. With the extracted first integrator (fingers merged)
-the modulator is within it at tt and 8% over at ss_cold. The sign-off took 56 minutes on
-8 cores in SO-2, about twice CI's aim (`signoff/pending`, cpu_extracted): the model bench
-with its block decks at three corners, its planted fault at three more, and the
-decimator's flow came on top of the 30 minutes of CI-4. Since SO-2 the model bench runs
-its step bench beside its other decks (MO-3).
+the modulator is within it at tt and 8% over at ss_cold. CI takes 38 minutes on 8 cores
+(CI-5), over its 30-minute aim (`signoff/pending`, cpu_extracted): the model bench with its
+block decks at three corners, its planted fault at three more, and the decimator's flow
+came on top of the 30 minutes of CI-4. In SO-2, before the model bench ran its step bench
+beside its other decks (MO-3), the sign-off alone took 56 minutes.
 
 | what | measured | budget | run |
 |---|---|---|---|
 | whole modulator, extracted int1, tone bench (289 cycles), one thread, tt / ss_cold | 1.43 / 1.62 s a cycle (412 / 468 s user time) | 1.5 s | CPU-3 |
 | the same in the sign-off, 8 runs side by side, tt | 556 s, 1.92 s a cycle | 1.5 s | SO-2 |
+| CI on a clean clone (`.ci/run`), 8 cores, nothing beside it | 2296 s (38 min): sign-off rows 1649 s, faults 486 s | 30 min | CI-5 |
 | `signoff run signoff/hosta.toml`, 8 cores, one long record beside it | 3341 s (56 min): rows 2270 s, faults 1071 s | 30 min for CI | SO-2 |
 | model bench, one corner, decks one after another, 8 runs side by side | 12 min (the step bench 6.3, the comparator ramp 3.2) | | SO-2 |
 | model bench at ss_cold, the step bench beside the other decks, one long record beside it | 253 s (4.2 min), the same figures as SO-2 | | MO-3 |
