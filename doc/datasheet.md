@@ -29,12 +29,13 @@ Runs named here:
 
 - 80 dB SNDR or better in 20 kHz at -3 dBFS over a set of tones across the band, at every
   corner of 1.62 to 1.98 V and -40 to 85 C (model with parameters from the extracted first
-  integrator)
+  integrator, SO-2)
 - Input feedforward: the first integrator swings under 40% of the reference at -3 dBFS
+  (extracted and model, SO-2)
 - PMOS-input folded-cascode OTAs with switched-capacitor common-mode feedback, 50 dB or more
-  of OTA1 supply rejection at 100 kHz over mismatch
+  of OTA1 supply rejection at 100 kHz over mismatch (extracted, SO-2)
 - NTF zero pair in band from a capacitive resonator in the first integrator
-- Modulator power 1.31 mW at 1.8 V, typical
+- Modulator power under 1.5 mW at 1.8 V, typical (extracted, SO-2)
 - Sinc3 decimator in synthesisable SystemVerilog, 22-bit two's-complement words, sky130_fd_sc_hd
 
 ## Pins
@@ -284,13 +285,14 @@ block, 0.5 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate on every
   Any reference noise in band reaches the output one for one.
 - Full scale is VREFP - VREFN. The SNDR peaks near -4 dBFS and falls above -2 dBFS, where
   the one-bit loop nears overload; past full scale the first integrator rests at its clip
-  level and recovers within 20 cycles of the input coming back (overload curve).
-- The comparator's offset is untrimmed (sigma 149 mV at X, run MM-1); the loop takes it up
-  in the second integrator's state, so it costs no SNDR and no DC offset. OTA1's offset
-  (sigma 1.25 mV, MM-1) reaches the output as a DC offset.
+  level and recovers within 20 cycles of the input coming back (model, SO-2's parameters;
+  the amplitude and overload curves).
+- The comparator's offset is untrimmed (sigma 149 mV at X, run MM-1, schematic); the loop
+  takes it up in the second integrator's state, so it costs no SNDR and no DC offset. OTA1's
+  offset (sigma 1.25 mV, MM-1, extracted with 10 kohm) reaches the output as a DC offset.
 - Clock the decimator from the modulator's CLK and take YOUT into bit_in on its rising
   edge. YOUT changes within a few nanoseconds of CLK's fall (P1D falls 1.1 to 1.9 ns after
-  P1, the comparator and latch take up to 2.1 ns), half a period before.
+  P1, the comparator and latch take up to 2.1 ns; BL-2, schematic), half a period before.
 - Keep the supply's in-band ripple low: OTA1's rejection of differential supply ripple is
   given at 100 kHz in the table, and a 50 mV ripple at 8.75 kHz did not show in the
   bitstream (run RR-1, schematic).
