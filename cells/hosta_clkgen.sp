@@ -1,36 +1,11 @@
-* hosta_clkgen: non-overlapping two-phase clock generator (cross-coupled NOR with delay
-* chains), delayed phases for bottom-plate sampling, complements, comparator clock PC.
-*
-* Ports (all rail to rail, VDD 1.62 .. 1.98 V):
-*   VDD VSS   supply, ground
-*   CLK       5.12 MHz, 50% duty (bench: 50 ohm source, 0.2 ns edges)
-*   P1 P1B    sampling phase and complement. P1 is the phase while CLK is high: it rises
-*             after P2D has fallen (6.2 / 7.0 / 9.5 ns after CLK rises at ff_hot / tt /
-*             ss_cold) and falls 1.4 / 1.7 / 2.5 ns after CLK falls; high 91 to 93 ns.
-*   P1D P1DB  delayed P1: falls 1.10 / 1.37 / 1.88 ns after P1 (bottom-plate sampling)
-*   P2 P2B    integration phase (CLK low), rises 1.52 / 1.96 / 2.99 ns after P1D falls
-*   P2D P2DB  delayed P2 with a deliberately slow driver: 3.3 to 4.3 ns edges (10-90%) at
-*             every corner; its fall starts (90%) 1.3 / 1.35 / 1.48 ns after P2 falls and
-*             crosses 50% 2.8 ns after; P1 rises 1.89 / 2.47 / 4.06 ns after P2D's 50% fall
-*   PC        comparator clock, PC = not P1D taken from the P1D line: rises 0.24 / 0.31 /
-*             0.47 ns after P1D falls (evaluate), falls as the next P1D rises (reset)
-*   (figures ff_hot / tt / ss_cold, 50% crossings, from benches/blocks/clkgen.sp)
-*
-* Loads sized for (and present in the bench): each phase line 10 switch gates of W = 5 um
-* (nfet_01v8_lvt L 0.15 on P1 P1D P2 P2D, pfet_01v8_lvt L 0.35 on the complements), about
-* 90 to 160 fF, plus 30 fF of wire; PC the StrongARM's clock gates plus 30 fF.
-* Sizes: phase drivers x3 (nfet 3 / pfet 6 um) give 0.15 to 0.25 ns edges into that load
-* (build/gmid/delay_*.csv: x4 into 100 fF, 0.19 / 0.30 ns at tt). Non-overlap gaps and the
-* P1D delay come from starved inverters (L 0.6 and 0.5 um, W 0.5 / 1): their ss_cold to
-* ff_hot delay ratio is about 1.7, which fits 1..2 ns for P1 -> P1D. The slow P2D/P2DB
-* drivers pull down through nfet_01v8 L 1.6..1.7 um and up through pfet_01v8_lvt L 2 um:
-* the long nfet's current is nearly flat over corners (mobility falls as overdrive rises),
-* and the lvt pfet spreads 1.4x against 1.8x for pfet_01v8 (one-off runs during sizing, not kept).
-* The NORs take the P1D and P2D lines themselves, so each phase waits for the other's
-* delayed line to fall through the NOR's threshold, whatever the load.
-* Supply current with the bench loads: 9.3 / 11.5 / 17.2 uA (ss_cold / tt / ff_hot).
+* Non-overlapping clock generator
 .subckt hosta_clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PC
-* input buffer: one x2 gate on the 50 ohm clock line
+* Buffer the clock
+* The phase drivers are x3 (nfet 3 / pfet 6 um): 0.15 to 0.25 ns edges into ten 5 um switch
+* gates and 30 fF of wire (table build/gmid/delay_*.csv). Starved inverters (L 0.6 and
+* 0.5 um) make the gaps and the P1D delay, about 1.7 times slower at ss_cold than at
+* ff_hot. The NORs take the P1D and P2D lines themselves, so each phase waits for the other's
+* delayed line to fall, whatever the load.
 XI0N CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0P CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI1N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,7 +72,10 @@ XBD3N B5B B4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XBD3P B5B B4 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBD5N B5 VDD B4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBD5P B5 VSS B4 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* slow P2D driver
+* Drive P2D slowly
+* 3.3 to 4.3 ns edges at every corner: the long nfet's current is nearly flat over corners
+* (mobility falls as overdrive rises), and the lvt pfet spreads 1.4 times against 1.8 for
+* pfet_01v8.
 XBD4N P2D B5B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBD4P P2D B5B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.7 L=2 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XBD6N P2DB B5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1.7 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -1,24 +1,4 @@
-* hosta_mod: the whole fully differential second-order input-feedforward SC delta-sigma
-* modulator (one bit, fs = 5.12 MHz, OSR 128). Benches include this file; it is not a
-* listed cell, so each drawn leaf below stays visible to signoff.
-*
-* Ports:
-*   VDD VSS        1.62 .. 1.98 V supply, ground
-*   INP INN        analog input, CM 0.9 V, full scale +-1.0 V differential (= VREFP - VREFN)
-*   VREFP VREFN    1.40 / 0.40 V reference from the bench (DAC levels and VCM string)
-*   CLK            5.12 MHz clock, 50% duty, rail to rail
-*   IBIAS          10 uA bias current into the pin (bench current source from VDD)
-*   YOUT           one-bit output: high = +1 (U > 0), valid from the fall of P1D to the
-*                  next fall of P1D; read it during P2
-*   V1P V1N V2P V2N  integrator outputs, brought out for the benches (no load outside)
-*
-* Loop (architecture "Loop"):  V1[n+1] = V1[n] + k1 (X[n] - Y[n])   k1 = Cs1/Ci1 = 1/5
-*                              V2[n+1] = V2[n] + k2 V1[n]            k2 = Cs2/Ci2 = 1/2
-*                              U[n] = X[n] + c1 V1[n] + c2 V2[n]     c1 = c2 = 10 (summer 1:10:10)
-*
-* Estimated wire loads of this level: 30 fF on each net between blocks (architecture,
-* "Devices"). They are plain capacitors because they stand for wiring, not for a device,
-* and they go when the level is drawn and extracted.
+* Whole modulator
 .include hosta_bias.sp
 .include hosta_clkgen.sp
 .include hosta_int1.sp
@@ -46,7 +26,9 @@ XINT2 VDD VSS V1P V1N VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB
 XQ VDD VSS INP INN V1P V1N V2P V2N VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB PC
 + YOUT DP DPB DN DNB hosta_quant
 
-* Wire loads between blocks (30 fF each, estimate for the undrawn top level).
+* Load with the estimated wiring
+* 30 fF a net between blocks, plain capacitors because they stand for wiring of the undrawn
+* top level.
 CWV1P V1P VSS 30f
 CWV1N V1N VSS 30f
 CWV2P V2P VSS 30f

@@ -47,8 +47,8 @@ DEVICES = [
     ("XSC2P", "plvt", "CAN", "P2B", "CMR", 4, 0.35, 1),
     ("XSD1P", "plvt", "CBP", "P2B", "VCMO", 4, 0.35, 1),
     ("XSD2P", "plvt", "CBN", "P2B", "VCMO", 4, 0.35, 1),
-    ("XSXPN", "nlvt", "BP", "P1D", "INP", 8, 0.15, 2),
-    ("XSXNN", "nlvt", "BN", "P1D", "INN", 8, 0.15, 2),
+    ("XSXPN", "nlvt", "BP", "P1D", "INP", 16, 0.15, 4),
+    ("XSXNN", "nlvt", "BN", "P1D", "INN", 16, 0.15, 4),
     ("XSTP1N", "nlvt", "TP", "P1", "VCMI", 4, 0.15, 1),
     ("XSTN1N", "nlvt", "TN", "P1", "VCMI", 4, 0.15, 1),
     ("XSTP2N", "nlvt", "TP", "P2", "GP", 8, 0.15, 2),
@@ -63,8 +63,8 @@ DEVICES = [
     ("XSRCNN", "nlvt", "RFN", "P2", "VCMO", 4, 0.15, 1),
     ("XSRMPN", "nlvt", "RMP", "P1", "VCMI", 4, 0.15, 1),
     ("XSRMNN", "nlvt", "RMN", "P1", "VCMI", 4, 0.15, 1),
-    ("XSXPP", "plvt", "BP", "P1DB", "INP", 16, 0.35, 4),
-    ("XSXNP", "plvt", "BN", "P1DB", "INN", 16, 0.35, 4),
+    ("XSXPP", "plvt", "BP", "P1DB", "INP", 32, 0.35, 8),
+    ("XSXNP", "plvt", "BN", "P1DB", "INN", 32, 0.35, 8),
     ("XSTP1P", "plvt", "TP", "P1B", "VCMI", 8, 0.35, 2),
     ("XSTN1P", "plvt", "TN", "P1B", "VCMI", 8, 0.35, 2),
     ("XSTP2P", "plvt", "TP", "P2B", "GP", 16, 0.35, 4),
@@ -115,6 +115,10 @@ TRACK_ORDER = {
 # Bus lines nearest the rows, in this order; the rest follow in port order
 BUS_FIRST = ["RMP", "VCMI", "RMN", "VSS", "RFP", "VCMO", "RFN", "VDD", "V2N", "P1", "V2P",
              "CAP", "CBP", "CBN", "CAN"]
+# Outermost bus lines, in this order: each differential pair between two VSS shield lines, so
+# that both sides of a pair see the same neighbours over their whole length
+SHIELD = "VSS shield"
+BUS_LAST = [SHIELD, "V1P", "V1N", SHIELD, "BP", "BN", SHIELD, "CMC", "CMR"]
 
 OTA_ROWS = [
     ("sinks", ["sinks", "XRF", "XRM"], False),
@@ -163,8 +167,10 @@ ARRAY = [
     "ABABBABA",
 ]
 
-# Channel lines under the array, nearest first, the top-plate nets shielded by VSS
-CHANNEL = ["GP", "VSS", "GN", "VSS", "TP", "VSS", "TN", "VSS", "V1P", "V1N", "BP", "BN"]
+# Channel lines under the array, nearest first, the top-plate nets shielded by VSS and each
+# pair between two VSS lines
+CHANNEL = ["GP", "VSS", "GN", "VSS", "TP", "VSS", "TN", "VSS", "V1P", "V1N", "VSS", "BP", "BN",
+           "VSS"]
 
 PORTS = ("VDD VSS INP INN VREFP VREFN VCMI VCMO P1 P1B P1D P1DB P2 P2B P2D P2DB "
          "DP DPB DN DNB V1P V1N V2P V2N VBP VCP VCN VBN").split()
@@ -371,9 +377,9 @@ def resistor_row(x0, y_base, resistors):
     tap_y0 = y + w_max + 0.8
     tap_y1 = tap_y0 + 0.41
     tap_c = (tap_y0 + tap_y1) / 2
-    nets = ["VSS"]
-    for r in resistors:
-        nets += [r[1], r[2]]
+    # the second resistor's tracks mirror the first's, so each bottom plate has its own
+    # switch node and the other bottom plate for neighbours
+    nets = ["VSS", resistors[0][1], resistors[0][2], resistors[1][2], resistors[1][1]]
     track_y = {n: tap_y1 + 0.55 + TRACK_PITCH * t for t, n in enumerate(nets)}
     x = x0
     for name, first, second, width, length in resistors:
@@ -584,22 +590,29 @@ def bus_field(x_start, y_label):
     """Lines for every net that leaves on the left; ports labelled on them.
 
     Each net takes the nearest slot whose lines do not overlap its own height, in the order
-    of BUS_FIRST and then the ports, so nets of different rows share a slot.
+    of BUS_FIRST, the ports and BUS_LAST, so nets of different rows share a slot. A shield
+    line runs the whole field and meets the VSS line on a met3 strap under every exit.
     """
     left = [e for e in exits if e[0] not in SENSITIVE]
     spans = {}
     for net, layer, y, x in left:
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
-    ordered = BUS_FIRST + [n for n in PORTS if n not in BUS_FIRST]
+    field = (min(low for low, high in spans.values()), max(high for low, high in spans.values()))
+    strap_y = field[0] - 2.0
+    low, high = spans["VSS"]
+    spans["VSS"] = (strap_y, high)
+    ordered = BUS_FIRST + [n for n in PORTS if n not in BUS_FIRST + BUS_LAST]
     counts = {}
     for net, layer, y, x in left:
         counts[net] = counts.get(net, 0) + 1
-    ordered += sorted(n for n in spans if n not in ordered and counts[n] > 1)
+    ordered += sorted(n for n in spans if n not in ordered + BUS_LAST and counts[n] > 1)
+    ordered += BUS_LAST
     slots = []
     bus_x = {}
+    shield_x = []
     for net in ordered:
-        low, high = spans.get(net, (y_label, y_label))
+        low, high = (strap_y, field[1]) if net == SHIELD else spans.get(net, (y_label, y_label))
         low, high = low - 0.5, high + 0.5
         for k, used in enumerate(slots):
             if all(high + 1.0 < a or low - 1.0 > b for a, b in used):
@@ -608,15 +621,25 @@ def bus_field(x_start, y_label):
             k = len(slots)
             slots.append([])
         slots[k].append((low, high))
-        bus_x[net] = x_start - 1.4 * k
-        rect(MET4, bus_x[net] - 0.4, low, bus_x[net] + 0.4, high)
+        x = x_start - 1.4 * k
+        rect(MET4, x - 0.4, low, x + 0.4, high)
+        if net == SHIELD:
+            shield_x.append(x)
+            continue
+        bus_x[net] = x
         if net in PORTS:
             label = LABEL[MET4]
-            cell.add(gdstk.Label(net, (snap(bus_x[net]), snap(low + 0.5)), layer=label[0],
+            cell.add(gdstk.Label(net, (snap(x), snap(low + 0.5)), layer=label[0],
                                  texttype=label[1]))
     for net, layer, y, x in left:
         if net in bus_x:
             join(net, layer, y, x, bus_x[net])
+
+    # Tie the shields to VSS
+    if shield_x:
+        rect(MET3, min(shield_x) - 0.45, strap_y - 0.4, bus_x["VSS"] + 0.45, strap_y + 0.4)
+        for x in shield_x + [bus_x["VSS"]]:
+            square(VIA3, x, strap_y, 0.2)
     return x_start - 1.4 * (len(slots) - 1) - 0.4
 
 
