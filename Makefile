@@ -37,12 +37,13 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole transistor-level modulator converting a -3 dBFS 20 kHz tone at
-# the typical corner; prints the figures and writes build/plots/tone_tt.png.
+# the typical corner; prints the figures and writes build/plots/tone_tt.png. It builds the
+# extraction that signoff/hosta.toml names first.
 TONE_DIR := build/signoff/hosta.sim.tone/spec/tone/tt
-tone: deps
+tone: extract
 	$(SIGNOFF) sim $(CONFIG) tone --corner tt
-	@cat $(TONE_DIR)/post.log
-	$(PYTHON) tools/plot_tone.py $(TONE_DIR)/tone.dat build/plots/tone_tt.png
+	@cat $(TONE_DIR)/command.log
+	$(PYTHON) tools/plot_tone.py $(TONE_DIR)/tone/tone.dat build/plots/tone_tt.png
 
 # The whole sign-off, as CI runs it.
 signoff: all
@@ -53,7 +54,7 @@ signoff: all
 # figures go to the design notes and the datasheet). Logs in build/blocks/<bench>_<corner>/.
 BLOCKS := clkgen bias quant
 CORNERS := tt ss_cold ff_hot
-blocks:
+blocks: extract
 	@for b in $(BLOCKS); do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --out build/blocks/$${b}_$$c || exit 1; \
 	done; done
@@ -65,7 +66,7 @@ blocks:
 # failures included, are collected in build/sweeps.txt. A run that fails or prints no
 # figure is recorded so and makes the target fail.
 SWEEPS := ota1_step:tt ota1_step:ss_cold ota1_step:ff_hot ota1_noise:tt ota1_noise:ff_hot
-sweeps: deps
+sweeps: extract
 	@mkdir -p build/sweeps; rm -f build/sweeps.txt; status=0; \
 	for s in $(SWEEPS); do \
 	  b=$${s%%:*}; c=$${s##*:}; o=build/sweeps/$${b}_$$c; \
@@ -94,31 +95,33 @@ endef
 # sign-off corners do not reach (corners in sweeps/crossings.toml).
 CROSS_BENCHES := clkgen bias quant ota1 ota2 ota1_step int1_transfer
 CROSS_CORNERS := ss_cold_lowrc ff_hot_lowv_highrc ff_hot_lowv_lowrc
-crossings: deps
+crossings: extract
 	$(call record,crossings,$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(b):$(c))),sweeps/crossings.toml,)
 
-# The long record at tt (4128 cycles, -3 dBFS at 6.25 kHz, third harmonic in band) beside
-# the model, with its block decks run at the same corner, and the ideal loop, both fed the
-# same sampled input (run times in the design notes).
-long-record: deps
-	$(call record,long,long:tt,$(CONFIG),)
+# The long record at tt, ss_cold and ff_hot side by side (4128 cycles, -3 dBFS at 6.25 kHz,
+# third harmonic in band) beside the model, with its block decks run at the same corner, and
+# the ideal loop, both fed the same sampled input (run times in the design notes).
+long-record: JOBS = 3
+long-record: extract
+	$(call record,long,long:tt long:ss_cold long:ff_hot,$(CONFIG),)
 
 # The same record with 50 mV of supply ripple at 8.75 kHz, in band (design review R20).
-ripple-record: deps
+ripple-record: extract
 	$(call record,ripple,long:tt,$(CONFIG),--at ripple=0.05)
 
 # Start-up with the reference and the bias current 3 us after the supply.
-startup-late: deps
+startup-late: extract
 	$(call record,startup_late,startup:tt startup:ss_cold startup:ff_hot,$(CONFIG),--at ref_delay=3e-6)
 
-# Mismatch records (design review R19): the quantizer's offset and hysteresis from an up and
-# down ramp, and OTA1's input-referred offset, on 30 fixed-seed samples.
-mismatch: deps
-	$(call record,mismatch,quant_ramp:tt quant_ramp:ss_cold ota1_offset:tt,$(CONFIG),--samples 30 -j 2)
+# Mismatch records (design review R19, R26): the quantizer's offset and hysteresis from an up
+# and down ramp, its offset from the search deck the model uses, and OTA1's input-referred
+# offset, on 30 fixed-seed samples.
+mismatch: extract
+	$(call record,mismatch,quant_ramp:tt quant_ramp:ss_cold quant_search:tt quant_search:ss_cold quant_search:ff_hot ota1_offset:tt,$(CONFIG),--samples 30 -j 2)
 
 # The whole modulator's DC error at xin = 0 over ten fixed-seed mismatch samples at tt.
-mismatch-dc: deps
-	$(call record,mismatch_dc,dc:tt,$(CONFIG),--samples 10 --at xin=0)
+mismatch-dc: extract
+	$(call record,mismatch_dc,dc:tt,$(CONFIG),--samples 10 --at xin=0 --at xcm=0.9)
 
 # The sinc3 decimator: its bench against the bit-exact reference, its reset test and its ORFS
 # flow on sky130hd at two cores (about 3 minutes), in build/decim_bench, build/decim_reset and
@@ -133,13 +136,13 @@ decimator:
 # start-up, both at tt, each bench through signoff sim side by side (about 15 minutes on
 # five cores). A figure that is missing stops the target.
 PLOT_RUNS := build/plot_runs
-plots: deps
+plots: extract
 	@mkdir -p $(PLOT_RUNS)
 	@for c in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model --corner $$c --out $(PLOT_RUNS)/model_$$c > $(PLOT_RUNS)/model_$$c.txt 2>&1 & done; \
 	$(SIGNOFF) sim $(CONFIG) psrr --corner tt --samples 0 --out $(PLOT_RUNS)/psrr > $(PLOT_RUNS)/psrr.txt 2>&1 & \
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --out $(PLOT_RUNS)/startup > $(PLOT_RUNS)/startup.txt 2>&1 & \
 	wait
-	$(PYTHON) tools/plot_model.py doc/plots $(foreach c,$(CORNERS),$(PLOT_RUNS)/model_$(c)/spec/model/$(c)/model.json)
+	$(PYTHON) tools/plot_model.py doc/plots $(foreach c,$(CORNERS),$(PLOT_RUNS)/model_$(c)/spec/model/$(c)/model.json) > $(PLOT_RUNS)/model_plots.txt && cat $(PLOT_RUNS)/model_plots.txt
 	$(PYTHON) tools/plot_curves.py psrr $(PLOT_RUNS)/psrr/spec/psrr/tt doc/plots/psrr_tt.png
 	$(PYTHON) tools/plot_curves.py startup $(PLOT_RUNS)/startup/spec/startup/tt doc/plots/startup_tt.png
 

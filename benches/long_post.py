@@ -29,16 +29,20 @@ BAND_BINS = 16
 TONE_HZ = 6.25e3      # the deck's VINP/VINN: 0.35355 V a side, phase 0
 TONE_V = 0.70711
 RIPPLE_BIN = 7        # the deck's fripple, 8.75 kHz
+DITHER_TRIALS = 20
+DITHER_FS = 1e-4
+DITHER_SEED = 3
 
 
-def samples(path):
+def samples(path, phase_deg=0.0):
     """The record's bitstream over the window (+-1) and the source's sine at every sampling
-    instant from the first cycle (FS), as the circuit ran."""
+    instant from the first cycle (FS), as the circuit ran (the deck's tone phase in
+    degrees)."""
     rec = m.read_wrdata(path, COLUMNS)
     print(f"long_post: {rec['time'].size} time points read", file=sys.stderr)
     s = m.sample_cycles(rec, skip=0, count=m.SKIP + CYCLES)
     y = (2 * s["bits"] - 1)[m.SKIP:]
-    x = TONE_V * np.sin(2 * np.pi * TONE_HZ * s["fall"]) / m.VREF_V
+    x = TONE_V * np.sin(2 * np.pi * TONE_HZ * s["fall"] + np.radians(phase_deg)) / m.VREF_V
     return y, x, s
 
 
@@ -50,8 +54,27 @@ def spectrum_figures(bits, prefix=""):
     return out
 
 
-def figures(path):
-    y, x, s = samples(path)
+def spread_figures(x, e, prefix, trials=DITHER_TRIALS, dither=DITHER_FS, seed=DITHER_SEED):
+    """Median, lowest and highest SNDR and third harmonic of the loop with errors e over
+    `trials` runs on x plus a white dither of `dither` FS rms: one record's own scatter,
+    since a -3 dBFS one-bit loop moves by several dB for a perturbation that small."""
+    import modulator
+    rng = np.random.default_rng(seed)
+    sndr, h3 = [], []
+    for _ in range(trials):
+        y = modulator.modulate(x + dither * rng.standard_normal(x.size), e)[0][m.SKIP:]
+        sndr.append(m.sndr_db(y, SIGNAL_BIN, BAND_BINS, WINDOW))
+        h3.append(m.harmonic_dbc(y, SIGNAL_BIN, BAND_BINS, 3, WINDOW))
+    out = []
+    for name, v in (("sndr_db", sndr), ("h3_dbc", h3)):
+        out += [(f"{prefix}{name}_median", float(np.median(v))),
+                (f"{prefix}{name}_low", float(np.min(v))),
+                (f"{prefix}{name}_high", float(np.max(v)))]
+    return out
+
+
+def figures(path, phase_deg=0.0):
+    y, x, s = samples(path, phase_deg)
     # run the ideal loop from the record's first cycle, as the circuit ran, and judge both
     # over the same window after the settling cycles
     ideal = loop.loop(x, g=loop.G_BUILT)[0][m.SKIP:]
@@ -70,7 +93,7 @@ def main():
         print("long_post.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        out = figures(os.path.join(d, "long.dat"))
+        out = figures(os.path.join(d, "long.dat"), float(os.environ.get("SIGNOFF_PHASE", 0)))
     except m.MeasureError as e:
         print(f"long_post.py: {e}", file=sys.stderr)
         return 1

@@ -2,9 +2,10 @@
 """Model bench"""
 import json
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict
+from dataclasses import asdict, replace
 import math
 import os
+import re
 import sys
 import time
 
@@ -38,7 +39,58 @@ def step_figures(work):
     return dict(zip(names, deck.need(found, names, "ota1_step")))
 
 
-def other_figures(work):
+def mismatch_header(header, seed, out_path):
+    """Write signoff's nominal header with the kit's mismatch switched on and the seed set,
+    as signoff's own sample runs have them."""
+    with open(header) as f:
+        text = f.read()
+    text, switched = re.subn(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>1", text,
+                             flags=re.I | re.M)
+    text, seeded = re.subn(r"^(\.option\b.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text,
+                           flags=re.I | re.M)
+    if switched != 1 or seeded != 1:
+        raise deck.DeckError(f"{header}: no single MC_MM_SWITCH parameter and seed option")
+    with open(out_path, "w") as f:
+        f.write(text)
+    return out_path
+
+
+def comparator_figures(work, samples=True):
+    """Offset and hysteresis of the nominal ramp deck, and with samples the mean and sigma of
+    the offset at X over the search deck's mismatch samples (seeds 1 to OFFSET_SAMPLES, one
+    after another)."""
+    fig = {}
+
+    # Ramp the nominal comparator
+    d = os.path.join(work, "quant_ramp")
+    deck.run("benches/blocks/quant_ramp.sp", d)
+    found = deck.post("benches/quant_ramp_post.py", os.path.join(d, "quant_ramp.dat"))
+    names = ["offset_mv", "hysteresis_mv"]
+    fig.update(zip(names, deck.need(found, names, "quant_ramp")))
+
+    if not samples:
+        return fig
+
+    # Search each mismatch sample's offset
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise deck.DeckError("SIGNOFF_HEADER must be set")
+    offsets = []
+    for seed in range(1, params.OFFSET_SAMPLES + 1):
+        d = os.path.abspath(os.path.join(work, f"quant_search_{seed}"))
+        os.makedirs(d, exist_ok=True)
+        deck.run("benches/blocks/quant_search.sp", d,
+                 header=mismatch_header(header, seed, os.path.join(d, "header.spice")))
+        found = deck.post("benches/quant_search_post.py", os.path.join(d, "quant_search.dat"))
+        offsets += deck.need(found, ["offset_mv"], f"quant_search, seed {seed}")
+        log(f"comparator seed {seed}: offset {offsets[-1]:+.1f} mV at X")
+
+    # Take the samples' spread
+    fig["comparator_mean_mv"], fig["comparator_sigma_mv"] = params.offset_spread(offsets)
+    return fig
+
+
+def other_figures(work, samples=True):
     """Both OTA gains in place, OTA1's noise, the comparator and both OTAs' clip levels."""
     fig = {}
 
@@ -55,12 +107,8 @@ def other_figures(work):
     names = ["vn_flicker_v2", "vn_thermal_v2"]
     fig.update(zip(names, deck.need(found, names, "ota1_noise")))
 
-    # Ramp the comparator
-    d = os.path.join(work, "quant_ramp")
-    deck.run("benches/blocks/quant_ramp.sp", d)
-    found = deck.post("benches/quant_ramp_post.py", os.path.join(d, "quant_ramp.dat"))
-    names = ["offset_mv", "hysteresis_mv"]
-    fig.update(zip(names, deck.need(found, names, "quant_ramp")))
+    # Ramp the comparator and search its mismatch samples
+    fig.update(comparator_figures(work, samples))
 
     # Sweep both OTAs for their clip levels
     d = os.path.join(work, "ota_clip")
@@ -73,11 +121,22 @@ def other_figures(work):
     return fig
 
 
-def block_figures(work):
+def transfer_figures(work):
+    """The charge-transfer bench's fit: its cubic terms in X and in X - Y."""
+    d = os.path.join(work, "int1_transfer")
+    deck.run("benches/blocks/int1_transfer.sp", d)
+    found = deck.post("benches/int1_transfer_post.py", os.path.join(d, "int1_transfer.dat"))
+    names = [f"{name}{s}{unit}" for name, unit, _ in params.TRANSFER_TERMS
+             for s in ("", "_se")]
+    return dict(zip(names, deck.need(found, names, "int1_transfer")))
+
+
+def block_figures(work, with_transfer=True, with_samples=True):
     """Run the block decks at the corner; returns (figures, netlist capacitors).
 
-    The step bench, the longest deck, runs beside the others: two ngspice runs at a time,
-    each on one thread in a folder of its own."""
+    The charge-transfer bench, the longest deck, runs beside the others (the step bench
+    first): two ngspice runs at a time, each on one thread in a folder of its own. Without
+    samples the comparator's mismatch samples are left out (a model of the nominal circuit)."""
 
     # Read the capacitors
     deck.run("benches/blocks/mim.sp", os.path.join(work, "mim"))
@@ -87,12 +146,23 @@ def block_figures(work):
         caps = params.loop_caps(params.subcircuit_caps(f.read(), mim))
 
     # Run the decks, two at a time
+    def rest():
+        fig = step_figures(work)
+        fig.update(other_figures(work, with_samples))
+        return fig
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        step = pool.submit(step_figures, work)
-        other = pool.submit(other_figures, work)
-        fig = other.result()
-        fig.update(step.result())
+        transfer = pool.submit(transfer_figures, work) if with_transfer else None
+        fig = pool.submit(rest).result()
+        if transfer is not None:
+            fig.update(transfer.result())
     return fig, caps
+
+
+def as_simulated(e):
+    """The model without noise, since ngspice's devices are silent in a transient."""
+    return replace(e, ktc1_v2=0.0, ktc2_v2=0.0, ktc_sum_v2=0.0, ota_white_v2=0.0,
+                   ota_flicker_v2=0.0)
 
 
 def in_band_nd_v2(sndr):
@@ -182,7 +252,10 @@ def main():
            "settle_residue17_ppm": fig["residue17_ppm"], "settle_tau_ns": fig["tau03_ns"],
            "ota1_noise_inband_v2": e.ota_flicker_v2 + e.ota_white_v2 * 2 * BAND_BINS / SAMPLES,
            "ktc1_inband_v2": e.ktc1_v2 * 2 * BAND_BINS / SAMPLES,
-           "offset_mv": 1e3 * e.offset, "hysteresis_mv": 1e3 * e.hysteresis,
+           "offset_mv": 1e3 * e.offset, "comparator_sigma_mv": fig["comparator_sigma_mv"],
+           "hysteresis_mv": 1e3 * e.hysteresis,
+           "transfer_cubic_ppm": 1e6 * (e.a3x - 2 * e.a3u),
+           "transfer_delay1_ns": 1e9 * e.delay1, "transfer_delay2_ns": 1e9 * e.delay2,
            "clip1_v": e.clip1, "clip2_v": e.clip2, "k1": e.k1, "g_ppm": 1e6 * e.g,
            "int1_rms_shift_pct": swing_shift_pct(e)}
     out.update({f"share_{k}_pct": v for k, v in share.items()})

@@ -10,13 +10,13 @@ Hosta psrr: OTA1 differential supply rejection at 100 kHz in the first integrato
 * It is set by mismatch (the deck's circuit is symmetric; signoff runs it on fixed-seed
 * mismatch samples), so a symmetric run prints a large number, capped at 200 dB by a
 * 1e-10 floor on |H_vdd|.
-* Steps: 64 clocked cycles settle the CMFB loops; the clock sources are held in P2; each
-* CMFB node is tied through 1 GH to the voltage the transient settled across its Castello
-* capacitor; DC-only input loops (ota_dcfix); .op checks OTA1 (output CM within 50 mV of
+* Steps: 64 clocked cycles settle the CMFB loops, with X at common mode xcm; the clock
+* sources are held in P2; each CMFB node is tied through 1 GH to the voltage the transient
+* settled across its Castello capacitor; DC-only input loops (ota_dcfix), OTA1's shifted to
+* the input CM that the transient settled; .op checks OTA1 (output CM within 50 mV of
 * VCMO, each device's |Vds| from node voltages above its Vdsat) and fails without a figure
-* otherwise; then two
-* .ac runs (supply ripple on the bench source before its 1 ohm; differential reference
-* ripple, +-0.5 on VREFP/VREFN's sources before their 10 ohm).
+* otherwise; then two .ac runs (supply ripple on the bench source before its 1 ohm;
+* differential reference ripple, +-0.5 on VREFP/VREFN's sources before their 10 ohm).
 * Prints: psrr_db, op_cm_error_mv (the worse integrator's |output CM - VCMO| at the .op).
 * Writes psrr_vdd.dat and psrr_in.dat, |H_vdd| and |H_in| from 1 kHz to 100 MHz, for the
 * datasheet's curve (tools/plot_curves.py).
@@ -30,6 +30,7 @@ VDD vdds 0 dc {vdd} ac 0
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(xint1.xota.cmc) v(xint2.xota.cmc) v(vdds)
+save v(xint1.gp) v(xint1.gn) v(xf1p.m) v(xf1n.m)
 * The settling transient starts from zero (uic: every capacitor and node at 0 V, the sources
 * at their t = 0 values, P1 and P1D high), not from an operating point: started from one,
 * 2 of 30 mismatch samples of psrr stopped in the first femtoseconds with 'timestep too
@@ -44,16 +45,22 @@ if tend lt 12.49u
 end
 let cs1 = v(xint1.xota.cmc) - (v(v1p) + v(v1n))/2
 let cs2 = v(xint2.xota.cmc) - (v(v2p) + v(v2n))/2
+let gcm = (v(xint1.gp) + v(xint1.gn))/2
+let gfix = gcm - (v(xf1p.m) + v(xf1n.m))/2
 meas tran vh find v(vdds) at=1n
 meas tran s1p1 find cs1 at=12.3937u
 meas tran s2p1 find cs2 at=12.3937u
 meas tran s1p2 find cs1 at=12.4897u
 meas tran s2p2 find cs2 at=12.4897u
+meas tran gcmp2 find gcm at=12.4897u
+meas tran gshp2 find gfix at=12.4897u
 set vh = "$&vh"
 set s1p1 = "$&s1p1"
 set s2p1 = "$&s2p1"
 set s1p2 = "$&s1p2"
 set s2p2 = "$&s2p2"
+set gcmp2 = "$&gcmp2"
+set gshp2 = "$&gshp2"
 set cfg = 2
 alter vp1 dc = 0
 alter vp1b dc = $vh
@@ -71,12 +78,22 @@ set sh1 = $s1p2
 set sh2 = $s2p2
 alter v.xc1.vsh dc = $sh1
 alter v.xc2.vsh dc = $sh2
+
+* Hold OTA1's input CM where the clock left it
+alter v.xf1p.vsh dc = $gshp2
+alter v.xf1n.vsh dc = $gshp2
 save all
 op
 let ocm = (v(v1p) + v(v1n))/2
 let ocmerr = abs(ocm - v(vcmo))
+let xcm_op = (v(inp) + v(inn))/2
+let gcm_op = (v(xint1.gp) + v(xint1.gn))/2
+let tail_vsd = v(vdd) - v(xint1.xota.tail)
+let tail_margin = tail_vsd - 0.16
 echo "psrr: P1 $&v(p1) V, P2 $&v(p2) V, DP $&v(dp) V, DN $&v(dn) V, CMFB shifts $sh1 $sh2 V"
 echo "psrr: output CM $&ocm V, VCMO $&v(vcmo) V, V1 $&v(v1p) $&v(v1n) V"
+echo "psrr: X CM $&xcm_op V, OTA1 input CM $&gcm_op V (clocked $gcmp2 V, fixture shift $gshp2 V)"
+echo "psrr: OTA1 tail Vsd $&tail_vsd V, margin $&tail_margin V over 0.16 V"
 * Check saturation from node voltages
 * Least |Vds| of each device: the model's Vdsat in the schematic at ss_cold, where the
 * headroom is least, rounded up to 10 mV (tt and ff_hot read up to 0.08 V more). The check

@@ -63,11 +63,16 @@ def main(path=None):
         return 1
     print(f"# {s['x'].size} decisions, X from {s['x'].min():+.4f} to {s['x'].max():+.4f} V, "
           f"{1e3 * step:.2f} mV a cycle")
+    report(offset, hyst)
+    return 0
+
+
+def report(offset, hyst):
+    """Print the flips and the figures, offset and hysteresis in V of X."""
     print(f"# flips at X = {1e3 * (offset + hyst / 2):+.2f} mV going up, "
           f"{1e3 * (offset - hyst / 2):+.2f} mV going down")
     print(f"offset_mv = {1e3 * offset:.4g}")
     print(f"hysteresis_mv = {1e3 * hyst:.4g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -7,11 +7,10 @@ Hosta tone: the whole modulator converts a -3 dBFS 20 kHz tone (transistors)
 *   int1_peak_v, int1_low_v  continuous extremes of either OTA1 output (output range)
 *   power_mw        supply x (mean I(VDD) + IBIAS) over the window
 *   swing_agreement_pct  rms of the sampled V1 against the model's own closed loop, run with
-*                   this run's capacitors (cells.spice, the MIM units of mim.txt) on the
-*                   source's sine at the same sampling instants
+*                   the errors of block decks run at the same corner (benches/tone_run.py)
+*                   on the source's sine at the same sampling instants
 * -3 dBFS is 0.708 V differential peak, the specification's level for swing and SNDR.
 .include fixture.sp
-.include blocks/mim_units.sp
 VDD vdds 0 {vdd}
 VINP inps 0 sin(0.9 0.35355 20k 0 0 0)
 VINN inns 0 sin(0.9 -0.35355 20k 0 0 0)
@@ -24,6 +23,5 @@ let vdd_i = -i(VDD)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat p1d inp inn v1p v1n v2p v2n yout vdd_i vdd
-print @c.xmima.c1[capacitance] @c.xmimb.c1[capacitance] > mim.txt
 .endc
 .end

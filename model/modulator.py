@@ -5,7 +5,8 @@ in units of the reference (FS, 1.0 V differential), noise powers in V^2 differen
 
     U[n]    = X[n] + c1 V1[n] + c2 V2[n] + nU[n]
     Y[n]    = +1 if U[n] > t[n] else -1,      t[n] = offset - Y[n-1] hysteresis / 2
-    D[n]    = k1 (X[n] + nX[n] - Y[n]) - g1 V2[n]                       g1 = g / k2
+    D[n]    = k1 (X[n] + nX[n] - Y[n] + a3x X[n]^3 + a3u (X[n] - Y[n])^3
+                  - (d1 |X[n]| + d2 X[n]^2) X'[n]) - g1 V2[n]            g1 = g / k2
     V1[n+1] = clip1( p1 V1[n] + q1 D[n] (1 - e(|X[n] - Y[n]|)) )
     V2[n+1] = clip2( p2 V2[n] + q2 k2 (V1[n] + n2[n]) )
 
@@ -13,6 +14,11 @@ in units of the reference (FS, 1.0 V differential), noise powers in V^2 differen
     settling:        e(d), the step's share still missing at the end of P2: the step
                      bench's residues at three step sizes (slewing included), linear
                      between them and held outside
+    charge transfer: a3x, a3u, the cubic terms of the first integrator's charge transfer
+                     in X and in X - Y (the charge-transfer bench's fit), per V^2, and d1,
+                     d2, the part of the input branch's tracking delay that moves with the
+                     input's level (s per V, s per V^2), with X' the input's slope from its
+                     samples
     nX = kT/C of Cs1 (4 kT/Cs1 a sample) + OTA1 white noise sampled through the settling
          bandwidth 1/(4 tau) + OTA1 1/f noise (in-band power from .noise, 1/f shaped)
     n2 = kT/C of Cs2 (4 kT/Cs2),  nU = kT/C of the summer (2 kT Csum / Cx^2, in X units)
@@ -41,6 +47,10 @@ class Errors:
     gain2: float = math.inf
     settle_sizes: tuple = (0.3, 1.0, 1.7)        # |X - Y|
     settle_residues: tuple = (0.0, 0.0, 0.0)     # e(d) at those sizes
+    a3x: float = 0.0                 # charge transfer's cubic in X, per V^2
+    a3u: float = 0.0                 # and in X - Y
+    delay1: float = 0.0              # input branch's delay against |X|, s per V
+    delay2: float = 0.0              # and against X^2, s per V^2
     ktc1_v2: float = 0.0             # a sample, at X
     ktc2_v2: float = 0.0             # a sample, at V1 into integrator 2
     ktc_sum_v2: float = 0.0          # a sample, at U
@@ -100,6 +110,14 @@ def modulate(x, e=IDEAL, band_bins=None):
     g1 = e.g / e.k2
     (a0, a1, a2), (r0, r1, r2) = e.settle_sizes, e.settle_residues
     m01, m12 = (r1 - r0) / (a1 - a0), (r2 - r1) / (a2 - a1)
+    a3x, a3u = e.a3x, e.a3u
+
+    # Take the input's slope from its samples
+    tracking = np.zeros(n)
+    if (e.delay1 or e.delay2) and n > 2:
+        slope = np.gradient(x) * loop.FS_HZ
+        tracking = (e.delay1 * np.abs(x) + e.delay2 * x * x) * slope
+    trl = tracking.tolist()
     off, half = e.offset, e.hysteresis / 2
     lim1, lim2 = e.clip1, e.clip2
 
@@ -125,7 +143,8 @@ def modulate(x, e=IDEAL, band_bins=None):
             r = r1 + (a - a1) * m12
         else:
             r = r2
-        step = (k1 * (d + nxl[i]) - g1 * s2) * (1.0 - r)
+        step = (k1 * (d + nxl[i] + a3x * xi * xi * xi + a3u * d * d * d - trl[i]) - g1 * s2) \
+            * (1.0 - r)
         t1 = p1 * s1 + q1 * step
         t2 = p2 * s2 + q2 * k2 * (s1 + n2l[i])
         s1 = lim1 if t1 > lim1 else (-lim1 if t1 < -lim1 else t1)
@@ -151,6 +170,7 @@ def only(e, *names):
 GROUPS = {
     "gain": ("gain1", "gain2"),
     "settling": ("settle_residues",),
+    "transfer": ("a3x", "a3u", "delay1", "delay2"),
     "ktc": ("ktc1_v2", "ktc2_v2", "ktc_sum_v2"),
     "ota_noise": ("ota_white_v2", "ota_flicker_v2"),
     "comparator": ("offset", "hysteresis"),

@@ -11,9 +11,8 @@ UNIT_A_UM, UNIT_B_UM = 11.03, 4.32           # the MIM units that the decks prin
 MIM_PRINT = re.compile(r"^@c\.xmim([ab])\.c1\[capacitance\]\s*=\s*(\S+)", re.I | re.M)
 SI = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-# Comparator offset: the ramp deck gives the corner's own offset without mismatch; the model
-# adds three sigma of the mismatch record (MM-1: 149 mV at X, the larger of tt and ss_cold).
-OFFSET_SIGMA_V = 0.149
+# Comparator offset: |mean| + 3 sigma of fixed-seed mismatch samples at the corner
+OFFSET_SAMPLES = 10
 OFFSET_SIGMAS = 3.0
 STEP_SIZES_V = (0.3, 1.0, 1.7)               # the step bench's X - Y
 STEP_TAGS = ("03", "10", "17")
@@ -129,6 +128,27 @@ def residues(fig):
     return tuple(r)
 
 
+TRANSFER_TERMS = (("transfer_cubic_x", "_ppm", 1e-6), ("transfer_cubic_u", "_ppm", 1e-6),
+                  ("transfer_delay1", "_ns", 1e-9), ("transfer_delay2", "_ns", 1e-9))
+
+
+def transfer_cubic(fig, sigmas=2.0):
+    """(a3x, a3u, d1, d2) of the charge-transfer bench's fit (per V^2, and s per V and s per
+    V^2 for the input branch's delay against |X| and X^2), each moved away from zero by
+    `sigmas` of its standard errors: the upper bound of what the bench resolves."""
+    names = [f"{name}{s}{unit}" for name, unit, _ in TRANSFER_TERMS for s in ("", "_se")]
+    missing = [k for k in names if k not in fig]
+    if missing:
+        raise ParamError(f"no figure for {', '.join(missing)}")
+    out = []
+    for name, unit, scale in TRANSFER_TERMS:
+        value, se = fig[f"{name}{unit}"], fig[f"{name}_se{unit}"]
+        if not (math.isfinite(value) and math.isfinite(se) and se >= 0):
+            raise ParamError(f"charge-transfer term {name} unusable: {value} +- {se}")
+        out.append(scale * (abs(value) + sigmas * se) * (-1.0 if value < 0 else 1.0))
+    return tuple(out)
+
+
 def clip_levels(dat_rows, frac=0.1):
     """Differential clip levels (lowest, highest) of an OTA from its DC transfer sweep:
     the outputs where the incremental gain has fallen to frac of its peak.
@@ -150,27 +170,57 @@ def clip_levels(dat_rows, frac=0.1):
     return float(vd[ok[0]]), float(vd[ok[-1]])
 
 
-def errors(fig, caps, temp_c, seed=1):
+def offset_spread(offsets_mv):
+    """Mean and sample standard deviation (n - 1) of the comparator's offsets over its
+    mismatch samples, mV."""
+    v = np.asarray(offsets_mv, dtype=float)
+    if v.ndim != 1 or v.size < OFFSET_SAMPLES or not np.all(np.isfinite(v)):
+        raise ParamError(f"comparator offset: {OFFSET_SAMPLES} or more finite samples needed, "
+                         f"got {v.tolist()}")
+
+    # Refuse equal samples: they mean the runs had no mismatch
+    if np.ptp(v) == 0:
+        raise ParamError(f"comparator offset: every sample reads {v[0]} mV, no mismatch")
+    return float(np.mean(v)), float(np.std(v, ddof=1))
+
+
+def comparator_offset(fig):
+    """The model's comparator offset in volts: |mean| + OFFSET_SIGMAS sigma of the samples,
+    with the mean's sign."""
+    mean, sigma = fig["comparator_mean_mv"], fig["comparator_sigma_mv"]
+    if not (math.isfinite(mean) and math.isfinite(sigma) and sigma > 0):
+        raise ParamError(f"comparator offset unusable: mean {mean} mV, sigma {sigma} mV")
+    return 1e-3 * (abs(mean) + OFFSET_SIGMAS * sigma) * (-1.0 if mean < 0 else 1.0)
+
+
+def errors(fig, caps, temp_c, seed=1, with_cubic=True, with_mismatch=True):
     """modulator.Errors from the block decks' figures and the loop's capacitors.
 
     fig keys: ota1_gain_db, ota2_gain_db, residue03/10/17_ppm, tau03_ns, vn_flicker_v2,
-    vn_thermal_v2, offset_mv, hysteresis_mv, clip1_v, clip2_v (largest |V| differential)."""
+    vn_thermal_v2, hysteresis_mv, clip1_v, clip2_v (largest |V| differential); with_mismatch
+    comparator_mean_mv and comparator_sigma_mv (else offset_mv, the nominal circuit's own);
+    with_cubic the charge-transfer bench's transfer_cubic_x/u(_se)_ppm and
+    transfer_delay1/2(_se)_ns."""
+    offset_keys = (("comparator_mean_mv", "comparator_sigma_mv") if with_mismatch
+                   else ("offset_mv",))
     missing = [k for k in ("ota1_gain_db", "ota2_gain_db", "tau03_ns", "vn_flicker_v2",
-                           "vn_thermal_v2", "offset_mv", "hysteresis_mv", "clip1_v", "clip2_v")
-               + tuple(f"residue{t}_ppm" for t in STEP_TAGS) if k not in fig]
+                           "vn_thermal_v2", "hysteresis_mv", "clip1_v", "clip2_v")
+               + offset_keys + tuple(f"residue{t}_ppm" for t in STEP_TAGS) if k not in fig]
     if missing:
         raise ParamError(f"no figure for {', '.join(missing)}")
+    cubic = transfer_cubic(fig) if with_cubic else (0.0, 0.0, 0.0, 0.0)
     white_density = fig["vn_thermal_v2"] / (modulator.loop.BAND_HZ - 78.125)
     bandwidth = 1 / (4 * fig["tau03_ns"] * 1e-9)
     return modulator.Errors(
         k1=caps["k1"], k2=caps["k2"], c1=caps["c1"], c2=caps["c2"], g=caps["g"],
         gain1=10 ** (fig["ota1_gain_db"] / 20), gain2=10 ** (fig["ota2_gain_db"] / 20),
         settle_sizes=STEP_SIZES_V, settle_residues=residues(fig),
+        a3x=cubic[0], a3u=cubic[1], delay1=cubic[2], delay2=cubic[3],
         ktc1_v2=modulator.ktc_v2(caps["cs1_f"], temp_c),
         ktc2_v2=modulator.ktc_v2(caps["cs2_f"], temp_c),
         ktc_sum_v2=modulator.ktc_v2(caps["cx_f"] ** 2 / caps["csum_f"], temp_c, 2.0),
         ota_white_v2=white_density * bandwidth,
         ota_flicker_v2=fig["vn_flicker_v2"],
-        offset=fig["offset_mv"] * 1e-3 + OFFSET_SIGMAS * OFFSET_SIGMA_V,
+        offset=comparator_offset(fig) if with_mismatch else fig["offset_mv"] * 1e-3,
         hysteresis=abs(fig["hysteresis_mv"]) * 1e-3,
         clip1=fig["clip1_v"], clip2=fig["clip2_v"], seed=seed)

@@ -96,3 +96,22 @@ def test_run_fails_when_the_deck_fails(tree):
     found, _ = deck.run(str(tree / "benches" / "r.sp"), str(tree / "w"), str(tree / "head.spice"),
                         str(tree / "net.spice"))
     assert found["i_ma"] == pytest.approx(1.8)
+
+
+def test_command_bench_prints_figures_and_fails_plainly(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert deck.command_bench("x", lambda work, temp: []) == 2
+    monkeypatch.setenv("SIGNOFF_DIR", "/nowhere")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert deck.command_bench("x", lambda work, temp: [("t_c", temp), ("n", 2.5)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["t_c = -40", "n = 2.5"]
+
+    def broken(work, temp):
+        raise deck.DeckError("tone: ngspice exit 1")
+    assert deck.command_bench("x", broken) == 1
+    assert "tone: ngspice exit 1" in capsys.readouterr().err
+
+    def other(work, temp):
+        raise KeyError("k")
+    assert deck.command_bench("x", other, (KeyError,)) == 1

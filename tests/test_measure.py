@@ -430,6 +430,19 @@ def test_harmonic_dbc_known_and_out_of_band():
         m.sndr_db(y, 5, 16, "flat")
 
 
+def test_dc_offset_leaves_the_band():
+    # a tone 80 dB over its noise reads the same with an offset of either sign, at both windows
+    k = np.arange(4096)
+    y = _noisy_tone(4096, 5, 1.0, 1e-4) + 1e-4 * np.sin(2 * math.pi * 15 * k / 4096)
+    for window in ("hann", "blackman-harris"):
+        base = m.sndr_db(y, 5 if window == "hann" else 9, 16, window)
+        for offset in (1e-3, -1e-3, 0.3):
+            assert m.sndr_db(y + offset, 5 if window == "hann" else 9, 16, window) == \
+                pytest.approx(base, abs=1e-6)
+    assert m.harmonic_dbc(y + 1e-3, 5, 16, 3, "hann") == \
+        pytest.approx(m.harmonic_dbc(y, 5, 16, 3, "hann"), abs=1e-6)
+
+
 def test_bin_dbc_spur_and_refusals():
     k = np.arange(4096)
     y = np.sin(2 * math.pi * 5 * k / 4096) + 1e-3 * np.sin(2 * math.pi * 7 * k / 4096 + 0.3)

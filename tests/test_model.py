@@ -259,20 +259,89 @@ def test_clip_levels_refuse_bad_sweeps():
 def test_errors_from_figures():
     fig = {"ota1_gain_db": 66.0, "ota2_gain_db": 60.0, "tau03_ns": 15.0,
            "residue03_ppm": 4000, "residue10_ppm": 3800, "residue17_ppm": 3700,
-           "vn_flicker_v2": 4e-11, "vn_thermal_v2": 2e-12, "offset_mv": -20.0,
-           "hysteresis_mv": 2.0, "clip1_v": 0.99, "clip2_v": 1.03}
+           "vn_flicker_v2": 4e-11, "vn_thermal_v2": 2e-12, "offset_mv": 3.0,
+           "comparator_mean_mv": -20.0, "comparator_sigma_mv": 149.0,
+           "hysteresis_mv": 2.0, "clip1_v": 0.99, "clip2_v": 1.03,
+           "transfer_cubic_x_ppm": -20.0, "transfer_cubic_x_se_ppm": 5.0,
+           "transfer_cubic_u_ppm": 3.0, "transfer_cubic_u_se_ppm": 1.5,
+           "transfer_delay1_ns": 4.0, "transfer_delay1_se_ns": 0.25,
+           "transfer_delay2_ns": -2.0, "transfer_delay2_se_ns": 0.5}
     caps = {"k1": 0.2, "k2": 0.5, "c1": 10.0, "c2": 10.0, "g": 2.6e-4, "cs1_f": 1e-12,
             "cs2_f": 0.25e-12, "csum_f": 0.84e-12, "cx_f": 40e-15}
     e = params.errors(fig, caps, 85.0)
+    # the cubic terms at their upper bound, two standard errors out
+    assert (e.a3x, e.a3u, e.delay1, e.delay2) == pytest.approx((-30e-6, 6e-6, 4.5e-9, -3e-9))
+    assert params.errors(fig, caps, 85.0, with_cubic=False).a3x == 0.0
     assert e.gain1 == pytest.approx(10 ** 3.3)
     assert e.settle_residues == pytest.approx((4e-3, 3.8e-3, 3.7e-3))
     assert e.ktc1_v2 == pytest.approx(4 * 1.380649e-23 * 358.15 / 1e-12)
     # white density times the settling noise bandwidth 1/(4 tau)
     assert e.ota_white_v2 == pytest.approx(2e-12 / (20e3 - 78.125) / (4 * 15e-9))
-    assert e.offset == pytest.approx(-0.020 + 3 * 0.149)
+    assert e.offset == pytest.approx(-(0.020 + 3 * 0.149))
+    # the nominal circuit's own offset, without the mismatch samples
+    assert params.errors(fig, caps, 85.0, with_mismatch=False).offset == pytest.approx(3e-3)
     del fig["residue10_ppm"]
     with pytest.raises(params.ParamError):
         params.errors(fig, caps, 85.0)
     fig["residue10_ppm"] = float("nan")
     with pytest.raises(params.ParamError):
         params.errors(fig, caps, 85.0)
+
+
+@pytest.mark.parametrize("value, se, bound", [(40.0, 10.0, 60e-6), (-40.0, 10.0, -60e-6),
+                                              (0.0, 7.0, 14e-6), (-3.0, 0.0, -3e-6)])
+def test_transfer_cubic_upper_bound(value, se, bound):
+    fig = {"transfer_cubic_x_ppm": value, "transfer_cubic_x_se_ppm": se,
+           "transfer_cubic_u_ppm": -value, "transfer_cubic_u_se_ppm": se,
+           "transfer_delay1_ns": -value, "transfer_delay1_se_ns": se,
+           "transfer_delay2_ns": value, "transfer_delay2_se_ns": se}
+    a3x, a3u, d1, d2 = params.transfer_cubic(fig)
+    assert a3x == pytest.approx(bound)
+    assert a3u == pytest.approx(-bound if value else bound)
+    assert d2 == pytest.approx(1e-3 * bound)
+    assert d1 == pytest.approx(-1e-3 * bound if value else 1e-3 * bound)
+
+
+@pytest.mark.parametrize("bad", [{"transfer_cubic_x_se_ppm": float("nan")},
+                                 {"transfer_cubic_u_se_ppm": -1.0},
+                                 {"transfer_cubic_u_ppm": float("inf")}])
+def test_transfer_cubic_refuses(bad):
+    fig = {"transfer_cubic_x_ppm": 1.0, "transfer_cubic_x_se_ppm": 1.0,
+           "transfer_cubic_u_ppm": 1.0, "transfer_cubic_u_se_ppm": 1.0,
+           "transfer_delay1_ns": 1.0, "transfer_delay1_se_ns": 1.0,
+           "transfer_delay2_ns": 1.0, "transfer_delay2_se_ns": 1.0}
+    fig.update(bad)
+    with pytest.raises(params.ParamError):
+        params.transfer_cubic(fig)
+    del fig["transfer_cubic_u_ppm"]
+    with pytest.raises(params.ParamError, match="no figure"):
+        params.transfer_cubic(fig)
+
+
+def test_cubic_in_the_loop_raises_the_third_harmonic():
+    # an in-band cubic a3 = a3x - 2 a3u gives a third harmonic near a3 A^2 / 4 at 6 kHz
+    n = 2 ** 14
+    b = loop.coherent_bin(6e3, n)
+    x = loop.tone(n, 0.7071, b / n)
+    band = int(loop.BAND_HZ / loop.FS_HZ * n)
+    for a3x, a3u in ((-2e-3, 0.0), (0.0, 1e-3)):
+        e = mod.Errors(a3x=a3x, a3u=a3u)
+        h3 = m.harmonic_dbc(mod.modulate(x, e)[0], b, band, 3)
+        expected = 20 * np.log10(2e-3 * 0.5 / 4)
+        assert h3 == pytest.approx(expected, abs=3.0)
+
+
+def test_tracking_delay_in_the_loop_raises_the_third_harmonic():
+    # a delay of the input branch that falls by d2 X^2 turns a tone's slope into a third
+    # harmonic of about d2 A^2 w / 4 of the fundamental
+    n = 2 ** 14
+    b = loop.coherent_bin(6e3, n)
+    x = loop.tone(n, 0.7071, b / n)
+    band = int(loop.BAND_HZ / loop.FS_HZ * n)
+    w = 2 * math.pi * b / n * loop.FS_HZ
+    for d2 in (-50e-9, 50e-9):
+        h3 = m.harmonic_dbc(mod.modulate(x, mod.Errors(delay2=d2))[0], b, band, 3)
+        assert h3 == pytest.approx(20 * np.log10(50e-9 * 0.5 * w / 4), abs=3.0)
+    # a delay against |X| gives a third harmonic of 4 / (5 pi) d1 A w
+    h3 = m.harmonic_dbc(mod.modulate(x, mod.Errors(delay1=-60e-9))[0], b, band, 3)
+    assert h3 == pytest.approx(20 * np.log10(60e-9 * 0.7071 * w * 4 / (5 * math.pi)), abs=3.0)

@@ -66,23 +66,32 @@ def test_tone_agreement_sees_a_factor_of_two(tmp_path):
     assert out["swing_agreement_pct"] == pytest.approx(50.0, abs=0.01)
 
 
-def test_tone_agreement_follows_the_netlist(tmp_path):
-    # C1 halved a side: the model's loop has c1 = 5 and another V1
+@pytest.mark.parametrize("field, value, least", [("c1", 5.0, 2.0), ("k2", 1.0, 15.0),
+                                                ("gain1", 1000.0, 0.01)])
+def test_tone_agreement_follows_the_model(tmp_path, field, value, least):
+    # the model's errors move its V1: C1 halved, Ci2 halved, OTA1 at 60 dB
     d = copy_case(tmp_path)
-    text = (d / "cells.spice").read_text()
-    (d / "cells.spice").write_text(text.replace("C1P SP B1P 400f", "C1P SP B1P 200f")
-                                   .replace("C1N SN B1N 400f", "C1N SN B1N 200f"))
+    e = json.loads((d / "errors.json").read_text())
+    e[field] = value
+    (d / "errors.json").write_text(json.dumps(e))
     rc, out, err = run("tone_post.py", str(d))
     assert rc == 0, err
-    assert out["swing_agreement_pct"] > 2.0
+    assert out["swing_agreement_pct"] > least
 
 
-@pytest.mark.parametrize("drop", ["cells.spice", "mim.txt"])
-def test_tone_without_the_model_files_fails(tmp_path, drop):
+@pytest.mark.parametrize("change", ["drop", "garble", "unknown field"])
+def test_tone_without_the_model_errors_fails(tmp_path, change):
     d = copy_case(tmp_path)
-    (d / drop).unlink()
+    path = d / "errors.json"
+    if change == "drop":
+        path.unlink()
+    elif change == "garble":
+        path.write_text(path.read_text()[:40])
+    else:
+        path.write_text(json.dumps({**json.loads(path.read_text()), "gain3": 1.0}))
     rc, out, err = run("tone_post.py", str(d))
-    assert rc != 0 and "model capacitors" in err and not out
+    assert rc != 0 and ("model errors" in err or "no such file" in err)
+    assert not out
 
 
 @pytest.mark.parametrize("case,msg", [("tone_short", "truncated"),

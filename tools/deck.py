@@ -177,3 +177,22 @@ def need(found, names, what):
     if missing:
         raise DeckError(f"{what}: no figure {', '.join(missing)}")
     return [found[n] for n in names]
+
+
+def command_bench(name, body, errors=()):
+    """Run a command bench's body(work_dir, temp_c) and print the (name, value) figures it
+    returns; exit status 2 without signoff's environment, 1 when a deck or a figure fails
+    (DeckError, OSError or one of errors)."""
+    work = os.environ.get("SIGNOFF_DIR")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not work or temp is None:
+        print(f"{name}: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
+        return 2
+    try:
+        out = body(work, float(temp))
+    except (DeckError, OSError) + tuple(errors) as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        return 1
+    for figure, value in out:
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -253,14 +253,19 @@ def _band_power(samples, signal_bin, band_bins, window):
         raise MeasureError(f"band of {top} bins does not fit a record of {n}")
     if not 2 * h < b <= top - h:
         raise MeasureError(f"signal bin {b} is not inside the band (bins {2 * h + 1} .. {top - h})")
-    power = np.abs(np.fft.rfft(y * weights(n))) ** 2
+    # Remove DC
+    # The window-weighted mean goes first, so an offset of the bitstream lands in no bin;
+    # the noise starts past the window's DC lobe in any case.
+    w = weights(n)
+    power = np.abs(np.fft.rfft((y - np.sum(w * y) / np.sum(w)) * w)) ** 2
     return power, b, top, h
 
 
 def sndr_db(samples, signal_bin, band_bins, window="blackman-harris"):
     """SNDR of a record with a coherent tone in bin signal_bin, in dB.
 
-    P = |FFT(w y)|^2 with the window w; the signal is the bins b +- h of its main lobe
+    P = |FFT(w (y - ym))|^2 with the window w and ym the w-weighted mean of y (DC
+    removed); the signal is the bins b +- h of its main lobe
     (h = 3 for Blackman-Harris, 1 for Hann), the noise and distortion every other bin from
     2 h + 1 (past the window's DC lobe) up to band_bins: SNDR = 10 log10(P_signal / P_rest)."""
     power, b, top, h = _band_power(samples, signal_bin, band_bins, window)

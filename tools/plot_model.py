@@ -19,7 +19,7 @@ N = loop.SWEEP_SAMPLES
 BAND = int(loop.BAND_HZ / loop.FS_HZ * N)
 AMPLITUDE = 10 ** (-3 / 20)
 WORDS, WORDS_SKIP = 2048, 8
-WORD_TONES_HZ = (997.0, 4e3, 9.9e3, 18.8e3)
+WORD_TONES_HZ = (997.0, 2.4e3, 4e3, 6.25e3, 9.9e3, 14e3, 18.8e3)
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
 
 
@@ -149,14 +149,22 @@ def main(argv):
     print("plot_model: decimated words", file=sys.stderr, flush=True)
     fig, ax = plt.subplots(figsize=(6.4, 3.4))
     rate = loop.FS_HZ / sinc3_ref.RATIO
+    w, b = decimated(e, WORD_TONES_HZ[0])
+    freq = np.arange(WORDS // 2 + 1) * rate / WORDS
+    ax.plot(freq[1:] / 1e3, spectrum_db(w)[1:], lw=0.6,
+            label=f"{b * rate / WORDS:.0f} Hz, SNDR {m.sndr_db(w, b, WORDS // 2 - 1):.1f} dB")
+
+    # Tabulate the words' SNDR across the band at every corner
+    table = ["| tone | " + " | ".join(r["corner"] for r in runs) + " |",
+             "|---|" + "---|" * len(runs)]
     for f_hz in WORD_TONES_HZ:
-        w, b = decimated(e, f_hz)
-        sndr = m.sndr_db(w, b, WORDS // 2 - 1)
-        print(f"words_sndr_db = {sndr:.2f} at {b * rate / WORDS:.1f} Hz ({worst['corner']})")
-        if f_hz == WORD_TONES_HZ[0]:
-            freq = np.arange(WORDS // 2 + 1) * rate / WORDS
-            ax.plot(freq[1:] / 1e3, spectrum_db(w)[1:], lw=0.6,
-                    label=f"{b * rate / WORDS:.0f} Hz, SNDR {sndr:.1f} dB")
+        cells = []
+        for r in runs:
+            w, b = decimated(errors(r), f_hz)
+            cells.append(f"{m.sndr_db(w, b, WORDS // 2 - 1):.1f} dB")
+        table.append(f"| {b * rate / WORDS:.0f} Hz | " + " | ".join(cells) + " |")
+    print("words' SNDR in 20 kHz, -3 dBFS, 2048 words at 40 kS/s:")
+    print("\n".join(table))
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("dBFS")
     ax.set_title(f"decimator words, 40 kS/s, model {worst['corner']}, -3 dBFS", fontsize=9)

@@ -5,10 +5,10 @@ Hosta bias block bench: every output level, the branch currents, a replica OTA b
 *                 the bench source on top of it)
 *   istr_ua       VCM string current, from VREFP
 *   bias_uw       power at the corner's supply: VDD x (idd + IBIAS)
-*   rep_*         a replica of one folded-cascode OTA half built from the OTA's devices
-*                 (pfet_01v8_lvt source W=100 L=2 and cascode W=40 L=0.5, nfet_01v8 cascode
-*                 W=20 L=0.5 and sink W=150 L=4), its output held at VCMO and its input
-*                 pair's 50 uA fed in: rep_ip_ua and rep_in_ua are the mirrored PMOS and
+*   rep_*         a replica of half of one OTA1 half circuit at its densities
+*                 (pfet_01v8_lvt source W=100 L=2 and cascode W=80 L=1, nfet_01v8 cascode
+*                 W=40 L=1 and the fixed sink half W=150 L=4), its output held at VCMO and
+*                 its input pair's 50 uA fed in: rep_ip_ua and rep_in_ua are the mirrored PMOS and
 *                 NMOS currents, rep_vsd_src and rep_vds_snk the headroom the cascode gates
 *                 leave to the current sources (0.30 V and 0.25 V wanted)
 *   <line>_lo, <line>_hi   each line with the supply swept from 1.62 to 1.98 V at the
@@ -30,9 +30,9 @@ XDUT vdd 0 ibias vrefp vrefn vcmo vcmi vbp vcp vcn vbn hosta_bias
 * Replica OTA half: VDD - source - cascode - output (held at VCMO) - cascode - sink.
 VAP vdd rs 0
 XRP1 rd vbp rs vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=2 ad=29 as=29 pd=200.58 ps=200.58
-XRP2 ro vcp rd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRP2 ro vcp rd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 VOUT ro 0 0.8
-XRN2 ro vcn nd 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRN2 ro vcn nd 0 sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 IPAIR 0 nd 50u
 XRN1 ns vbn 0 0 sky130_fd_pr__nfet_01v8 W=150 L=4 ad=43.5 as=43.5 pd=300.58 ps=300.58
 VAN nd ns 0

@@ -1,15 +1,13 @@
 Hosta int1_transfer: first-integrator charge transfer against X and Y
 * hosta_int1 alone with its loads, started from zero: the summer's stand-in on V1, and in
 * place of hosta_int2 its sampling branch (Cs2 and its switches, top plate on VCMI), so that
-* V2 is a bench source and never rails. After 24 priming cycles (X = 0) each group of four
-* cycles takes one input magnitude e with Y = -1, +1, +1, -1 and X = e Y, so X - Y =
-* -(1 - e) Y: the four steps move V1 by +s, -s, -s, +s with s = k1 (1 - e), which keeps V1
-* within +-0.45 V. Eleven values of e from -1 to +1 give X - Y from -2 to +2 V in 0.2 V
-* steps, each point twice. V2 alternates between +0.3 and -0.3 V every three cycles, so the
-* resonator's term is fitted apart from V1's. benches/int1_transfer_post.py fits the change
-* of the sampled V1 per cycle against X, Y, V1 and V2 and prints the departure from that
-* linear fit. X is read at the sources, not at the pins: at the P1D edge the pins carry the
-* switches' own kick, which depends on X and would read as distortion of the input.
+* V2 is a bench source and never rails. After the priming cycles each cycle takes an X and a
+* V2 drawn at random, independent of time, and the Y that a first-order loop on the ideal
+* integrator would give, which keeps V1 within +-0.4 V (int1_transfer_steps.sp, written by
+* tools/transfer_steps.py). benches/int1_transfer_post.py fits the change of the sampled V1
+* per cycle against X, Y, V1, V2 and a slow drift, and prints the departure from that linear
+* fit and the cubic terms. X is read at the sources, not at the pins: at the P1D edge the
+* pins carry the switches' own kick, which depends on X and would read as distortion.
 .include ../../cells/hosta_int1.sp
 .include ../../cells/hosta_bias.sp
 .include ota_bias.sp
@@ -39,65 +37,42 @@ CBT T VSS 10f
 XL2P vdd 0 v1p vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db int2_load
 XL2N vdd 0 v1n vcmi vcmo p1 p1b p1d p1db p2 p2b p2d p2db int2_load
 
-* Input magnitude e a group, X sign Y
-* Both change 140 ns into the cycle before the one they feed (in P2, after P1D opened).
-VXE xe 0 pwl(0 0
-+ {140n+23*tclk} 0 {141n+23*tclk} 0.0
-+ {140n+27*tclk} 0.0 {141n+27*tclk} 0.8
-+ {140n+31*tclk} 0.8 {141n+31*tclk} -0.8
-+ {140n+35*tclk} -0.8 {141n+35*tclk} 0.4
-+ {140n+39*tclk} 0.4 {141n+39*tclk} -0.4
-+ {140n+43*tclk} -0.4 {141n+43*tclk} 1.0
-+ {140n+47*tclk} 1.0 {141n+47*tclk} -1.0
-+ {140n+51*tclk} -1.0 {141n+51*tclk} 0.6
-+ {140n+55*tclk} 0.6 {141n+55*tclk} -0.6
-+ {140n+59*tclk} -0.6 {141n+59*tclk} 0.2
-+ {140n+63*tclk} 0.2 {141n+63*tclk} -0.2)
-VXS xs 0 pulse(-1 1 140n 1n 1n {2*tclk-1n} {4*tclk})
-BXP xps 0 v = 0.9 + 0.5*v(xe)*v(xs)
-BXN xns 0 v = 0.9 - 0.5*v(xe)*v(xs)
+* Input X, V2 and the DAC select lines, a cycle at a time
+* X and V2 change 140 ns into the cycle before the one they feed (in P2, after P1D opened);
+* DP/DN rise 0.25 ns after the stand-in P2D with 0.3 ns edges (hosta_quant's drivers give
+* 0.14 to 0.31 ns).
+.include int1_transfer_steps.sp
+BXP xps 0 v = 0.9 + 0.5*v(xe)
+BXN xns 0 v = 0.9 - 0.5*v(xe)
 RXP xps inp 50
 CXP inp 0 10p
 RXN xns inn 50
 CXN inn 0 10p
-
-* V2: +-0.3 V about VCMO, six-cycle period, changing with X
-VV2 v2d 0 pulse(-0.3 0.3 140n 1n 1n {3*tclk-1n} {6*tclk})
 BV2P v2ps 0 v = v(vcmo) + 0.5*v(v2d)
 BV2N v2ns 0 v = v(vcmo) - 0.5*v(v2d)
 RV2P v2ps v2p 50
 RV2N v2ns v2n 50
-
-* DAC select, Y = -1 +1 +1 -1 repeated
-* DP/DN follow P2D with 0.3 ns edges (hosta_quant's drivers give 0.14 to 0.31 ns); each line
-* is two pulse sources in series, one window a four-cycle period each.
-VDP1 dps dpm pulse(0 {vdd} {97.6n+tclk} 0.3n 0.3n 91n {4*tclk})
-VDP2 dpm 0 pulse(0 {vdd} {97.6n+2*tclk} 0.3n 0.3n 91n {4*tclk})
-VDPB1 dpbs dpbm pulse({vdd} 0 {97.6n+tclk} 0.3n 0.3n 91n {4*tclk})
-VDPB2 dpbm 0 pulse(0 {-vdd} {97.6n+2*tclk} 0.3n 0.3n 91n {4*tclk})
-VDN1 dns dnm pulse(0 {vdd} 97.6n 0.3n 0.3n 91n {4*tclk})
-VDN2 dnm 0 pulse(0 {vdd} {97.6n+3*tclk} 0.3n 0.3n 91n {4*tclk})
-VDNB1 dnbs dnbm pulse({vdd} 0 97.6n 0.3n 0.3n 91n {4*tclk})
-VDNB2 dnbm 0 pulse(0 {-vdd} {97.6n+3*tclk} 0.3n 0.3n 91n {4*tclk})
 RDP dps dp 50
 RDPB dpbs dpb 50
 RDN dns dn 50
 RDNB dnbs dnb 50
 
-* Tighten the tolerances: the departure sought is tens of microvolts of V1 a cycle, and
-* ngspice's default reltol of 1e-3 leaves millivolts.
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-17
+* Tighten the tolerances
+* The departure sought is microvolts of V1 a cycle, where ngspice's default reltol of 1e-3
+* leaves millivolts. 1e-4 reads the same cubic terms as 1e-5 within a fraction of their
+* standard errors, in half the time (design notes, "First-integrator charge transfer").
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(v2p) v(v2n) v(p1d) v(dp) v(dn) v(inp) v(inn) v(xps) v(xns) v(vrefp) v(vrefn) v(vdd)
-tran 0.05n 13.77u uic
+save v(v1p) v(v1n) v(v2p) v(v2n) v(p1) v(p1d) v(dp) v(dn) v(inp) v(inn) v(xps) v(xns) v(vrefp) v(vrefn) v(vdd)
+tran 0.05n 29.91u uic
 let tend = time[length(time) - 1]
-if tend lt 13.76u
+if tend lt 29.9u
   echo "ERROR: int1_transfer: the transient did not finish"
   quit 1
 end
 set wr_singlescale
 set wr_vecnames
-wrdata int1_transfer.dat v(v1p) v(v1n) v(v2p) v(v2n) v(p1d) v(dp) v(dn) v(inp) v(inn) v(xps) v(xns) v(vrefp) v(vrefn) v(vdd)
+wrdata int1_transfer.dat v(v1p) v(v1n) v(v2p) v(v2n) v(p1) v(p1d) v(dp) v(dn) v(inp) v(inn) v(xps) v(xns) v(vrefp) v(vrefn) v(vdd)
 .endc
 .end

@@ -1,11 +1,13 @@
 * ota_drive: input and DAC select for the AC benches (ota1, ota2, psrr): X = 0 and a fixed
 * Y sequence, so that the settling cycles keep V1 and V2 bounded without the quantizer.
 * Bench sources; tclk comes from benches/blocks/phases.sp.
-* Input X = 0 (CM 0.9 V): 50 ohm each side plus 10 pF at the pin.
-VXP xps 0 0.9
+* Input X = 0 at common mode xcm (0.9 V unless a row moves it): 50 ohm each side plus 10 pF
+* at the pin.
+.param xcm = 0.9
+VXP xps 0 {xcm}
 RXP xps inp 50
 CXP inp 0 10p
-VXN xns 0 0.9
+VXN xns 0 {xcm}
 RXN xns inn 50
 CXN inn 0 10p
 

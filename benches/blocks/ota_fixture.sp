@@ -9,7 +9,7 @@
 * inp/inn (50 ohm + 10 pF a side) and the DAC select lines dp dpb dn dnb
 * (benches/blocks/ota_drive.sp for the AC benches).
 * Nodes it reads: v1p v1n v2p v2n, xint1.gp/gn (OTA1 inputs), xint1.xota.cmc (CMFB node),
-* and likewise for xint2.
+* and likewise for xint2; xf1p.m and xf1n.m, the levels OTA1's input fixtures hold.
 .include int_fixture.sp
 
 * DC-only fixtures (no effect in .ac; L = 1 GH carries no current in the transient).
@@ -17,8 +17,12 @@
 *    differential loop at DC with gain 0.1 (a mismatch offset moves the output by 10x
 *    the offset, not to a rail) and holds the input CM at 0.55 + 0.1 x 0.25 = 0.575 V.
 *    The resistors are open in .ac (ac=1e15); the inductor is open in the transient.
+*    VSH (0 V unless altered) lifts the held level. Only charge sets OTA1's clocked input
+*    CM (about VCMI + 0.9 V less the input's CM, since Cs1 meets the reference in P2), so
+*    psrr sets VSH of both sides to the mean G - M that its transient settled.
 .subckt ota_dcfix G OUT CMI
-LF G M 1e9
+LF G K 1e9
+VSH K M dc 0
 RF1 OUT M 9Meg ac=1e15
 RF2 M CMI 1Meg ac=1e15
 .ends ota_dcfix

@@ -26,9 +26,9 @@ Cases (directory/file):
                              (inside the window) and larger ones at cycle 10 (before it);
                              supply current 0.3 mA + 0.2 mA while P1D is high, 3 mA in
                              cycles 0 .. 29
-    tone_ok/cells.spice      the loop's capacitors as plain capacitors, giving exactly the
-                             ideal loop's k1, k2, c1, c2 and g (model/params.py reads them)
-    tone_ok/mim.txt          two MIM unit values (the netlist above uses none)
+    tone_ok/errors.json      the model's errors of the ideal loop as built (every error off,
+                             the built resonator), as benches/tone_run.py writes them
+    tone_*/errors.json       beside each tone case, so that only its tone.dat is at fault
     tone_short/tone.dat      the same cut to its first 100 cycles (too short)
     tone_garbled/tone.dat    20 rows, one value replaced by text
     tone_cut/tone.dat        20 rows, the last one cut in the middle
@@ -38,6 +38,7 @@ Cases (directory/file):
                              OTA2 at cycle 110
     startup_stuck/startup.dat  the same with the bits stuck at 0 to the end
 """
+from dataclasses import asdict
 import json
 import math
 import os
@@ -48,6 +49,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), "model"))
 import loop  # noqa: E402
+import modulator  # noqa: E402
 
 T = 1 / 5.12e6
 NS = 1e-9
@@ -90,36 +92,6 @@ def write(path, cols, rows):
                              for i, v in enumerate(r)) + "\n")
 
 
-CELLS = """* loop capacitors of the tone_ok case
-.subckt hosta_int1 TP BP TN BN GP GN V1P V1N RMP RMN RFP RFN VCMI
-CS1P TP BP {cs1}
-CS1N TN BN {cs1}
-CI1P GP V1P {ci1}
-CI1N GN V1N {ci1}
-CINP RMP RFP {cin}
-CINN RMN RFN {cin}
-COUTP TP RMP {cout}
-COUTN TN RMN {cout}
-CMIDP RMP VCMI {cmid}
-CMIDN RMN VCMI {cmid}
-.ends
-.subckt hosta_int2 TP BP TN BN GP GN V2P V2N
-CS2P TP BP 0.25p
-CS2N TN BN 0.25p
-CI2P GP V2P 0.5p
-CI2N GN V2N 0.5p
-.ends
-.subckt hosta_quant SP SN BXP BXN B1P B1N B2P B2N
-CXP SP BXP 40f
-CXN SN BXN 40f
-C1P SP B1P 400f
-C1N SN B1N 400f
-C2P SP B2P 400f
-C2N SN B2N 400f
-.ends
-"""
-
-
 def tone_case():
     n = 288
     fall = np.arange(n) * T + T / 2 + 0.5 * NS
@@ -156,11 +128,10 @@ def tone_case():
 
     rows = rows_of(n, TONE_COLS, value)
     write(os.path.join(HERE, "tone_ok", "tone.dat"), TONE_COLS, rows)
-    with open(os.path.join(HERE, "tone_ok", "cells.spice"), "w") as f:
-        f.write(CELLS.format(cs1=loop.K1 * loop.C_I1_F, ci1=loop.C_I1_F, cin=loop.C_IN_F, cout=loop.C_OUT_F,
-                             cmid=loop.C_MID_F))
-    with open(os.path.join(HERE, "tone_ok", "mim.txt"), "w") as f:
-        f.write("@c.xmima.c1[capacitance] = 2.4334e-13\n@c.xmimb.c1[capacitance] = 3.7325e-14\n")
+    for case in ("tone_ok", "tone_short", "tone_garbled", "tone_cut"):
+        os.makedirs(os.path.join(HERE, case), exist_ok=True)
+        with open(os.path.join(HERE, case, "errors.json"), "w") as f:
+            json.dump(asdict(modulator.IDEAL), f, indent=1)
     write(os.path.join(HERE, "tone_short", "tone.dat"), TONE_COLS, rows[:5 * 100 + 1])
     bad = [list(r) for r in rows[:20]]
     write(os.path.join(HERE, "tone_garbled", "tone.dat"), TONE_COLS, bad)
