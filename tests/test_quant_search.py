@@ -17,7 +17,7 @@ import quant_search_post as qs  # noqa: E402
 
 T = 1 / 5.12e6
 POST = os.path.join(ROOT, "benches", "quant_search_post.py")
-RANGE, STEPS, SPAN, LEGS = 1.6, 10, 0.012, 12.25
+RANGE, RATIO, STEPS, SPAN, LEGS = 1.6, 0.6, 14, 0.012, 12.25
 FALL = 93.5e-9
 CYCLES = 36
 
@@ -38,7 +38,7 @@ def record(offset, hysteresis, invert=False):
         y = int(x > offset - hysteresis / 2) if y else int(x > offset + hysteresis / 2)
         bits.append(y)
         if 1 <= k <= STEPS:
-            held.append(held[-1] + RANGE * 2.0 ** -k * (-1 if y else 1))
+            held.append(held[-1] + RANGE * RATIO ** k * (-1 if y else 1))
 
     # Draw the waveforms: X steps 150 ns into a cycle, Y 3 ns after each fall
     held_t = np.zeros_like(t)
@@ -71,8 +71,9 @@ def test_search_finds_a_known_offset(offset, hysteresis):
 
 
 def test_search_out_of_range_or_inverted_fails():
+    # Place the offset beyond the search's reach, RATIO / (1 - RATIO) RANGE = 2.4 V
     with pytest.raises(m.MeasureError):
-        qs.search_figures(record(1.7, 0.0))
+        qs.search_figures(record(2.6, 0.0))
     with pytest.raises(m.MeasureError):
         qs.search_figures(record(0.2, 0.002, invert=True))
 
