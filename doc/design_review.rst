@@ -49,16 +49,16 @@ state today. "Pending" means the covering part is not built yet and the case sta
        linear part is set by the DAC's series resistors: 5.1 to 6.8 time constants, read
        from the step's shortfall (5.1 at ss_cold, under the 6 asked), which leaves the step
        0.11 to 0.59% short alike for both signs, a k1 change; the residue after P2 is 1.6 to
-       1.9 mV. Whether that residue costs SNDR
-       is the model's to show: pending (the model is not built).
+       1.9 mV. The model reads the step bench's residues at three sizes at every corner in
+       CI, and its settling share at the worst tone is in the datasheet (CI-8).
    * - R4
      - The quantization budget was 7 to 10 dB optimistic: the ideal MOD2 loop gives 83
        to 88 dB at -3 dBFS, not 94 dB.
      - major
      - Noise budget rebuilt around 6.3 to 7.5e-10 V^2 of quantization; the 86 dB stretch
        row stays printed; an NTF zero pair is a later mode.
-     - model bench with all errors off, SQNR printed beside SNDR: pending (the model is
-       not built; its ideal loop, model/loop.py, exists).
+     - model bench with all errors off, SQNR printed beside SNDR at every corner in CI:
+       83.0 dB at the worst tone with the resonator (R12).
    * - R5
      - OTA1's 1/f noise comes from the NMOS folding sinks; sized for headroom alone they
        give 2.5 to 10 times the budget.
@@ -69,7 +69,8 @@ state today. "Pending" means the covering part is not built yet and the case sta
        ``make sweeps``) at tt and ff_hot: 8.2e-11 and 8.7e-11 V^2 in all, 78 to 79% from
        the sinks (SW-1), within the 1.5e-10 V^2 1/f budget; with OTA1 at twice the width
        and current 4.06e-11 and 4.34e-11 V^2, 79 and 78% from the sinks (SW-2 of the
-       datasheet, extracted); model SNDR at ff_hot: pending.
+       datasheet, extracted); the model bench folds OTA1's noise into its SNDR at every
+       corner in CI.
    * - R6
      - A rectangular one-period gain fit errs by up to 0.19 dB in an ideal loop, so a
        faultless modulator would fail the 0.1 dB row about one time in four.
@@ -85,7 +86,8 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - major
      - Agreement on the rms of the sampled V1 over the same period, with the model in its
        own closed loop on the same input.
-     - tone prints int1_rms_v now; the model's side and swing_agreement_pct: pending.
+     - swing_agreement at three corners in CI, against the model with its full errors
+       since R24 (CI-8).
    * - R8
      - ngspice's .ac solves its own operating point with capacitors open, so the
        Castello CMFB node floats and both outputs sit at VDD.
@@ -101,7 +103,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - Bit as 0/1, modular 22-bit registers, output minus 2^20.
      - decim_bench in CI: every output word against a direct-convolution reference, with
        all-ones and all-zeros held over 4 to 6 frames and model bitstreams at +-0.95 FS;
-       0 failures in 1368 words in run SO-2.
+       0 failures in 1368 words in runs SO-2 and CI-8.
    * - R10
      - CPU: PSRR's 30 samples, AC settles, the model and fault reruns push CI to 35 to
        47 minutes on 8 cores.
@@ -109,9 +111,10 @@ state today. "Pending" means the covering part is not built yet and the case sta
      - 1.5 s a cycle budget, measured and recorded; AC benches settle 32 cycles; faults
        only on short benches.
      - README, "CPU", with the runs: 1.43 / 1.62 s a cycle at tt / ss_cold on the
-       extraction (CPU-3). The sign-off takes 56 minutes (SO-2), since the model bench
-       costs 12 minutes a corner and its planted fault reruns it at three corners: the
-       case stands, listed in ``signoff/pending`` (cpu_extracted).
+       extraction (CPU-3). The sign-off took 56 minutes (SO-2), since the model bench
+       costs 12 minutes a corner and its planted fault reruns it at three corners, and
+       CI on a clean clone now takes 129 minutes (CI-8) with the third review's benches:
+       the case stands, listed in ``signoff/pending`` (cpu_extracted).
    * - R11
      - The density window's own error reaches 1.15% of FS in the ideal loop, not "well
        under 1%".
@@ -140,7 +143,7 @@ state today. "Pending" means the covering part is not built yet and the case sta
        tone bench, each OTA1 output within 0.35..1.25 V. Without the resistors the step
        bench reads 0.29..1.33 V (it would fail both rows); with them 0.58..1.09 V. The
        quantizer's block deck prints the DP/DN edges and their gap to P1D per corner; the
-       model rule: pending.
+       model's settling takes the step bench's residues.
 
 Second review: the first circuit as built
 -----------------------------------------
@@ -207,8 +210,9 @@ closed and the first integrator was drawn. Its findings and their state:
      - major
      - Reference and bias ramp with the supply; ``make startup-late`` records them 3 us
        late.
-     - startup at three corners in CI; the late record SL-1 (design notes, "Records
-       outside CI"): 43 / 45 / 41 cycles at tt / ss_cold / ff_hot against 64.
+     - startup at three corners in CI; the late records SL-1 and, on the circuit built,
+       SL-2 (design notes, "Records outside CI"): 41 / 43 / 40 cycles at tt / ss_cold /
+       ff_hot against 64.
    * - R19
      - The model's parameters lacked benches (comparator offset and hysteresis, clip levels,
        OTA2 gain, step sizes, noise at ss_cold, folded white noise).
@@ -217,11 +221,11 @@ closed and the first integrator was drawn. Its findings and their state:
        bench at three sizes, OTA2's gain printed by its deck, a DC transfer sweep of both
        OTAs for their clip levels (ota_clip), .noise at every corner, and the white noise
        sampled through the settling bandwidth and folded into the band in the model.
-     - Project row quant_offset (10 samples at tt) in CI; ``make mismatch`` (run MM-1:
-       comparator offset sigma 135 / 149 mV at X at tt / ss_cold, no hysteresis resolved;
-       OTA1's offset sigma 1.25 mV) and ``make mismatch-dc`` (run MD-1: DC error -1.05 to
-       +3.73 mV over ten samples); the model bench runs every deck at each corner in CI
-       (its parameters are in the datasheet, run SO-2).
+     - Project row quant_offset in CI (R26); ``make mismatch`` (MM-2 on the circuit built:
+       the ramp deck's offset sigma 135 / 149 mV at X at tt / ss_cold, no hysteresis
+       resolved; OTA1's offset sigma 1.16 mV) and ``make mismatch-dc`` (MD-2: DC error
+       -2.04 to +1.48 mV over ten samples); the model bench runs every deck at each corner
+       in CI (its parameters are in the datasheet, CI-8).
    * - R20
      - Resistors at widths the kit does not characterise; power counted the bias twice; the
        kick rows' 1.25 V against OTA1's 1.22 V ceiling at ss_cold; no supply-ripple run.
@@ -230,7 +234,9 @@ closed and the first integrator was drawn. Its findings and their state:
        in the step deck; ``make ripple-record``, the long record with 50 mV of ripple at
        8.75 kHz.
      - LVS; tests/test_measure.py (power); run RR-1 on the schematic (design notes): the
-       ripple's bin at -100.9 dBc, under the noise in that bin without ripple.
+       ripple's bin does not stand over the noise that the same bin reads without ripple.
+       RR-2, the same record on the circuit as built, had not ended (``signoff/pending``,
+       ripple_record).
    * - R21
      - The transistor modulator adds in-band third-harmonic distortion (-72 dBc against
        -78 dBc ideal in a long record) that no row sees.
@@ -238,15 +244,97 @@ closed and the first integrator was drawn. Its findings and their state:
      - A charge-transfer bench (int1_transfer) and a project row on its in-band cubic
        (at most 250 ppm/V^2, -90 dBc at -3 dBFS), fitted with the record's drift apart and
        printed with its standard error. With OTA1 replaced by an ideal transconductor the
-       same cells give 5 to 6 ppm/V^2, so the cubic is the transistor OTA's large-signal
-       settling; OTA1 is built at twice the width and current (100 / 373 / 48 ppm/V^2 at
-       tt / ss_cold / ff_hot on the extraction, standard error about 200), and the DAC
-       resistors at 6 kohm settle the step to 7.3 time constants at ss_cold. The attempts
-       are in the design notes; the row stays open at ss_cold.
-     - int1_transfer at three corners in CI (pending at ss_cold; 69 / 415 / 61 ppm/V^2 in
-       SO-2, standard error about 200). The model reads the step bench's residue at three
+       same cells give 5 to 6 ppm/V^2; OTA1 is built at twice the width and current, and
+       the DAC resistors at 6 kohm settle the step to 7.3 time constants at ss_cold. The
+       cubic of 100 to 415 ppm/V^2 that this bench read was its own reading error (R22).
+     - int1_transfer at three corners in CI, met since R22 (CI-8). The model reads the step bench's residue at three
        step sizes: with 10 kohm DAC resistors the residue fell with the step's size and
        cost the 1 kHz tone 76.6 dB at ss_cold (MO-1); the resistors were cut to 6 kohm and
        the sndr row is met at every corner (SO-2). ``make long-record``: LR-1 to LR-3 on
        the earlier circuits and LR-4, the transistors against the model fed the same
        samples (design notes, "Records outside CI").
+
+Third review: the drawn first integrator, the model and the decimator as built
+------------------------------------------------------------------------------
+
+A third review read the drawn first integrator, the model and the datasheet, and ran long
+transistor records at the corners. Its findings and their state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 25 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R22
+     - The long records' third harmonic stands 5 to 10 dB over the ideal loop's at ss_cold
+       and ff_hot, while the model carries no distortion of the circuit and the
+       charge-transfer bench cannot resolve its own 250 ppm/V^2.
+     - blocker for the SNDR row's meaning
+     - The charge-transfer bench draws X, its slope and V2 at random, reads V1 before P1
+       opens and fits a slow drift apart: its 415 ppm/V^2 was its own reading of OTA1's
+       output after P1 opened, and the transfer is linear to -100 dBc or better. The loop
+       equations of the records and the bench's moving input found the real distortion, a
+       tracking delay of the input switches that falls by 2 ns at ss_cold as |X| grows
+       (-93 dBc): the input switches are doubled, and the model carries the bench's cubic
+       and delay terms at fit plus two standard errors. The long record bench runs three
+       corners and prints each loop's spread over a small dither, since one record
+       scatters by about +-4 dB.
+     - int1_transfer at three corners in CI (standard error 12 to 33 ppm/V^2 in TX-6); the
+       model's sndr row with the terms (CI-8); ``make long-record`` LR-5 before and LR-6
+       after (design notes, "Records outside CI"): 82.7 / 83.6 / 80.9 dB on the
+       transistors; the third harmonic at ff_hot 6.3 dB over the ideal loop's and the
+       model's SNDR 2.6 / 2.3 dB off at ss_cold / ff_hot stand in ``signoff/pending``.
+   * - R23
+     - Cs1 carries the input's common mode onto OTA1's input: at ss_cold an input CM of
+       0.80 V leaves the tail 0.18 V, 18 mV over the benches' floor, and no bench or
+       datasheet line covers an input CM other than 0.9 V.
+     - major on silicon
+     - The AC fixture keeps OTA1's input CM where the clocked transient left it, xcm is a
+       deck parameter, and the datasheet states 0.8 to 1.0 V. The common-mode-neutral input
+       branch is not built: the rows hold, and the transfer it would have linearised is
+       linear.
+     - Project rows density_input_cm, ota1_psrr_input_cm and op_cm_error_input_cm at 0.8
+       and 1.0 V at ss_cold in CI; CM-3: PSRR 47.8 dB at worst at 0.8 V against 52.4 dB at
+       0.9 V (CM-6).
+   * - R24
+     - swing_agreement compared the transistors with the ideal loop, so it could not fail
+       for a wrong error model.
+     - major
+     - The tone bench runs the model's block decks beside the transistors and compares the
+       model with its full errors at the corner, the comparator at the circuit's own offset.
+     - swing_agreement at three corners in CI (CI-8); the planted model fault
+       model_k2_inverted, which must fail it.
+   * - R25
+     - Sinc3 by 128 aliases shaped noise into the top of the band: the words read 77.3 dB
+       at 18.8 kHz while the headline is the bitstream's.
+     - moderate to major (product claim)
+     - The datasheet says that the 80 dB row is the bitstream's and tabulates the words'
+       SNDR across the band at each corner; its integration notes name the filter that a
+       full 20 kHz band needs. The decimator's modes come with the next block of work.
+     - tools/plot_model.py (``make plots``, run PL-1): the words' table in the datasheet.
+   * - R26
+     - The model's comparator offset is a typed constant and quant_offset allows
+       +-1000 mV, so a weaker comparator moves no row.
+     - moderate
+     - The model bench runs ten fixed-seed samples of a comparator search deck at each
+       corner and takes |mean| + 3 sigma; quant_offset holds 30 samples at tt within
+       +-500 mV.
+     - model bench and quant_offset in CI; the planted quant_weak_pair fails quant_offset
+       (CS-6). MM-2: 30 samples at ss_cold reach -541 mV (seed 5), where the row does not
+       run.
+   * - R27
+     - OTA2 draws 0.40 mW against 0.15 mW; the VCM string and VBN filter at W = 1 um; stale
+       comments; one-sided couplings in the drawing (BP to CMC, P2B to V1P); PSRR judged at
+       tt alone.
+     - minor
+     - OTA2 at 37.5 uA of tail; the resistors at 1.41 um; comments true to the netlists;
+       each differential pair of the bus and the array's channel between VSS shields, the
+       DAC resistors' tracks mirrored; PSRR at ss_cold recorded.
+     - tone power at tt 1.055 mW (CI-8); LVS; the couplings of LY-1 (design notes); OTA1's
+       PSRR at ss_cold over 30 samples 51.0 dB at worst, sample 13 (LS-1, LS-6), and
+       52.3 dB, sample 20, on the circuit as built (PS-1; 48.0 and 54.9 dB at input CM
+       0.8 and 1.0 V, rows in CI-8).

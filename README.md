@@ -31,8 +31,9 @@ the NTF's two zeros sit inside the band instead of at DC.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `signoff/int1.toml`
 (the drawn first integrator: DRC in Magic and the kit's KLayout deck, LVS in netgen,
 OTA1's phase margin on its own extraction, its planted layout fault) ends `SIGNOFF PASS`,
-and `signoff/hosta.toml` ends `SIGNOFF OPEN`. What is not met, with its reason and attempts,
-stands in `signoff/pending`.
+and so does `signoff/hosta.toml`, the whole modulator: every row met at every corner (run
+CI-8). What is still open outside the rows (the long records' agreement with the ideal loop
+and the model, and CI's time), with its reasons and attempts, stands in `signoff/pending`.
 
 The first integrator (hosta_int1 with OTA1) is drawn by layout/hosta_int1.py and every
 bench of `signoff/hosta.toml` simulates its extraction (Magic, capacitance only, parallel
@@ -41,59 +42,78 @@ estimated wire loads. "Extracted" below means that netlist, "model" the Python m
 its parameters from block decks run on it at the same corner.
 
 Every figure, at each corner, is in the datasheet (doc/datasheet.md, "Electrical
-characteristics"); this table gives each row's verdict and the run that made its figures.
+characteristics"); this table gives each row's verdict, its worst figure and the run that
+made it. The sign-off's own table (build/signoff/hosta/spec/table.md) says "met on the
+schematic" for the transistor rows, since four of the five leaves are schematics in every
+bench; the first integrator in them is its extraction.
 
-| row | limit | verdict | worst corner | netlist | run |
+| row | limit | verdict | worst figure | netlist | run |
 |---|---|---|---|---|---|
-| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | met | tt | extracted | SO-2 |
-| function: the same at every corner | at most 0.1 dB | met | tt | extracted | SO-2 |
-| int1_swing: sampled V1, share of VREF | at most 50% | met | ss_cold | extracted | SO-2 |
-| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | met | tt | extracted | SO-2 |
-| power at 1.8 V | at most 2 mW | met | tt | extracted | SO-2 |
-| ota1_gain: OTA1 DC gain | at least 60 dB | met | ff_hot | extracted | SO-2 |
-| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | met | ff_hot | extracted | SO-2 |
-| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | met | ff_hot | extracted | SO-2 |
-| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | met | tt, sample 24 | extracted | SO-2 |
-| ota1_psrr_stretch (stretch) | at least 50 dB | met | tt, sample 24 | extracted | SO-2 |
-| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | met | ff_hot | extracted | SO-2 |
-| startup: cycles to settled common modes and a toggling bitstream | at most 64 | met | ss_cold | extracted | SO-2 |
-| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | met | ff_hot | extracted | SO-2 |
-| sndr: SNDR in 20 kHz at -3 dBFS, worst of the tone set | at least 80 dB | met | ff_hot | model | SO-2 |
-| sndr_stretch (stretch) | at least 86 dB | missed (printed, gates nothing) | ff_hot | model | SO-2 |
-| swing_agreement: model against transistors, rms of the sampled V1 | at most 15% | met | ff_hot | model against extracted | SO-2 |
-| decimator_bench, decimator_checked: words against the bit-exact reference | 0 failures, at least 1000 words | met | - | RTL | SO-2 |
-| decimator_reset: unknown output bits after reset | 0 | met | - | RTL | SO-2 |
-| decimator_route, decimator_setup/hold_slow/fast | 0 violations, no negative slack | met | hold at the fast corner | routed layout | SO-2 |
-| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | met | ss_cold, sample 10 | extracted | SO-2 |
-| int1_peak, int1_low (project rows): OTA1 outputs over the tone | 0.35 to 1.25 V | met | ss_cold (high), ff_hot (low) | extracted | SO-2 |
-| dac_kick_high, dac_kick_low (project rows): OTA1 outputs in 1.7 V DAC steps | 0.35 to 1.25 V | met | ff_hot | extracted | SO-2 |
-| quant_offset (project row): comparator offset at X, 10 samples at tt | within +-1000 mV | met | tt, sample 2 | schematic | SO-2 |
-| int1_transfer (project row): in-band cubic of the charge transfer | at most 250 ppm/V^2 | missed at ss_cold (pending) | ss_cold | extracted | SO-2 |
+| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | met | 0.0249 dB, tt | extracted | CI-8 |
+| function: the same at every corner | at most 0.1 dB | met | 0.0266 dB, ff_hot | extracted | CI-8 |
+| int1_swing: sampled V1, share of VREF | at most 50% | met | 32.8%, tt | extracted | CI-8 |
+| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | met | 0%, every corner and input | extracted | CI-8 |
+| power at 1.8 V | at most 2 mW | met | 1.055 mW, tt | extracted | CI-8 |
+| ota1_gain: OTA1 DC gain | at least 60 dB | met | 66.7 dB, ff_hot | extracted | CI-8 |
+| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | met | 75.3 deg, ff_hot | extracted | CI-8 |
+| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | met | 75.3 deg, ff_hot | extracted | CI-8 |
+| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | met | 57.8 dB, tt sample 20 | extracted | CI-8 |
+| ota1_psrr_stretch (stretch) | at least 50 dB | met | 57.8 dB, tt sample 20 | extracted | CI-8 |
+| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | met | 81.8 deg, ff_hot | extracted | CI-8 |
+| startup: cycles to settled common modes and a toggling bitstream | at most 64 | met | 29, ss_cold | extracted | CI-8 |
+| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | met | 8.4 mV, ff_hot | extracted | CI-8 |
+| sndr: SNDR in 20 kHz at -3 dBFS, worst of the tone set | at least 80 dB | met | 81.66 dB, tt (82.68 at ss_cold, 81.82 at ff_hot) | model | CI-8 |
+| sndr_stretch (stretch) | at least 86 dB | missed (printed, gates nothing) | 81.66 dB, tt | model | CI-8 |
+| swing_agreement: model with its full errors at the corner against the transistors, rms of the sampled V1 | at most 15% | met | 6.0%, ff_hot | model against extracted | CI-8 |
+| decimator_bench, decimator_checked: words against the bit-exact reference | 0 failures, at least 1000 words | met | 0 of 1368 | RTL | CI-8 |
+| decimator_reset: unknown output bits after reset | 0 | met | 0 | RTL | CI-8 |
+| decimator_route, decimator_setup/hold_slow/fast | 0 violations, no negative slack | met | hold 0.232 ns at the fast corner | routed layout | CI-8 |
+| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | met | 10.4 mV, sample 28 | extracted | CI-8 |
+| density_input_cm (project row): DC +-0.5 FS at input CM 0.8 and 1.0 V, ss_cold | at most 2% of FS | met | 0.78%, 0.8 V and -0.5 FS | extracted | CI-8 |
+| ota1_psrr_input_cm (project row): OTA1 PSRR at input CM 0.8 and 1.0 V, 30 samples at ss_cold | at least 40 dB | met | 48.0 dB, 0.8 V, sample 20 | extracted | CI-8 |
+| op_cm_error_input_cm (project row): op CM error at input CM 0.8 and 1.0 V, 30 samples at ss_cold | at most 50 mV | met | 13.0 mV, 0.8 V, sample 18 | extracted | CI-8 |
+| int1_peak, int1_low (project rows): OTA1 outputs over the tone | 0.35 to 1.25 V | met | 1.062 V at ss_cold, 0.584 V at ff_hot | extracted | CI-8 |
+| dac_kick_high, dac_kick_low (project rows): OTA1 outputs in 1.7 V DAC steps | 0.35 to 1.25 V | met | 1.021 V at ff_hot, 0.563 V at ss_cold | extracted | CI-8 |
+| int1_transfer (project row): in-band cubic of the charge transfer, 120 random points | at most 250 ppm/V^2 | met | 47.6 ppm/V^2 (standard error 11.7), tt | extracted | CI-8 |
+| quant_offset (project row): comparator offset at X, 30 samples of the search deck at tt | within +-500 mV | met | -488.1 mV, sample 5 | schematic | CI-8 |
 
-The planted faults are caught in SO-2: a slip in the capacitor array's pattern fails LVS of
-the drawn first integrator, OTA2's cascodes drawn at the sinks' length fail ota2_pm, the
-summer's C1 at five units a side fails the model's sndr row, and the decimator's third comb
-loading its own output fails decim_bench. The records that no row reads (corner crossings,
-late start-up, mismatch, long records, supply ripple) are in the design notes, "Records
-outside CI", and their figures in the datasheet.
+The planted faults are caught in CI-8: a slip in the capacitor array's pattern fails LVS of
+the drawn first integrator, OTA2's cascodes drawn at L = 4 um fail ota2_pm, the summer's C1
+at five units a side fails the model's sndr row, the model's second-integrator ratio read
+upside down fails swing_agreement, a comparator input pair of a quarter of the area fails
+quant_offset, and the decimator's third comb loading its own output fails decim_bench.
+
+The long transistor records, which no row reads (`make long-record`, LR-6; design notes,
+"Records outside CI"), read 82.7 / 83.6 / 80.9 dB at tt / ss_cold / ff_hot, each 80 dB or
+more. Two of the asks on them are not met and stand in `signoff/pending`
+(long_record_agreement): at ff_hot the transistors' third harmonic lies 6.3 dB over the
+ideal loop's on the same input (3 dB asked), and the model of the simulated circuit reads
+2.6 dB over the transistors at ss_cold and 2.3 dB at ff_hot (2 dB asked). The other records
+(corner crossings, late start-up, mismatch, DC error) are there too, and their figures in
+the datasheet; the supply-ripple record on this circuit (RR-2) had not ended when this was
+written, and stands in `signoff/pending`.
 
 Runs named here:
 
-- **SO-2**: `signoff run signoff/int1.toml` and `signoff run signoff/hosta.toml` on commit
-  2d5262b (8 cores, one long record beside it). Its sign-off table is the one above.
-- **CI-5**: `.ci/run` on a clean clone of commit 3127d03 with an empty HOME and nothing
-  beside it: green, the same verdicts and figures as SO-2; its time is in the CPU table.
-- **MO-1**, **MO-2**, **ST-1**: the model before and after the DAC resistors went from 10
-  to 6 kohm, and the step bench that chose 6 kohm (design notes, "The model and the DAC
-  resistors"). **MO-3**: `signoff sim signoff/hosta.toml model --corner ss_cold` on the
-  released model bench, which runs the step bench beside the other decks.
-- **CPU-3**, **CI-3**, **CI-4**: the CPU runs of the circuit before that change (commit
-  c293859's, 10 kohm), kept in the CPU table below.
-- **CR-1**, **SL-1**, **MM-1**, **MD-1**, **LR-1** to **LR-4**, **RR-1**, **TX-3**: the
-  records outside CI (corner crossings, late start-up, mismatch, DC error with mismatch,
-  long records, supply ripple, charge transfer), in the design notes.
-- **SO-1**, **SW-1**, **CI-1**, **CPU-1**, **CPU-2**, **CI-2**: runs of earlier circuits that
-  the design review and the design notes cite.
+- **CI-8**: `.ci/run` on a clean clone of commit 009a404 with an empty HOME and the shared
+  folder beside it, 8 cores, with the supply-ripple record (RR-2) on one thread and, for its
+  last 35 minutes, PS-1 on 3 cores beside it: `make all`, `make test` (268 passed and the
+  one listed miss, tests/test_loop.py's Hann-fit case, failing as listed), `signoff run
+  signoff/hosta.toml` and `signoff run signoff/int1.toml`, both `SIGNOFF PASS`. Its
+  sign-off gives the table above, every figure of the datasheet's electrical
+  characteristics and the decimator's, and its tt tone run the datasheet's tone plot.
+- **PS-1**: OTA1's supply rejection at ss_cold, 30 samples at input common modes 0.8, 0.9
+  and 1.0 V (`signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30`): 52.3 dB
+  at worst at 0.9 V; design notes.
+- **PL-1**: `make plots` on commit bb5d37b (the same circuit, model and benches as CI-8):
+  the datasheet's curves and the decimator words' table.
+- **LR-5**, **LR-6**, **CR-2**, **SL-2**, **MM-2**, **MD-2**: the records outside
+  CI on commit 8b56282's circuit (LR-5 before the third review's changes), and **TX-6**,
+  **IN-1**, **QS-1**, **QS-2** and the others of the third review's work: the design notes.
+- **SO-2**, **CI-5**, **CPU-3**, **CI-4**, **CI-2**, **CPU-1**: runs of earlier circuits
+  kept in the CPU table; **CR-1**, **SL-1**, **MM-1**, **MD-1**, **LR-1** to **LR-4**,
+  **RR-1** and the model runs **MO-1** to **MO-3**: records of earlier circuits in the
+  design notes.
 
 ## Using it
 
@@ -101,17 +121,20 @@ Set-up and the main job, on a fresh machine with the tools below on PATH:
 
     make tone
 
-installs the Python packages the project imports, runs the whole transistor-level modulator
-on a -3 dBFS 20 kHz tone at the typical corner through `signoff sim`, prints its figures
-(the model's swing agreement among them), and writes `build/plots/tone_tt.png` (the sampled
-input, the bitstream after a short sinc^2 filter, and the sampled first-integrator output).
+installs the Python packages the project imports, draws and extracts the first integrator
+(the netlist that the benches simulate), runs the whole transistor-level modulator on a
+-3 dBFS 20 kHz tone at the typical corner through `signoff sim` beside the model's block
+decks, prints its figures (the swing agreement against the model among them), and writes
+`build/plots/tone_tt.png` (the sampled input, the bitstream after a short sinc^2 filter,
+and the sampled first-integrator output). It takes about 15 minutes.
 The tests:
 
     make test
 
 runs the unit tests of the measurement code, the post scripts, the model, the block-deck
-runner and the decimator's reference. CI (`.ci/run`) installs, builds (`make all`: the
-sizing tables and the first integrator's drawing and extraction), runs `make test`, then
+runner and the decimator's reference. CI (`.ci/run`) installs, checks on its clean clone that `make -n tone` builds every
+extraction that `signoff/hosta.toml` names, builds (`make all`: the sizing tables and the
+first integrator's drawing and extraction), runs `make test`, then
 `signoff run` on each configuration in `signoff/` (`hosta.toml`: the whole modulator with
 the extracted first integrator, the model and the decimator; `int1.toml`: the drawn first
 integrator's DRC, LVS and its own row), and prints `signoff/pending`.
@@ -127,8 +150,8 @@ Other targets:
 | `make signoff` | the whole sign-off |
 | `make blocks`, `make sweeps` | each block's own decks; OTA1's step and noise records |
 | `make crossings` | each block's shortest bench at the corner crossings of sweeps/crossings.toml |
-| `make long-record`, `make ripple-record` | 4128 cycles at tt beside the model and the ideal loop; the same with supply ripple |
-| `make startup-late`, `make mismatch`, `make mismatch-dc` | start-up with the reference and bias 3 us late; 30 mismatch samples of the comparator ramp and OTA1's offset; the DC error over ten samples |
+| `make long-record`, `make ripple-record` | 4128 cycles of a -3 dBFS 6.25 kHz tone at tt, ss_cold and ff_hot side by side, beside the model and the ideal loop fed the same input; the same at tt with supply ripple |
+| `make startup-late`, `make mismatch`, `make mismatch-dc` | start-up with the reference and bias 3 us late; 30 mismatch samples of the comparator's ramp and search decks and of OTA1's offset; the DC error over ten samples |
 
 The records write build/<target>.txt, failures included.
 
@@ -167,26 +190,25 @@ The records write build/<target>.txt, failures included.
 ## CPU
 
 The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
-CI at 30 minutes or less on 8 cores. With the extracted first integrator (fingers merged)
-the modulator is within it at tt and 8% over at ss_cold. CI takes 38 minutes on 8 cores
-(CI-5), over its 30-minute aim (`signoff/pending`, cpu_extracted): the model bench with its
-block decks at three corners, its planted fault at three more, and the decimator's flow
-came on top of the 30 minutes of CI-4. In SO-2, before the model bench ran its step bench
-beside its other decks (MO-3), the sign-off alone took 56 minutes.
+CI at 30 minutes or less on 8 cores. CI on a clean clone took 129 minutes (CI-8), far over
+its aim (`signoff/pending`, cpu_extracted): the rows took 78 minutes and the planted faults
+46. The tone bench now runs the model's block decks at its corner, the model bench runs the
+charge-transfer bench and ten comparator samples at each corner, the input common-mode rows
+add 60 psrr samples and 4 dc runs, and the planted model fault reruns the tone and the
+model at three corners. CI-8 ran with the supply-ripple record (one thread) and, for its
+last 35 minutes, a 90-sample psrr run on 3 cores (PS-1) beside it; nothing else.
 
 | what | measured | budget | run |
 |---|---|---|---|
+| CI on a clean clone (`.ci/run`), 8 cores, one long record and PS-1 beside it | 7730 s (129 min): rows 4676 s, faults 2771 s, int1.toml's checks 218 s | 30 min | CI-8 |
 | whole modulator, extracted int1, tone bench (289 cycles), one thread, tt / ss_cold | 1.43 / 1.62 s a cycle (412 / 468 s user time) | 1.5 s | CPU-3 |
 | the same in the sign-off, 8 runs side by side, tt | 556 s, 1.92 s a cycle | 1.5 s | SO-2 |
-| CI on a clean clone (`.ci/run`), 8 cores, nothing beside it | 2296 s (38 min): sign-off rows 1649 s, faults 486 s | 30 min | CI-5 |
-| `signoff run signoff/hosta.toml`, 8 cores, one long record beside it | 3341 s (56 min): rows 2270 s, faults 1071 s | 30 min for CI | SO-2 |
-| model bench, one corner, decks one after another, 8 runs side by side | 12 min (the step bench 6.3, the comparator ramp 3.2) | | SO-2 |
-| model bench at ss_cold, the step bench beside the other decks, one long record beside it | 253 s (4.2 min), the same figures as SO-2 | | MO-3 |
+| CI on a clean clone before the third review's benches | 2296 s (38 min): sign-off rows 1649 s, faults 486 s | 30 min | CI-5 |
+| `signoff run signoff/hosta.toml` before the third review's benches, one long record beside it | 3341 s (56 min): rows 2270 s, faults 1071 s | 30 min for CI | SO-2 |
 | decimator flow (ORFS, 2 cores) | 284 s | | SO-2 |
 | CI before the model and the decimator, 10 kohm DAC resistors | 1775 s (29.6 min) | 30 min | CI-4 |
 | CI before the fingers were merged | 3417 s (57 min) | 30 min | CI-2 |
 | the schematic before the drawing, tone at tt / ss_cold, one thread | 0.95 / 1.03 s a cycle | 1.5 s | CPU-1 |
 
-In SO-2 the rows' part ends with the charge-transfer bench (8 minutes a corner, started
-after the psrr and op_cm_error samples), and the faults' part with the model's planted
-fault, whose three corners ran two at a time (18 minutes).
+The per-cycle figures (CPU-3) are of commit c293859's circuit; the tone bench was not timed
+on its own since. The extraction's parasitic capacitors are not reduced.

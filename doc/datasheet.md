@@ -12,30 +12,39 @@ simulates its extraction with the other blocks as transistor schematics with est
 loads. "Schematic" means every block as a schematic, and "model" means the Python model of
 the modulator's errors with its parameters from block simulations at the same corner. Only
 `SIGNOFF PASS` from the project's sign-off command is signed off. The drawn first
-integrator's configuration ends `SIGNOFF PASS`. The whole modulator's ends `SIGNOFF OPEN`,
-because the charge-transfer cubic, a project row, is missed at ss_cold (the project's
-pending list holds its attempts).
+integrator's configuration and the whole modulator's both end `SIGNOFF PASS` (CI-8). The
+project's pending list keeps two items that no row judges: on one long record at ff_hot the
+transistors' third harmonic stands 6.3 dB over the ideal loop's, and the model reads up to
+2.6 dB over the transistors (records outside CI, LR-6); and CI's run time.
 
 Runs named here:
 
-- **SO-2**: `signoff run signoff/int1.toml` and `signoff run signoff/hosta.toml` on commit
-  2d5262b, 8 cores, with one long record beside it. It gives every figure of the electrical
-  characteristics and the decimator's.
-- **LR-4**: `make long-record` on commit 2d5262b's circuit, and the other records outside CI
-  (the design notes, "Records outside CI"), some of them on the circuit before the DAC
-  resistors were cut to 6 kohm, as marked.
+- **CI-8**: `.ci/run` on a clean clone of commit 009a404 (8 cores, empty HOME), which runs
+  `signoff run signoff/int1.toml` and `signoff run signoff/hosta.toml`. It gives every
+  figure of the electrical characteristics and the decimator's, unless a row names another
+  run.
+- **PL-1**: `make plots` on commit bb5d37b (the same circuit, model and benches): the
+  curves and the decimator words' table.
+- **PS-1**: `signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30` on
+  commit 009a404: OTA1's supply rejection and the op common-mode error at input common
+  modes 0.8, 0.9 and 1.0 V, 30 samples each (at 0.8 and 1.0 V the same as CI-8).
+- **LR-6**, **CR-2**, **SL-2**, **MM-2**, **MD-2**, **LS-3** and the
+  other records outside CI: the design notes, "Records outside CI" and "The SNDR row on
+  the transistors' own records".
 
 ## Features
 
 - 80 dB SNDR or better in 20 kHz at -3 dBFS over a set of tones across the band, at every
   corner of 1.62 to 1.98 V and -40 to 85 C (model with parameters from the extracted first
-  integrator, SO-2)
+  integrator, CI-8); long transistor records at -3 dBFS and 6.25 kHz read 80.9 dB or more
+  at the three corners (LR-6)
 - Input feedforward: the first integrator swings under 40% of the reference at -3 dBFS
-  (extracted and model, SO-2)
-- PMOS-input folded-cascode OTAs with switched-capacitor common-mode feedback, 50 dB or more
-  of OTA1 supply rejection at 100 kHz over mismatch (extracted, SO-2)
+  (extracted and model, CI-8)
+- PMOS-input folded-cascode OTAs with switched-capacitor common-mode feedback; OTA1's
+  supply rejection at 100 kHz is 57.8 dB or more over mismatch at tt and 48.0 dB or more at
+  ss_cold over the input common-mode range (extracted, CI-8)
 - NTF zero pair in band from a capacitive resonator in the first integrator
-- Modulator power under 1.5 mW at 1.8 V, typical (extracted, SO-2)
+- Modulator power 1.06 mW at 1.8 V, typical (extracted, CI-8)
 - Sinc3 decimator in synthesisable SystemVerilog, 22-bit two's-complement words, sky130_fd_sc_hd
 
 ## Pins
@@ -43,7 +52,7 @@ Runs named here:
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU; ground |
-| INP, INN | analog in | input X = INP - INN, common mode 0.9 V, full scale +-1.0 V differential (VREFP - VREFN) |
+| INP, INN | analog in | input X = INP - INN, common mode 0.8 to 1.0 V, full scale +-1.0 V differential (VREFP - VREFN) |
 | VREFP, VREFN | reference in | 1.40 V and 0.40 V |
 | CLK | clock in | 5.12 MHz, 50% duty, rail to rail |
 | IBIAS | bias in | 10 uA into the pin |
@@ -73,7 +82,7 @@ Runs named here:
 | clock | | 5.12 | | MHz |
 | VREFP - VREFN (full scale) | | 1.00 | | V |
 | VREFP, VREFN | | 1.40, 0.40 | | V |
-| input common mode | | 0.90 | | V |
+| input common mode | 0.80 | 0.90 | 1.00 | V |
 | input, differential | -1.0 | | +1.0 | V |
 | input source, each side | | 50 ohm, 10 pF | | |
 | IBIAS | | 10 | | uA |
@@ -83,80 +92,97 @@ and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 ## Electrical characteristics
 
-Run SO-2. The sign-off's rows and limits are in the README ("Results"); the figures are
-here.
+Run CI-8, unless a row names another. The sign-off's rows and limits are in the README
+("Results"); the figures are here.
 
 ### Conversion
 
 | quantity | condition | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| SNDR in 20 kHz, worst of the tone set | -3 dBFS, 11 tones x 2 phases | 82.8 dB | 83.3 dB | 82.4 dB | model |
+| SNDR in 20 kHz, worst of the tone set | -3 dBFS, 11 tones x 2 phases | 81.7 dB | 82.7 dB | 81.8 dB | model |
 | worst tone |  | 6484 Hz | 1016 Hz | 6484 Hz | model |
-| SNDR at the audio tone | -3 dBFS, 1016 Hz | 85.1 dB | 83.3 dB | 84.3 dB | model |
+| SNDR at the audio tone | -3 dBFS, 1016 Hz | 85.5 dB | 82.7 dB | 84.6 dB | model |
 | ideal loop's SQNR, worst of the tone set | every error off | 83.0 dB | 83.0 dB | 83.0 dB | model |
-| first-integrator swing, sampled peak | -3 dBFS, 20 kHz, 2^16 samples | 35.6 % | 37.3 % | 35.8 % | model |
-| swing agreement, rms of sampled V1 | -3 dBFS, 20 kHz, one period | 2.1 % | 0.5 % | 4.1 % | model against extracted |
-| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0150 dB | 0.0064 dB | 0.0142 dB | extracted |
-| first-integrator swing, sampled peak | -3 dBFS, 20 kHz, 256 cycles | 26.9 % | 36.4 % | 33.6 % | extracted |
-| bitstream density error | DC -0.5 FS, 256 cycles | 0.78 % | 0.00 % | 0.00 % | extracted |
-| bitstream density error | DC 0.0 FS, 256 cycles | 0.78 % | 0.00 % | 0.00 % | extracted |
-| bitstream density error | DC 0.5 FS, 256 cycles | 0.00 % | 0.00 % | 0.00 % | extracted |
-| DC offset from the density | DC 0 | 0.57 mV | 0.49 mV | 1.21 mV | extracted |
-| power, supply and bias current | -3 dBFS tone | 1.309 mW | 1.133 mW | 1.487 mW | extracted |
+| first-integrator swing, sampled peak | -3 dBFS, 20 kHz, 2^16 samples | 37.1 % | 36.9 % | 35.1 % | model |
+| swing agreement, rms of sampled V1 | -3 dBFS, 20 kHz, one period, the model's full errors at the corner | 2.3 % | 0.1 % | 6.0 % | model against extracted |
+| gain error, -3 dBFS 20 kHz tone (Hann fit) | one period, 256 cycles | 0.0249 dB | 0.0259 dB | 0.0266 dB | extracted |
+| first-integrator swing, sampled peak | -3 dBFS, 20 kHz, 256 cycles | 32.8 % | 32.3 % | 31.0 % | extracted |
+| bitstream density error | DC -0.5, 0 and +0.5 FS, 256 cycles | 0.00 % | 0.00 % | 0.00 % | extracted |
+| DC offset from the density | DC 0 | -0.04 mV | -0.04 mV | -0.03 mV | extracted |
+| power, supply and bias current | -3 dBFS tone | 1.055 mW | 0.910 mW | 1.202 mW | extracted |
 
 ### First integrator, OTAs and start-up
 
 | quantity | condition | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
 | OTA1 DC gain | in its integrator | 67.1 dB | 66.9 dB | 66.7 dB | extracted |
-| OTA1 phase margin | in its integrator | 76.3 deg | 75.3 deg | 75.3 deg | extracted |
-| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 57.5 dB (sample 24) | - | - | extracted |
-| OTA2 phase margin | in its integrator | 76.2 deg | 81.1 deg | 75.0 deg | extracted |
-| start-up from a supply ramp | cycles | 28 | 30 | 27 | extracted |
-| output common-mode error | last 64 cycles | 3.5 mV | 6.8 mV | 7.6 mV | extracted |
-| op common-mode error | no mismatch | 7.6 mV | 11.0 mV | 13.1 mV | extracted |
-| op common-mode error | worst of 30 mismatch samples | - | 16.2 mV (sample 10) | - | extracted |
-| OTA1 outputs, highest | -3 dBFS tone, continuous | 0.997 V | 1.073 V | 1.010 V | extracted |
-| OTA1 outputs, lowest | -3 dBFS tone, continuous | 0.610 V | 0.565 V | 0.563 V | extracted |
-| OTA1 outputs in 1.7 V DAC steps, highest | step bench | 1.007 V | 0.992 V | 1.015 V | extracted |
-| OTA1 outputs in 1.7 V DAC steps, lowest | step bench | 0.555 V | 0.550 V | 0.550 V | extracted |
-| charge-transfer cubic, in band | 44 points | 69 ppm/V^2 | 415 ppm/V^2 | 61 ppm/V^2 | extracted |
-| its standard error |  | 157 ppm/V^2 | 191 ppm/V^2 | 211 ppm/V^2 | extracted |
-| comparator offset at X | 10 mismatch samples | -289.6 to +206.5 mV | - | - | schematic |
+| OTA1 phase margin | in its integrator | 76.3 deg | 75.4 deg | 75.3 deg | extracted |
+| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 57.8 dB (sample 20) | 52.3 dB (sample 20, run PS-1) | - | extracted |
+| OTA2 phase margin | in its integrator | 82.7 deg | 86.8 deg | 81.8 deg | extracted |
+| start-up from a supply ramp | cycles | 27 | 29 | 26 | extracted |
+| output common-mode error | last 64 cycles | 4.2 mV | 7.6 mV | 8.4 mV | extracted |
+| op common-mode error | no mismatch | 2.7 mV | 5.7 mV | 1.9 mV | extracted |
+| op common-mode error | worst of 30 mismatch samples | - | 10.4 mV (sample 28) | - | extracted |
+| OTA1 outputs, highest | -3 dBFS tone, continuous | 0.997 V | 1.062 V | 0.998 V | extracted |
+| OTA1 outputs, lowest | -3 dBFS tone, continuous | 0.601 V | 0.590 V | 0.584 V | extracted |
+| OTA1 outputs in 1.7 V DAC steps, highest | step bench | 1.014 V | 0.999 V | 1.021 V | extracted |
+| OTA1 outputs in 1.7 V DAC steps, lowest | step bench | 0.569 V | 0.563 V | 0.565 V | extracted |
+| charge-transfer cubic, in band | 120 random points | 47.6 ppm/V^2 | 0.5 ppm/V^2 | 19.2 ppm/V^2 | extracted |
+| its standard error |  | 11.7 ppm/V^2 | 33.4 ppm/V^2 | 16.7 ppm/V^2 | extracted |
+| input tracking delay against \|X\|, d1 | the same points, X moving | 0.25 +- 0.12 ns/V | -2.48 +- 0.35 ns/V | 0.04 +- 0.18 ns/V | extracted |
+| input tracking delay against X^2, d2 |  | -0.30 +- 0.12 ns/V^2 | 1.38 +- 0.34 ns/V^2 | 0.05 +- 0.17 ns/V^2 | extracted |
+| comparator offset at X | 30 mismatch samples, search deck | -488.1 to +216.2 mV (sample 5 lowest) | - | - | schematic |
+
+### Input common mode
+
+At ss_cold, where OTA1's tail has the least headroom. Cs1 carries the input's common mode
+onto OTA1's input (about VCMI + 0.9 V less the input's), so a low input common mode takes
+headroom from the tail.
+
+| quantity | condition | 0.8 V | 0.9 V | 1.0 V | netlist |
+|---|---|---|---|---|---|
+| bitstream density error | DC -0.5 / +0.5 FS, 256 cycles | 0.78 / 0.00 % | 0.00 / 0.00 % | 0.00 / 0.78 % | extracted |
+| OTA1 PSRR at 100 kHz | worst of 30 mismatch samples | 48.0 dB (sample 20) | 52.3 dB (sample 20, run PS-1) | 54.9 dB (sample 20) | extracted |
+| op common-mode error | worst of 30 mismatch samples | 13.0 mV (sample 18) | 10.4 mV (sample 28) | 10.4 mV (sample 28) | extracted |
 
 ### Model: each error's share of the in-band noise and distortion at the worst tone
 
 | quantity | condition | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| quantization (every error off) | in-band power, 8 phases | 93 % | 77 % | 82 % | model |
-| settling |  | -8 % | 11 % | 0 % | model |
-| kT/C |  | 8 % | 13 % | 5 % | model |
-| OTA1 noise (estimate) |  | 5 % | 5 % | -1 % | model |
-| comparator offset and hysteresis |  | -17 % | 10 % | -1 % | model |
-| finite OTA gain |  | -5 % | -3 % | -3 % | model |
+| quantization (every error off) | in-band power, 8 phases | 76 % | 65 % | 65 % | model |
+| settling |  | -3 % | 42 % | -4 % | model |
+| charge transfer (cubic and tracking delay) |  | 19 % | -3 % | 25 % | model |
+| kT/C |  | 7 % | 10 % | 4 % | model |
+| OTA1 noise (estimate) |  | -2 % | 1 % | 3 % | model |
+| comparator offset and hysteresis |  | 1 % | 6 % | 1 % | model |
+| finite OTA gain |  | -6 % | -8 % | -1 % | model |
 | clipping |  | 0 % | 0 % | 0 % | model |
 
 ### Model parameters from the block decks
 
 | quantity | condition | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| k1 from the netlist | Cs1/Ci1 | 0.2003 | 0.2002 | 0.2003 | extracted |
+| k1 from the netlist | Cs1/Ci1 | 0.2003 | 0.2003 | 0.2003 | extracted |
 | resonator g from the netlist |  | 275 ppm | 289 ppm | 261 ppm | extracted |
-| OTA2 DC gain | in its integrator | 67.1 dB | 66.8 dB | 66.7 dB | schematic |
-| first-integrator settling, time constant | 0.3 V step | 9.6 ns | 11.7 ns | 7.8 ns | extracted |
-| unsettled share of a 1.7 V step | end of P2 | 148 ppm | 624 ppm | 21 ppm | extracted |
-| OTA1 noise in band, input-referred | 1/f + sampled white, folded (estimate) | 6.66e-11 V^2 | 5.00e-11 V^2 | 8.78e-11 V^2 | schematic OTA1 |
+| OTA2 DC gain | in its integrator | 67.1 dB | 66.9 dB | 66.7 dB | extracted |
+| first-integrator settling, time constant | 0.3 V step | 10.1 ns | 12.4 ns | 8.0 ns | extracted |
+| unsettled share of a 1.7 V step | end of P2 | 183 ppm | 741 ppm | 29 ppm | extracted |
+| charge-transfer cubic in X - Y, in band | fit plus two standard errors, each term | 92.5 ppm/V^2 | 37.6 ppm/V^2 | 83.7 ppm/V^2 | extracted |
+| input tracking delay d1 / d2 | fit plus two standard errors | 0.50 ns/V / -0.54 ns/V^2 | -3.19 ns/V / 2.07 ns/V^2 | 0.39 ns/V / 0.39 ns/V^2 | extracted |
+| OTA1 noise in band, input-referred | 1/f + sampled white, folded (estimate) | 6.52e-11 V^2 | 4.90e-11 V^2 | 8.65e-11 V^2 | schematic OTA1 |
 | kT/C of Cs1 in band | 4 kT/(Cs1 OSR) | 1.24e-10 V^2 | 8.51e-11 V^2 | 1.67e-10 V^2 | extracted |
-| comparator offset in the model | nominal + 3 sigma (MM-1) | 447 mV | 447 mV | 447 mV | schematic |
+| comparator offset in the model | \|mean\| + 3 sigma of ten search samples, with the mean's sign | -729 mV (sigma 233) | -789 mV (sigma 252) | -699 mV (sigma 224) | schematic |
+| comparator hysteresis in the model | ramp deck, no mismatch | 2.09 mV | 2.14 mV | 2.07 mV | schematic |
 | OTA1 clip level, differential | gain down to 10% of its peak | 0.98 V | 0.99 V | 0.97 V | schematic |
-| OTA2 clip level, differential | gain down to 10% of its peak | 1.06 V | 1.05 V | 1.04 V | schematic |
-| rms of V1 moved by the errors | -3 dBFS, 20 kHz, errors against none | 0.47 % | 0.25 % | 0.28 % | model |
+| OTA2 clip level, differential | gain down to 10% of its peak | 1.17 V | 1.14 V | 1.14 V | schematic |
+| rms of V1 moved by the errors | -3 dBFS, 20 kHz, errors against none | 0.51 % | 0.13 % | 0.42 % | model |
 
 ### Blocks on their own decks (BL-2 and SW-2)
 
-BL-2 is `make blocks` and SW-2 `make sweeps` on commit 0065f1b, whose clock generator,
-quantizer, bias and OTA1 are the ones built (schematic decks; OTA1's noise from its own
-.noise deck).
+BL-2 is `make blocks` and SW-2 `make sweeps` on commit 0065f1b (schematic decks; OTA1's
+noise from its own .noise deck). Since then the clock generator, the quantizer and OTA1
+have changed in their comments only, and the bias's poly resistors went to the kit's
+1.41 um width at the same resistances (VCMO and VCMI moved by under 0.02 mV, run LS-3).
 
 | block | quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -184,21 +210,22 @@ through the settling bandwidth 1/(4 tau) and folded into the band.
 
 ## Records outside CI
 
-"10 kohm" marks a record of the circuit before the DAC resistors were cut to 6 kohm (commit
-c293859's), which the design notes give with its run.
+Records of the circuit as built (the design notes, "Records outside CI", give each run
+with its command and its other figures).
 
 | quantity | condition | value | netlist | run |
 |---|---|---|---|---|
-| SNDR, H2, H3, -3 dBFS at 6.25 kHz, 4096 cycles | tt; the model and the ideal loop fed the same sampling instants | 83.2 dB, -100.2 dBc, -83.4 dBc (model 89.5 dB, -98.6 dBc, -94.5 dBc; ideal loop 83.4 dB, H3 -83.8 dBc) | extracted; model | LR-4 |
-| comparator offset at X | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV, worst +334.7 / +370.3 mV | schematic | MM-1 |
-| comparator hysteresis at X | the same | not resolved: within the ramp's 4 mV step | schematic | MM-1 |
-| OTA1 input-referred offset | 30 mismatch samples, tt | sigma 1.25 mV, -2.29 to +3.57 mV | extracted, 10 kohm | MM-1 |
-| DC error of the modulator | xin = 0, 10 mismatch samples, tt | sigma 1.33 mV, -1.05 to +3.73 mV | extracted, 10 kohm | MD-1 |
-| start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 43 / 45 / 41 | extracted, 10 kohm | SL-1 |
-| SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | tt | 86.0 dB, -87.3 dBc (ideal loop 83.4 dB, -83.8 dBc) | extracted, 10 kohm | LR-3 |
-| supply ripple, 50 mV at 8.75 kHz | the same record on the schematic; the ripple's bin | -100.9 dBc, under that bin's noise without ripple | schematic, 10 kohm | RR-1 |
-| corner crossings | 1.62 V at ss and ff, low and high R and C | every block works; every row met except the charge-transfer cubic | extracted, 10 kohm | CR-1 |
-| SNDR of the decimator's words, -3 dBFS | model at the worst corner, 2048 words at 40 kS/s, at 996 / 4004 / 9902 / 18809 Hz | 84.9 / 87.7 / 85.6 / 77.3 dB (ff_hot) | model | SO-2, tools/plot_model.py |
+| SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | tt / ss_cold / ff_hot | 82.7 / 83.6 / 80.9 dB, -83.0 / -84.4 / -81.2 dBc | extracted | LR-6 |
+| the same, ideal loop fed the same input | tt / ss_cold / ff_hot | 83.4 / 83.8 / 87.0 dB, -83.8 / -84.1 / -87.5 dBc | ideal loop | LR-6 |
+| the same, model of the simulated circuit | tt / ss_cold / ff_hot | 83.1 / 86.2 / 83.2 dB, -83.7 / -86.7 / -84.0 dBc | model | LR-6 |
+| supply ripple, 50 mV at 8.75 kHz | the same record at tt; the ripple's bin | 81.6 dB, -81.8 dBc; the ripple's bin under the one without ripple (RR-1's circuit; RR-2 on this circuit had not ended) | schematic | RR-1 |
+| comparator offset at X, ramp deck | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV | schematic | MM-2 |
+| comparator offset at X, search deck | 30 mismatch samples, tt / ss_cold / ff_hot | sigma 172 / 186 / 165 mV; worst -541 mV (ss_cold, sample 5) | schematic | MM-2 |
+| comparator hysteresis at X | 30 mismatch samples, tt / ss_cold | not resolved: within the ramp's 4 mV step | schematic | MM-1 (the same quantizer) |
+| OTA1 input-referred offset | 30 mismatch samples, tt | sigma 1.16 mV | extracted | MM-2 |
+| DC error of the modulator | xin = 0, input CM 0.9 V, 10 mismatch samples, tt | sigma 1.20 mV, -2.04 to +1.48 mV | extracted | MD-2 |
+| start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 41 / 43 / 40 | extracted | SL-2 |
+| corner crossings | ss at 1.62 V and -40 C with low R and C; ff at 1.62 V and 85 C with high and with low R and C | every block works; every row met | extracted | CR-2 |
 
 ## Typical curves
 
@@ -208,36 +235,36 @@ c293859's), which the design notes give with its run.
 
 ![Spectra of the model at the worst corner: -3 dBFS at 1016 Hz and at the worst tone](plots/spectrum.png)
 
-(tools/plot_model.py on the model runs of SO-2. 1016 Hz is the coherent bin nearest the
+(tools/plot_model.py on the model runs of PL-1. 1016 Hz is the coherent bin nearest the
 997 Hz audio test tone in 2^16 samples.)
 
 ![The decimator's words at 40 kS/s for a -3 dBFS tone at 996 Hz: the model's bitstream at the worst corner through the decimator's bit-exact reference](plots/words.png)
 
-(tools/plot_model.py on SO-2's model parameters; the words' SNDR at four tones is in the
-records table.)
+(tools/plot_model.py on PL-1's model parameters; the words' SNDR at seven tones and three
+corners is in "Decimator".)
 
 ![Overload: 1.2 FS held for 0.8 ms between two stretches of a 0.5 FS sine, with the bitstream after a sinc^3 average and the first integrator's output, model at the worst corner](plots/overload.png)
 
-(tools/plot_model.py, SO-2's model parameters. V1 rests at its clip level while the input
-is over full scale, and stays within 1.25 times its swing before the overload from 20 clock
-cycles (3.9 us) after the input returns.)
+(tools/plot_model.py, PL-1's model parameters. V1 rests at its clip level while the input
+is over full scale, and stays within 1.25 times its swing before the overload from 18 clock
+cycles (3.5 us) after the input returns.)
 
 ![One period of the -3 dBFS 20 kHz tone at tt: input, bitstream after a short sinc^2 filter, and the sampled first-integrator output](plots/tone_tt.png)
 
-(tools/plot_tone.py on the tt tone run of SO-2, extracted first integrator.)
+(tools/plot_tone.py on the tt tone run of CI-8, extracted first integrator.)
 
 ![OTA1 supply rejection against frequency in its integrator at tt, nominal sample](plots/psrr_tt.png)
 
-(tools/plot_curves.py on a `signoff sim ... psrr --corner tt --samples 0` run of commit
-2d5262b; the row's worst mismatch sample is in the table above.)
+(tools/plot_curves.py on PL-1's `signoff sim ... psrr --corner tt --samples 0` run; the
+row's worst mismatch sample is in the table above.)
 
 ![Start-up from a supply ramp at tt: supply, both OTA output common modes against VCMO, and the bitstream](plots/startup_tt.png)
 
-(tools/plot_curves.py on SO-2's startup run at tt.)
+(tools/plot_curves.py on PL-1's startup run at tt.)
 
 ![The drawn first integrator: capacitor array on top, OTA1 and its switches, the resonator, the CMFB, the DAC resistors](plots/hosta_int1_layout.png)
 
-(layout/hosta_int1.py, as `make layout` draws it; 209.2 x 421.7 um, 88,222 um^2.)
+(layout/hosta_int1.py, as `make layout` draws it; 213.4 x 426.3 um, 90,975 um^2.)
 
 ## Decimator
 
@@ -259,20 +286,46 @@ cycle n = 128 m + 127 and covers the bits up to cycle n - 3 (the integrators are
 registers); word_valid is high in the cycle after. The first two words after reset are the
 filter's partial responses to a zero history.
 
-The words come at twice the band's width, so the sinc3 response is the only filter: it
-falls by 0.43 dB at 4 kHz, 2.7 dB at 10 kHz and 11.8 dB at 20 kHz, and the modulator's
-noise between 20 and 60 kHz folds into the band. A 20 kHz audio path needs a droop
-compensator after it; a sensor path below a few kHz can use the words as they are.
+The sndr row's 80 dB is the bitstream's: the SNDR in 20 kHz of the modulator's bit before
+any decimation. The words come at twice the band's width, so the sinc3 response is the only
+filter ahead of the rate's fall: it droops by 0.43 dB at 4 kHz, 2.7 dB at 10 kHz and
+11.8 dB at 20 kHz, and the modulator's shaped noise between 20 and 60 kHz, which rises
+toward the band edge, folds into the band. The words' SNDR therefore falls toward the top
+of the band (table "The decimator's words"). A sensor path below a few kHz can use the
+words as they are. A path that needs the band up to 20 kHz cannot repair the folded noise
+after the words: it must take the bitstream at a higher rate, for example a sinc3 by 64
+(80 kS/s, 2.2 dB of droop at 18 kHz) followed by a half-band FIR that decimates by 2 with
+its passband to 18 kHz (droop corrected there) and its stopband from 22 kHz, deep enough
+to hold the shaped noise of 22 to 40 kHz under the in-band noise. The decimator has no
+such output mode yet; the words' table gives what the sinc3 by 128 keeps.
+
+The decimator's words: SNDR in 20 kHz of 2048 words at 40 kS/s for a -3 dBFS tone at the
+coherent bin nearest each frequency, the model's bitstream at each corner through the
+decimator's bit-exact reference (tools/plot_model.py, run PL-1). The bitstream's own SNDR at
+the same corners is in "Conversion".
+
+| tone | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 996 Hz | 85.7 dB | 83.4 dB | 86.1 dB |
+| 2402 Hz | 87.2 dB | 84.5 dB | 86.9 dB |
+| 4004 Hz | 87.6 dB | 87.1 dB | 87.6 dB |
+| 6270 Hz | 86.8 dB | 86.9 dB | 86.3 dB |
+| 9902 Hz | 85.6 dB | 85.8 dB | 85.4 dB |
+| 14004 Hz | 82.8 dB | 82.5 dB | 82.4 dB |
+| 18809 Hz | 77.9 dB | 78.0 dB | 77.6 dB |
+
+Up to 14 kHz the words keep 82 dB or more; at 18.8 kHz the folded noise leaves 77.6 to
+78.0 dB, under the bitstream's 80 dB.
 
 | quantity | condition | value | run |
 |---|---|---|---|
-| words differing from the bit-exact reference | random, all-ones and all-zeros held, 0101, model bitstreams up to +-0.95 FS | 0 of 1368 | SO-2 (decim_bench) |
-| unknown output bits after reset | unknown inputs before reset | 0 | SO-2 (decim_reset) |
-| detailed-route violations | ORFS on sky130_fd_sc_hd | 0 | SO-2 (decim_flow) |
-| worst setup / hold slack, ss_100C_1v60 | 5.12 MHz, 5% derate | 153.4 / 0.81 ns | SO-2 (decim_flow) |
-| worst setup / hold slack, ff_n40C_1v95 | 5.12 MHz, 5% derate | 155.0 / 0.23 ns | SO-2 (decim_flow) |
-| cells after synthesis | 162 flip-flops | 1286 cells, 10,294 um^2 | SO-2 (decim_flow) |
-| placed design | | 11,332 um^2 at 68% utilization, die 133.0 x 133.0 um | SO-2 (decim_flow) |
+| words differing from the bit-exact reference | random, all-ones and all-zeros held, 0101, model bitstreams up to +-0.95 FS | 0 of 1368 | CI-8 (decim_bench) |
+| unknown output bits after reset | unknown inputs before reset | 0 | CI-8 (decim_reset) |
+| detailed-route violations | ORFS on sky130_fd_sc_hd | 0 | CI-8 (decim_flow) |
+| worst setup / hold slack, ss_100C_1v60 | 5.12 MHz, 5% derate | 153.4 / 0.81 ns | CI-8 (decim_flow) |
+| worst setup / hold slack, ff_n40C_1v95 | 5.12 MHz, 5% derate | 155.0 / 0.23 ns | CI-8 (decim_flow) |
+| cells after synthesis | 162 flip-flops | 1286 cells, 10,294 um^2 | CI-8 (decim_flow) |
+| placed design | | 11,332 um^2 at 68% utilization, die 133.0 x 133.0 um | CI-8 (decim_flow) |
 
 The timing constraints give a fifth of the period to the input and output paths outside the
 block, 0.5 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate on every path.
@@ -280,19 +333,25 @@ block, 0.5 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate on every
 ## Integration notes
 
 - Drive INP and INN from a source that settles within the 90 ns sampling phase into 1 pF a
-  side; the benches use 50 ohm and 10 pF. The input common mode must stay at 0.9 V.
+  side; the benches use 50 ohm and 10 pF. Keep the input common mode within 0.8 to 1.0 V.
+  Cs1 carries any departure from 0.9 V onto OTA1's input common mode (about VCMI + 0.9 V
+  less the input's), and at ss_cold an input common mode of 0.8 V lowers the worst-sample
+  supply rejection from 52.3 dB at 0.9 V (PS-1) to 48.0 dB (CI-8; table "Input common
+  mode").
 - VREFP and VREFN carry the DAC's charge every cycle; the benches feed them through 10 ohm.
   Any reference noise in band reaches the output one for one.
 - Full scale is VREFP - VREFN. The SNDR peaks near -4 dBFS and falls above -2 dBFS, where
   the one-bit loop nears overload; past full scale the first integrator rests at its clip
-  level and recovers within 20 cycles of the input coming back (model, SO-2's parameters;
+  level and recovers within 18 cycles of the input coming back (model, PL-1's parameters;
   the amplitude and overload curves).
-- The comparator's offset is untrimmed (sigma 149 mV at X, run MM-1, schematic); the loop
-  takes it up in the second integrator's state, so it costs no SNDR and no DC offset. OTA1's
-  offset (sigma 1.25 mV, MM-1, extracted with 10 kohm) reaches the output as a DC offset.
+- The comparator's offset is untrimmed (sigma 172 mV at X over 30 samples at tt, run MM-2,
+  schematic); the loop takes it up in the second integrator's state, and the model, which
+  carries |mean| + 3 sigma of ten samples at each corner, still meets the SNDR row. OTA1's
+  offset (sigma 1.16 mV, MM-2, extracted) reaches the output as a DC offset (MD-2).
 - Clock the decimator from the modulator's CLK and take YOUT into bit_in on its rising
   edge. YOUT changes within a few nanoseconds of CLK's fall (P1D falls 1.1 to 1.9 ns after
   P1, the comparator and latch take up to 2.1 ns; BL-2, schematic), half a period before.
 - Keep the supply's in-band ripple low: OTA1's rejection of differential supply ripple is
   given at 100 kHz in the table, and a 50 mV ripple at 8.75 kHz did not show in the
-  bitstream (run RR-1, schematic).
+  bitstream of an earlier circuit (run RR-1, schematic, 10 kohm DAC resistors); the same
+  record on the circuit as built (RR-2) had not ended when this sheet was written.

@@ -248,6 +248,10 @@ first integrator with and without the resistors.
   within 110 ppm the same for 1.0 and 1.7 V steps).
 - **Built**: OTA1 at twice the width and current (0.36 mW more), which lowers the cubic at
   tt and its thermal noise; the row stays open at ss_cold (`signoff/pending`).
+- **The cubic was the bench's own** (section "The charge-transfer bench read its own
+  sampling" below): the bullets above measured V1 after P1 had opened, and every
+  attribution in them to OTA1's settling is void. OTA1 at twice the width and current stays
+  for its noise and its slewing margin.
 - **With the DAC resistors at 6 kohm** (settling 7.3 time constants at ss_cold instead of
   4.6, for the model's SNDR; "The model and the DAC resistors"): 69 / 415 / 61 ppm/V^2 at
   tt / ss_cold / ff_hot, standard errors 157 / 191 / 211 (SO-2). Against TX-3 (100 / 373
@@ -330,9 +334,10 @@ the model. What each parameter comes from:
 | k1, k2, c1, c2, g | capacitors between the named nets of the netlist (the extraction's for int1, parasitic capacitors included), MIM values from two units printed by benches/blocks/mim.sp at the corner |
 | OTA1 and OTA2 DC gain | dc_gain_db of benches/ota1.sp and benches/ota2.sp, in place |
 | settling | residues of benches/blocks/ota1_step.sp at X - Y of 0.3, 1.0 and 1.7 V, linear between them |
+| charge transfer | cubic terms in X and X - Y and the input's tracking delay against \|X\| and X^2 from benches/blocks/int1_transfer.sp, each at its fit plus two standard errors |
 | kT/C | 4 kT/C of Cs1 and Cs2, 2 kT Csum/Cx^2 at the summer, at the corner's temperature |
 | OTA1 noise | benches/blocks/ota1_noise.sp: the 1/f part as a 1/f sequence of the same in-band power; the white density sampled through 1/(4 tau), tau from the step bench |
-| comparator | offset and hysteresis of benches/blocks/quant_ramp.sp at the corner, plus three times the 149 mV sigma of run MM-1 |
+| comparator | offset: \|mean\| + 3 sigma of ten fixed-seed mismatch samples (seeds 1 to 10) of benches/blocks/quant_search.sp at the corner, with the mean's sign; hysteresis of benches/blocks/quant_ramp.sp at the corner, without mismatch |
 | clip levels | benches/blocks/ota_clip.sp: each OTA's differential output where its gain falls to 10% |
 
 OTA1's noise and clip levels come from its schematic (hosta_ota), not from the extraction:
@@ -385,8 +390,81 @@ comparator's are left out: both are shaped by the loop.
 Each record runs through `signoff sim` with the extracted first integrator (merged fingers)
 unless it says schematic; its figures, failures included, are in build/<target>.txt. The
 records on commit c293859 ran with the DAC resistors at 10 kohm, before the model's first
-runs had them cut to 6 kohm.
+runs had them cut to 6 kohm. The records CR-2, SL-2, MM-2, MD-2 and LR-6 ran on commit
+8b56282's circuit, the one built (doubled input switches, symmetric drawing, OTA2 at
+37.5 uA).
 
+- **Run RR-2, not ended**: `make ripple-record` on commit 009a404 (8b56282's circuit), the
+  long record at tt with 50 mV of supply ripple at 8.75 kHz, started beside CI-8. Its
+  transient had run 2 h 13 min of CPU time without ending when these notes were written
+  (LR-4's record took 106 minutes), so the supply-ripple figures in the datasheet are still
+  RR-1's, on the schematic with 10 kohm DAC resistors; the item stands in `signoff/pending`
+  (ripple_record).
+
+- **Run LR-5 and LR-6**: `make long-record` (three corners side by side, one thread each)
+  before any change of the third review's work (LR-5, commit 2b00eb1's circuit) and after
+  it (LR-6). Transistors, the ideal loop with the built resonator fed the same source
+  samples, the model of the simulated circuit (its block decks at the corner, the nominal
+  comparator offset, no noise) and, in brackets, the model's and the ideal loop's range over
+  20 draws of a 1e-4 FS dither. LR-5's model column is the model code of that time (the
+  typed comparator offset, noise), which the record bench then printed.
+
+  | run | corner | transistors SNDR, H3 | ideal loop SNDR, H3 | model SNDR, H3 | model with dither | ideal loop with dither |
+  |---|---|---|---|---|---|---|
+  | LR-5 | tt | 83.2 dB, -83.4 dBc | 83.4 dB, -83.8 dBc | 89.5 dB, -94.5 dBc | - | 81.1 to 89.0 dB, -90.8 to -81.5 dBc |
+  | LR-5 | ss_cold | 80.8 dB, -82.1 dBc | 83.8 dB, -84.1 dBc | - | - | 82.5 to 89.2 dB, -92.1 to -82.6 dBc |
+  | LR-5 | ff_hot | 82.4 dB, -82.6 dBc | 87.4 dB, -87.9 dBc | 89.1 dB, -92.6 dBc | - | 83.5 to 89.1 dB, -90.8 to -83.9 dBc |
+  | LR-6 | tt | 82.7 dB, -83.0 dBc | 83.4 dB, -83.8 dBc | 83.1 dB, -83.7 dBc | 80.3 to 86.4 dB, -87.2 to -80.9 dBc | 81.1 to 89.0 dB, -90.8 to -81.5 dBc |
+  | LR-6 | ss_cold | 83.6 dB, -84.4 dBc | 83.8 dB, -84.1 dBc | 86.2 dB, -86.7 dBc | 85.3 to 93.4 dB, -100.1 to -85.7 dBc | 82.4 to 87.7 dB, -89.3 to -82.6 dBc |
+  | LR-6 | ff_hot | 80.9 dB, -81.2 dBc | 87.0 dB, -87.5 dBc | 83.2 dB, -84.0 dBc | 80.1 to 88.3 dB, -89.1 to -80.2 dBc | 82.4 to 89.1 dB, -90.9 to -82.7 dBc |
+
+  Every record reads 80 dB or more. Against the same input, the transistors' third harmonic
+  lies within 3 dB of the ideal loop's at tt and ss_cold but 6.3 dB over it at ff_hot, and
+  the model's SNDR lies within 2 dB of the transistors' at tt, 2.6 dB over them at ss_cold
+  and 2.3 dB at ff_hot (its third harmonic within 3 dB at every corner). Both misses stand
+  in `signoff/pending`. The loop equations of the records (V1 read 3.5 ns before the P1D
+  fall, the first integrator's update fitted against X, Y, V1 and V2) put the first
+  integrator's own in-band error at -99, -97 and -96 dBc in LR-6 (-100, -93 and -97 dBc in
+  LR-5), and the second integrator's under -130 dBc, so the circuit adds little to what the
+  loop does by itself. What is left at ff_hot is the open question: the model of the
+  circuit, whose distribution holds the transistors' figures there, sits 2 dB under the
+  ideal loop's.
+
+- **Run CR-2**: `make crossings` on commit 8b56282's circuit, 21 runs, all of which printed
+  their figures, and every row met at the three crossings (ss_cold_lowrc,
+  ff_hot_lowv_highrc, ff_hot_lowv_lowrc in that order below).
+  - clock generator: non-overlap gaps 2.99 / 4.07 ns and 2.26 / 2.68 ns at both ff_hot
+    crossings; the quantizer's DP/DN fall 4.61 / 3.51 / 3.51 ns before the next P1D.
+  - OTA1 in its integrator: DC gain 66.9 / 64.7 / 64.7 dB, phase margin 76.4 / 77.1 /
+    76.9 deg, op CM error 4.7 / 2.6 / 3.5 mV; OTA2: 66.9 / 64.7 / 64.7 dB, 84.8 / 83.8 /
+    82.5 deg.
+  - step bench: 11.3 / 6.6 / 10.2 time constants of linear settling, the 1.7 V step's
+    residue 12 / 1427 / 36 ppm, V1 within 0.557..1.021 V (dac_kick rows met). High-resistance
+    DAC resistors at the low supply still leave 1.4e-3 of a step, alike for every size (a
+    gain of the DAC path, which the loop takes as a change of k1).
+  - charge transfer: in-band cubic 2.9 +- 19.0, 3.4 +- 95.2 and 20.5 +- 32.1 ppm/V^2, the
+    input's delay against |X| -2.28, 0.19 and -0.11 ns/V. At ff_hot_lowv_highrc the bench's
+    standard error (95 ppm/V^2) is over the 80 that it holds at the sign-off corners.
+- **Run SL-2**: `make startup-late` on commit 8b56282's circuit: with the reference and the
+  bias 3 us after the supply, the modulator settles 41 / 43 / 40 cycles after the supply's
+  ramp at tt / ss_cold / ff_hot (64 allowed), with output CM errors of 7.9 / 12.0 / 9.3 mV
+  over the last 64 cycles.
+- **Run MD-2**: `make mismatch-dc SIM_OPTS="-j 2"` on commit 8b56282's circuit: at xin = 0
+  and an input CM of 0.9 V, tt, ten fixed-seed samples, the DC error read from the
+  bitstream is -2.04 to +1.48 mV (mean -0.04, sigma 1.20 mV; the extremes at samples 8 and
+  10), against -0.04 mV without mismatch; the density row holds at every sample (0 to
+  0.78%).
+- **Run MM-2**: `make mismatch` on commit 8b56282's circuit, 30 fixed-seed samples a run
+  (seeds 1 to 30), with the search deck's first ten halving steps (QS-2 then ran the
+  fourteen-step search at ff_hot).
+  - Comparator ramp (quant_ramp, schematic of the quantizer, clock generator and bias):
+    sigma 134.7 mV at tt and 148.8 mV at ss_cold, as in MM-1 (the quantizer did not change).
+  - Comparator search (quant_search, the quantizer alone): sigma 172.3 mV at tt, 186.1 mV at
+    ss_cold and 165 mV at ff_hot. At ss_cold sample 5 reads -540.6 mV, outside the +-500 mV
+    that quant_offset holds at tt (where every sample is inside); the model's offset, from
+    ten samples at the corner, is |mean| + 3 sigma, about 0.75 FS.
+  - OTA1's input-referred offset (ota1_offset, extracted first integrator, tt): sigma
+    1.16 mV (1.25 mV in MM-1 with the 10 kohm DAC resistors).
 - **Run CR-1**: `make crossings JOBS=3` on commit c293859 (sweeps/crossings.toml: ss, 1.62 V,
   -40 C, low R and C; ff, 1.62 V, 85 C, high R and C; the same with low R and C), 21 runs,
   all of which printed their figures. Every block works at the three crossings, and every
@@ -477,3 +555,160 @@ runs had them cut to 6 kohm.
   ideal-loop figures. The record's ideal loop in long_run.py at that commit was the one
   with the extraction's capacitors; it now prints the design's ideal loop beside the
   model.
+
+## The SNDR row on the transistors' own records (third review)
+
+The third design review ran long transistor records at the corners and found the third
+harmonic of the transistor modulator 5 to 10 dB above the ideal loop's, while the
+charge-transfer row read a cubic of 415 ppm/V^2 at ss_cold that the model did not carry
+(R22). The work below traced both to their causes. Run names are defined at the end of the
+section; "extracted" is the merged extraction of the first integrator as drawn at the time.
+
+- **The charge-transfer bench read its own sampling.** The bench read V1 1 ns before P1D
+  fell, which is 2 ns after P1 had opened, while the P1 switches' charge still moved OTA1's
+  output by a few hundred microvolts that depend on V1. Its groups also stepped V1 between
+  levels set by X - Y and followed one another in time, so this and the start-up drift read
+  as a cubic in X - Y. A prototype with X, V2 and Y drawn at random showed it (TP-1,
+  schematic at ss_cold, 200 points): read as before, the residue was 20 uV rms with a V1^3
+  term at 6 standard errors and its mirror in V1[n+1]^3, the signature of a reading error
+  that cancels from cycle to cycle; read 4 ns before the P1D fall, the residue was 2.1 uV
+  and the in-band cubic -22.5 +- 4.8 ppm/V^2. With OTA1's tail replaced by an ideal 200 uA
+  source the same bench read -23 +- 4.7. Fix: the bench draws X, V2 and X's slope at random
+  (tools/transfer_steps.py writes benches/blocks/int1_transfer_steps.sp), takes Y from a
+  first-order loop that keeps V1 within +-0.4 V, reads V1 and V2 1 ns before P1 opens, and
+  fits a slow drift apart (below).
+- **The extraction settles slowly after priming.** On the extraction at ss_cold the residues
+  fall from about +100 uV over the first forty points (lag-one autocorrelation 0.89, TP-2),
+  and a drift linear and quadratic in time left 16.7 uV rms and a standard error of
+  39 ppm/V^2. Legendre polynomials of the point's index up to degree 6 take it out, since
+  the points are not ordered by X: 4.2 uV and 9.8 ppm/V^2. What settles is not traced (the
+  bias lines and the CMFB node are the suspects); it is a drift, not a distortion.
+- **Tolerance.** reltol 1e-4 reads the same cubic terms as 1e-5 within a tenth of their
+  standard errors (TX-5 against TX-4 at tt and ss_cold) in about half the time, so the bench
+  runs at 1e-4.
+- **The input's tracking delay moves with its level.** Residues of the first integrator's
+  own equation in the long records (V1[n+1] - V1[n] fitted against X, Y, V1 and V2, the
+  source's sine at each P1D fall as X) leave an in-band third harmonic of -101, -93.5 and
+  -97 dBc of the input at tt, ss_cold and ff_hot (LR-5), and at ss_cold a term in X^2 times
+  X's change a cycle takes it out. The bench then moved X through P1 at random slopes
+  (0.07 FS a cycle at most, thirteen times a -3 dBFS 6.25 kHz tone's) and fitted the
+  tracking delay d0 + d1 |X| + d2 X^2 (TS-1): a fit in X^2 alone left 12 to 17 uV that grew
+  with the slope, and the |X| term took it to 3 to 5 uV. The bottom-plate switches' lvt
+  transmission gates are weakest at mid-rail at ss, 1.62 V and -40 C, so the delay falls as
+  |X| grows: 3.92 - 5.41 |X| + 3.34 X^2 ns on the extraction at ss_cold, whose error at the
+  input is a third harmonic of -93.1 dBc at -3 dBFS and 6.25 kHz, the figure the long record
+  showed. Fix: the input switches at twice tg8 (nfet 16/0.15, pfet 32/0.35 um), which
+  halves d1 and d2 (TS-1 on the schematic: -101.8 dBc against -96.0) and on the extraction
+  reads -2.48 +- 0.35 ns/V and 1.38 +- 0.34 ns/V^2 at ss_cold (TX-6). The drawn cell still
+  ends SIGNOFF PASS (IN-1). The bench prints d0, d1, d2 and their standard errors, and the
+  model carries d1 and d2 at their upper bound; d0 is a plain delay of the input, a phase.
+- **The long records' third harmonic is mostly the loop's own.** At -3 dBFS and 6.25 kHz
+  the one-bit loop is close to overload and one 4096-cycle record is a poor statistic: the
+  ideal loop fed the record's input plus a white dither of 1e-4 FS (a perturbation far
+  under any circuit error) reads 82.5 to 89.2 dB and a third harmonic of -92.1 to -82.6 dBc
+  over 20 draws at ss_cold (LR-5); with another seed, 30 draws at ff_hot reached -82.2 dBc.
+  The same loop fed the pins' samples instead of the source's reads 87.1 and 91.4 dB at
+  ss_cold and ff_hot, against 83.8 and 87.4 dB for the source's. A loop fitted to the
+  transistor record's own coefficients (leakages, offsets, g) reads 88.1 dB at ff_hot,
+  where the transistors read 82.4 dB, and each coefficient left out moves it by 1 to 7 dB.
+  So a single record's SNDR and third harmonic scatter by about +-4 dB for a circuit whose
+  own distortion lies 10 dB or more under them. The long record bench therefore prints each
+  loop's median and range over 20 dithered draws beside the single figures.
+- **Swing agreement against the ideal loop** (R24): the tone bench compared the transistors
+  with the ideal loop built from the run's capacitors. The tone bench is now a command bench
+  (benches/tone_run.py) that runs the model's block decks (both OTAs' gains, the step bench,
+  .noise, the comparator ramp, the clip sweep) beside the transistor tone and compares the
+  model with those errors at the run's own corner, with the nominal comparator offset, as
+  the transistors run without mismatch. A planted slip in the model (the second
+  integrator's ratio read upside down) must fail swing_agreement.
+- **Comparator offset from samples** (R26): the model added a typed 3 x 149 mV (MM-1) to a
+  ramp without mismatch, and quant_offset allowed +-1000 mV. A ramp sample costs 2 to 2.5
+  CPU-minutes (hosta_clkgen and hosta_bias over 143 cycles), so benches/blocks/quant_search.sp
+  runs hosta_quant alone on stand-in phases with a search and a 25-decision ramp, about 11 s
+  a sample. The search first halved its step ten times; one ff_hot sample then ended 13 mV
+  off its flip, outside the ramp, when a decision near the flip went wrong. It now takes
+  fourteen steps that shrink by 0.6 a cycle, so the steps after each one add up to 1.5
+  times it and make a wrong decision good (QS-2: 30 of 30 ff_hot samples inside the ramp).
+  It reads -0.40 mV at tt without mismatch against the ramp's +0.48 mV (CS-1, CS-2), and within 5 mV of the ramp on the same mismatch draws (CS-4). Note
+  that the kit's mismatch draws follow instance order: a deck's own devices ahead of the
+  cell change which numbers the cell gets, so the comparison put the cell first. The model
+  bench runs ten samples at each corner and takes |mean| + 3 sigma with the mean's sign; the
+  row holds 30 samples at tt within +-500 mV, and a planted input pair of a quarter of the
+  area fails it (CS-6: 5 of 30 outside, sigma 356 mV). The search deck's spread is larger
+  than MM-1's: sigma 172 mV over 30 samples at tt, and 233, 252 and 224 mV over ten seeds at
+  tt, ss_cold and ff_hot (CS-5, CS-8), so the model's offset is about 0.73 to 0.79 FS; its
+  worst sample at tt is -488 mV and at ss_cold -541 mV (seed 5), where the row does not run.
+- **Input common mode** (R23): the AC benches' fixture held OTA1's inputs at
+  0.9 VCMI + 0.1 V1 (0.575 V) whatever the clocked loop left there, so no bench could show
+  an input common-mode error. Cs1 meets X in P1 and the reference in P2, so OTA1's input CM
+  settles near VCMI + 0.9 V less the input's CM: 0.549 V at ss_cold for 0.9 V and 0.635 V
+  for 0.8 V (CM-2). Fix: a source in series with the fixture's inductor, which the psrr deck
+  sets to the settled shift (within 0.5 mV), and the input CM as a deck parameter (xcm) of
+  the dc and psrr decks. At 0.9 V ota1 at tt did not move and psrr's worst of 30 samples at
+  tt moved from 57.54 to 57.72 dB (CM-0, CM-1). At 0.8 V and ss_cold the tail keeps 0.176 V
+  on the worst sample, 16 mV over the bench's floor, and the worst PSRR falls from 52.4 to
+  47.8 dB (CM-3, CM-6). Project rows hold density, PSRR and the op CM error at 0.8 and
+  1.0 V at ss_cold. A common-mode-neutral input branch (the DAC on its own capacitor pair,
+  Cs1's bottom plates shorted in P2) would remove the shift; it is not built, since the
+  rows hold and the charge transfer it would have linearised is already linear.
+- **OTA2 over its power budget** (R27): OTA2 was still OTA1's first circuit (0.40 mW
+  against 0.15 mW). It is now scaled to a 37.5 uA tail at OTA1's densities, so the shared
+  bias lines and OTA1 do not move, with a 10 uA replica: the tone bench at tt reads 1.054 mW
+  against 1.309 mW (LS-5), so OTA2 draws about 0.16 mW. A first replica of a fifth of a half
+  circuit put its devices at 5.6 and 6 um, in the kit's 5 to 7 um model bin, and OTA2's
+  output CM sat 12.2 mV off at ss_cold; with every replica device 7 um wide or more it is
+  5.8 mV. OTA2's planted cascode fault no longer failed ota2_pm at the lower crossover, so
+  it now draws the cascodes at L = 4 um and four times the width (LS-7).
+- **Resistors at an uncharacterised width** (R27): the VCM string and the VBN filter were
+  res_high_po at W = 1 um; they are 1.41 um with lengths that give the same resistances, and
+  VCMO and VCMI moved by under 0.02 mV (LS-3).
+- **One-sided couplings in the drawing** (R27): BP coupled 10.9 fF into the CMFB node and BN
+  0.3 fF, P2B 18.3 fF into V1P and 0.1 fF into V1N, and V1N ran beside BP in the array's
+  channel (44 fF against 29 fF for V1P to BN). The bus lines had neighbours by order of
+  placement. Fix: each differential pair of the bus (V1P/V1N, BP/BN) runs between two VSS
+  shield lines tied on a strap under the field, the channel has a VSS line between V1 and
+  the bottom plates and another outside them, and the second DAC resistor's tracks mirror
+  the first's. Every remaining difference between a net's coupling and its mirror's is
+  under 10 fF and inside OTA1 (the sources' rows), 0.12 fF from P2B to either output and
+  0.17 / 0.33 fF from BP / BN to the CMFB node (LY-1). The cell grows to 90,975 um^2.
+
+Runs of this section (`signoff sim signoff/hosta.toml BENCH --corner C` unless stated):
+
+- **TP-1**, **TP-2**: the prototype of the random charge-transfer bench, 200 points, at
+  ss_cold on commit 2b00eb1's cells: TP-1 the schematic (and a copy with OTA1's tail an
+  ideal source), TP-2 the extraction.
+- **TX-4**, **TX-5**: int1_transfer with 120 random points and the V1 reading before P1, on
+  commit 2b00eb1's extraction, at tt, ss_cold and ff_hot with reltol 1e-5 (TX-4), and at tt
+  and ss_cold with 1e-4 (TX-5): in-band cubic 49 +- 25, 6 +- 10 and 25 +- 39 ppm/V^2.
+- **TS-1**: int1_transfer with moving X at ss_cold on commit 2b00eb1's cells with OTA2 at 37.5 uA, schematic with
+  the first input switches and with them doubled, and the extraction.
+- **TX-6**: int1_transfer at the three corners on the extraction of commit 8b56282 (the
+  doubled input switches): in-band cubic 47.6 +- 11.7, 0.5 +- 33.4 and 19.2 +- 16.7 ppm/V^2,
+  d1 0.25 +- 0.12, -2.48 +- 0.35 and 0.04 +- 0.18 ns/V, d2 -0.30 +- 0.12, 1.38 +- 0.34 and
+  0.05 +- 0.17 ns/V^2.
+- **LR-5**, **LR-6**: `make long-record` before any change (commit 2b00eb1's circuit, with
+  V2 saved) and after (commit 8b56282's), in "Records outside CI".
+- **IN-1**: `signoff run signoff/int1.toml` on commit 8b56282's drawing: SIGNOFF PASS,
+  ota1_pm_drawn 75.3 to 76.3 deg.
+- **LY-1**: the merged extractions of commit 2b00eb1's drawing and of the symmetric one,
+  couplings compared net against mirror net.
+- **CS-0** to **CS-8**: the comparator search deck and its samples at tt (CS-1 to CS-7,
+  CS-6 with the planted pair) and at ss_cold and ff_hot (CS-8), on commit 2b00eb1's
+  quantizer; CS-7 is the model at tt with them (sndr 81.85 dB).
+- **QS-1**, **QS-2**: the search deck with 30 samples at ff_hot, with ten halving steps
+  (QS-1: one sample 13 mV off its flip) and with fourteen steps of ratio 0.6 (QS-2), on
+  commit 8b56282's quantizer.
+- **PS-1**: `signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30 -j 3` on
+  commit 009a404 (the circuit of 8b56282), beside CI-8: 90 samples at input CM 0.9, 0.8
+  and 1.0 V. Worst PSRR 52.3 / 48.0 / 54.9 dB (sample 20 each), worst op CM error 10.4 /
+  13.0 / 10.4 mV; at 0.8 and 1.0 V the same figures as CI-8's rows.
+- **PL-1**: `make plots` on commit bb5d37b: the model at the three corners over the tone
+  set (sndr 81.66 / 82.68 / 81.82 dB at tt / ss_cold / ff_hot), the decimator words' table,
+  the overload record (18 cycles to recover) and the psrr and startup curves at tt.
+- **CM-0** to **CM-6**: the psrr and dc decks at input CM 0.8, 0.9 and 1.0 V on commit
+  2b00eb1's cells: CM-0 and CM-1 ota1 and psrr at tt before and after the fixture change,
+  CM-2 and CM-5 psrr without mismatch at ss_cold and ff_hot, CM-3 and CM-6 psrr with 30
+  samples at ss_cold at 0.8 and 1.0 V and at 0.9 V, CM-4 dc at ss_cold.
+- **LS-1** to **LS-8**: the lesser repairs on commit 2b00eb1's circuit and after them (LS-1
+  and LS-6 psrr with 30 samples at ss_cold, LS-3 ota1, ota2, bias and quant, LS-4 startup,
+  LS-5 tone at tt, LS-7 ota2 with the faults, LS-8 the model).
