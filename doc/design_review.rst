@@ -233,10 +233,9 @@ closed and the first integrator was drawn. Its findings and their state:
      - DAC resistors at 2.85 um; power_mw without the second bias term; the ceiling stated
        in the step deck; ``make ripple-record``, the long record with 50 mV of ripple at
        8.75 kHz.
-     - LVS; tests/test_measure.py (power); run RR-1 on the schematic (design notes): the
-       ripple's bin does not stand over the noise that the same bin reads without ripple.
-       RR-2, the same record on the circuit as built, had not ended (``signoff/pending``,
-       ripple_record).
+     - LVS; tests/test_measure.py (power); run RR-3 on the circuit as built (design notes):
+       the ripple's bin reads -120.5 dBc, among the record's other noise bins, and the SNDR
+       82.6 dB, within 0.1 dB of LR-6's at tt without ripple (RR-1 on the schematic before).
    * - R21
      - The transistor modulator adds in-band third-harmonic distortion (-72 dBc against
        -78 dBc ideal in a long record) that no row sees.

@@ -7,6 +7,8 @@ import sys
 import numpy as np
 import pytest
 
+import records
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -42,12 +44,6 @@ def record(offset, hysteresis, invert=False, centre=0.0):
     yout = np.where(t < falls[0] + 3e-9, 0.0, 1.8 * np.array(bits)[idx])
     return {"time": t, "vdd": 1.8 + 0 * t, "p1d": p1d, "yout": yout,
             "inp": 0.9 + x / 2, "inn": 0.9 - x / 2}
-
-
-def write(path, rec):
-    with open(path, "w") as f:
-        f.write(" ".join(n if n == "time" else f"v({n})" for n in qp.COLUMNS) + "\n")
-        np.savetxt(f, np.column_stack([rec[n] for n in qp.COLUMNS]), fmt="%.9e")
 
 
 def figures(rec):
@@ -91,7 +87,7 @@ def test_bad_vectors():
 
 def test_main_on_files(tmp_path):
     good = tmp_path / "quant_ramp.dat"
-    write(good, record(-0.02, 0.008))
+    records.write(good, record(-0.02, 0.008), qp.COLUMNS)
     r = subprocess.run([sys.executable, POST, str(good)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     got = dict(ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln

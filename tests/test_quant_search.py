@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+import records
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "tools"),
                 os.path.join(ROOT, "model")]
@@ -53,12 +55,6 @@ def record(offset, hysteresis, invert=False):
             "inp": 0.9 + x_t / 2, "inn": 0.9 - x_t / 2}
 
 
-def write(path, rec):
-    with open(path, "w") as f:
-        f.write(" ".join(n if n == "time" else f"v({n})" for n in qs.COLUMNS) + "\n")
-        np.savetxt(f, np.column_stack([rec[n] for n in qs.COLUMNS]), fmt="%.9e")
-
-
 @pytest.mark.parametrize("offset,hysteresis", [(0.1234, 0.004), (-0.3456, -0.002),
                                                (0.0007, 0.0), (-1.2101, 0.006),
                                                (0.5522, 0.008)])
@@ -80,7 +76,7 @@ def test_search_out_of_range_or_inverted_fails():
 
 def test_post_on_files(tmp_path):
     good = tmp_path / "quant_search.dat"
-    write(good, record(-0.2468, 0.003))
+    records.write(good, record(-0.2468, 0.003), qs.COLUMNS)
     r = subprocess.run([sys.executable, POST, str(good)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     got = deck.figures(r.stdout)

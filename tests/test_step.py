@@ -8,6 +8,8 @@ import sys
 import numpy as np
 import pytest
 
+import records
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -71,13 +73,6 @@ def record(tau=13.0e-9, slew=3e-9, invert=False):
     return cols, v1
 
 
-def write(path, cols):
-    names = sp.COLUMNS
-    with open(path, "w") as f:
-        f.write(" ".join(n if n == "time" else f"v({n})" for n in names) + "\n")
-        np.savetxt(f, np.column_stack([cols[n] for n in names]), fmt="%.9e")
-
-
 @pytest.mark.parametrize("tau,a", [(13e-9, -0.3), (30e-9, 0.05)])
 def test_exp_fit_known(tau, a):
     t = np.arange(0, 60e-9, 0.1e-9)
@@ -139,7 +134,7 @@ def test_inverted_v1_fails():
 
 def test_main_on_files(tmp_path):
     good = tmp_path / "ota1_step.dat"
-    write(good, record()[0])
+    records.write(good, record()[0], sp.COLUMNS)
     r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ota1_step_post.py"),
                         str(good)], capture_output=True, text=True)
     assert r.returncode == 0, r.stderr

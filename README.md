@@ -44,8 +44,9 @@ its parameters from block decks run on it at the same corner.
 Every figure, at each corner, is in the datasheet (doc/datasheet.md, "Electrical
 characteristics"); this table gives each row's verdict, its worst figure and the run that
 made it. The sign-off's own table (build/signoff/hosta/spec/table.md) says "met on the
-schematic" for the transistor rows, since four of the five leaves are schematics in every
-bench; the first integrator in them is its extraction.
+schematic" for the transistor rows: `signoff help spec` says that until a cell's layout
+exists the row holds its schematic to the limit, and four of the five leaves have none yet.
+The first integrator in those benches is its extraction.
 
 | row | limit | verdict | worst figure | netlist | run |
 |---|---|---|---|---|---|
@@ -89,9 +90,10 @@ more. Two of the asks on them are not met and stand in `signoff/pending`
 (long_record_agreement): at ff_hot the transistors' third harmonic lies 6.3 dB over the
 ideal loop's on the same input (3 dB asked), and the model of the simulated circuit reads
 2.6 dB over the transistors at ss_cold and 2.3 dB at ff_hot (2 dB asked). The other records
-(corner crossings, late start-up, mismatch, DC error) are there too, and their figures in
-the datasheet; the supply-ripple record on this circuit (RR-2) had not ended when this was
-written, and stands in `signoff/pending`.
+(corner crossings, late start-up, mismatch, DC error, supply ripple) are there too, and
+their figures in the datasheet: with 50 mV of supply ripple at 8.75 kHz the record at tt
+reads 82.6 dB and the ripple's bin -120.5 dBc, among the other noise bins (RR-3); the model
+reads 2.6 dB over the transistors on that record too.
 
 Runs named here:
 
@@ -102,13 +104,24 @@ Runs named here:
   signoff/hosta.toml` and `signoff run signoff/int1.toml`, both `SIGNOFF PASS`. Its
   sign-off gives the table above, every figure of the datasheet's electrical
   characteristics and the decimator's, and its tt tone run the datasheet's tone plot.
+- **RR-3**: `make ripple-record` on commit 3a1214a (the circuit of CI-8), the long record
+  at tt with 50 mV of supply ripple at 8.75 kHz: 87 minutes of transient on one thread;
+  design notes, "Records outside CI". **RR-2**, the same on commit 009a404, stopped at the
+  long bench's former 180-minute time-out on a loaded machine.
+- **CI-9**: the same on a clean clone of commit d382429 (CI-8's circuit, model and benches
+  with the docs named by CI-8): green, both configurations `SIGNOFF PASS`; its time is in
+  the CPU table.
+- **MT-1**: `make tone` on a fresh clone of commit 3a1214a with an empty HOME, the README's
+  main command as a new user runs it, beside one long record: 439 s wall; gain error
+  0.0249 dB, V1 swing 32.8% and power 1.055 mW, as in CI-8 at tt.
 - **PS-1**: OTA1's supply rejection at ss_cold, 30 samples at input common modes 0.8, 0.9
   and 1.0 V (`signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30`): 52.3 dB
   at worst at 0.9 V; design notes.
 - **PL-1**: `make plots` on commit bb5d37b (the same circuit, model and benches as CI-8):
   the datasheet's curves and the decimator words' table.
-- **LR-5**, **LR-6**, **CR-2**, **SL-2**, **MM-2**, **MD-2**: the records outside
-  CI on commit 8b56282's circuit (LR-5 before the third review's changes), and **TX-6**,
+- **LR-6**, **CR-2**, **SL-2**, **MM-2**, **MD-2**: the records outside CI on commit
+  8b56282's circuit; **LR-5**, the long records on commit 2b00eb1's circuit, before the
+  third review's changes; and **TX-6**,
   **IN-1**, **QS-1**, **QS-2** and the others of the third review's work: the design notes.
 - **SO-2**, **CI-5**, **CPU-3**, **CI-4**, **CI-2**, **CPU-1**: runs of earlier circuits
   kept in the CPU table; **CR-1**, **SL-1**, **MM-1**, **MD-1**, **LR-1** to **LR-4**,
@@ -126,7 +139,7 @@ installs the Python packages the project imports, draws and extracts the first i
 -3 dBFS 20 kHz tone at the typical corner through `signoff sim` beside the model's block
 decks, prints its figures (the swing agreement against the model among them), and writes
 `build/plots/tone_tt.png` (the sampled input, the bitstream after a short sinc^2 filter,
-and the sampled first-integrator output). It takes about 15 minutes.
+and the sampled first-integrator output). It took 7.3 minutes (439 s, run MT-1).
 The tests:
 
     make test
@@ -190,17 +203,19 @@ The records write build/<target>.txt, failures included.
 ## CPU
 
 The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
-CI at 30 minutes or less on 8 cores. CI on a clean clone took 129 minutes (CI-8), far over
-its aim (`signoff/pending`, cpu_extracted): the rows took 78 minutes and the planted faults
-46. The tone bench now runs the model's block decks at its corner, the model bench runs the
+CI at 30 minutes or less on 8 cores. CI on a clean clone took 108 minutes (CI-9), far over
+its aim (`signoff/pending`, cpu_extracted): the rows took 67 minutes and the planted faults
+38. The tone bench now runs the model's block decks at its corner, the model bench runs the
 charge-transfer bench and ten comparator samples at each corner, the input common-mode rows
 add 60 psrr samples and 4 dc runs, and the planted model fault reruns the tone and the
-model at three corners. CI-8 ran with the supply-ripple record (one thread) and, for its
-last 35 minutes, a 90-sample psrr run on 3 cores (PS-1) beside it; nothing else.
+model at three corners. CI-9 ran with the supply-ripple record RR-2 (one thread) beside it
+for its first 30 minutes and nothing else; CI-8 with RR-2 throughout and, for its last 35
+minutes, a 90-sample psrr run on 3 cores (PS-1).
 
 | what | measured | budget | run |
 |---|---|---|---|
-| CI on a clean clone (`.ci/run`), 8 cores, one long record and PS-1 beside it | 7730 s (129 min): rows 4676 s, faults 2771 s, int1.toml's checks 218 s | 30 min | CI-8 |
+| CI on a clean clone (`.ci/run`), 8 cores, one long record beside it for 30 minutes | 6478 s (108 min): rows 3997 s, faults 2252 s | 30 min | CI-9 |
+| the same, one long record and PS-1 beside it | 7730 s (129 min): rows 4676 s, faults 2771 s, int1.toml's checks 218 s | 30 min | CI-8 |
 | whole modulator, extracted int1, tone bench (289 cycles), one thread, tt / ss_cold | 1.43 / 1.62 s a cycle (412 / 468 s user time) | 1.5 s | CPU-3 |
 | the same in the sign-off, 8 runs side by side, tt | 556 s, 1.92 s a cycle | 1.5 s | SO-2 |
 | CI on a clean clone before the third review's benches | 2296 s (38 min): sign-off rows 1649 s, faults 486 s | 30 min | CI-5 |

@@ -15,7 +15,7 @@ the modulator's errors with its parameters from block simulations at the same co
 integrator's configuration and the whole modulator's both end `SIGNOFF PASS` (CI-8). The
 project's pending list keeps two items that no row judges: on one long record at ff_hot the
 transistors' third harmonic stands 6.3 dB over the ideal loop's, and the model reads up to
-2.6 dB over the transistors (records outside CI, LR-6); and CI's run time.
+2.6 dB over the transistors (records outside CI, LR-6, RR-3); and CI's run time.
 
 Runs named here:
 
@@ -28,6 +28,8 @@ Runs named here:
 - **PS-1**: `signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30` on
   commit 009a404: OTA1's supply rejection and the op common-mode error at input common
   modes 0.8, 0.9 and 1.0 V, 30 samples each (at 0.8 and 1.0 V the same as CI-8).
+- **RR-3**: `make ripple-record` on commit 3a1214a (the same circuit): the long record at
+  tt with 50 mV of supply ripple at 8.75 kHz.
 - **LR-6**, **CR-2**, **SL-2**, **MM-2**, **MD-2**, **LS-3** and the
   other records outside CI: the design notes, "Records outside CI" and "The SNDR row on
   the transistors' own records".
@@ -218,7 +220,7 @@ with its command and its other figures).
 | SNDR and H3, -3 dBFS at 6.25 kHz, 4096 cycles | tt / ss_cold / ff_hot | 82.7 / 83.6 / 80.9 dB, -83.0 / -84.4 / -81.2 dBc | extracted | LR-6 |
 | the same, ideal loop fed the same input | tt / ss_cold / ff_hot | 83.4 / 83.8 / 87.0 dB, -83.8 / -84.1 / -87.5 dBc | ideal loop | LR-6 |
 | the same, model of the simulated circuit | tt / ss_cold / ff_hot | 83.1 / 86.2 / 83.2 dB, -83.7 / -86.7 / -84.0 dBc | model | LR-6 |
-| supply ripple, 50 mV at 8.75 kHz | the same record at tt; the ripple's bin | 81.6 dB, -81.8 dBc; the ripple's bin under the one without ripple (RR-1's circuit; RR-2 on this circuit had not ended) | schematic | RR-1 |
+| supply ripple, 50 mV at 8.75 kHz | the same record at tt: SNDR, H3; the ripple's bin | 82.6 dB, -82.7 dBc; the ripple's bin at -120.5 dBc, among the other noise bins | extracted | RR-3 |
 | comparator offset at X, ramp deck | 30 mismatch samples, tt / ss_cold | sigma 135 / 149 mV | schematic | MM-2 |
 | comparator offset at X, search deck | 30 mismatch samples, tt / ss_cold / ff_hot | sigma 172 / 186 / 165 mV; worst -541 mV (ss_cold, sample 5) | schematic | MM-2 |
 | comparator hysteresis at X | 30 mismatch samples, tt / ss_cold | not resolved: within the ramp's 4 mV step | schematic | MM-1 (the same quantizer) |
@@ -352,6 +354,7 @@ block, 0.5 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate on every
   edge. YOUT changes within a few nanoseconds of CLK's fall (P1D falls 1.1 to 1.9 ns after
   P1, the comparator and latch take up to 2.1 ns; BL-2, schematic), half a period before.
 - Keep the supply's in-band ripple low: OTA1's rejection of differential supply ripple is
-  given at 100 kHz in the table, and a 50 mV ripple at 8.75 kHz did not show in the
-  bitstream of an earlier circuit (run RR-1, schematic, 10 kohm DAC resistors); the same
-  record on the circuit as built (RR-2) had not ended when this sheet was written.
+  given at 100 kHz in the table, and a 50 mV ripple at 8.75 kHz on the supply did not show
+  in the bitstream of the circuit as built at tt (run RR-3: the ripple's bin at -120.5 dBc,
+  the SNDR within 0.1 dB of the record without ripple). No other ripple frequency, amplitude
+  or corner was run.

@@ -394,12 +394,33 @@ runs had them cut to 6 kohm. The records CR-2, SL-2, MM-2, MD-2 and LR-6 ran on 
 8b56282's circuit, the one built (doubled input switches, symmetric drawing, OTA2 at
 37.5 uA).
 
-- **Run RR-2, not ended**: `make ripple-record` on commit 009a404 (8b56282's circuit), the
-  long record at tt with 50 mV of supply ripple at 8.75 kHz, started beside CI-8. Its
-  transient had run 2 h 13 min of CPU time without ending when these notes were written
-  (LR-4's record took 106 minutes), so the supply-ripple figures in the datasheet are still
-  RR-1's, on the schematic with 10 kohm DAC resistors; the item stands in `signoff/pending`
-  (ripple_record).
+- **Run RR-2 stopped at the bench's time-out**: `make ripple-record` on commit 009a404
+  (8b56282's circuit), the long record at tt with 50 mV of supply ripple at 8.75 kHz,
+  started beside CI-8 and ran on beside CI-9. Its transient took 2 h 46 min on the loaded
+  machine (LR-4's took 106 minutes beside SO-2), and the long bench's 180-minute time-out
+  then ended it while the model's block decks ran, so make reported it failed and printed
+  no figure. benches/long_post.py, run by hand on its record, read what RR-3 reads below.
+  Fix: the long bench's time-out is 240 minutes (commit 3a1214a), and the record ran again
+  as RR-3.
+
+- **Run RR-3**: `make ripple-record` on commit 3a1214a (8b56282's circuit), on one thread,
+  with MT-1 beside it for its first 7 minutes and nothing else: about 87 minutes of
+  transient (about 1.26 s a cycle), then 10 minutes of the model's block decks.
+
+  | record | SNDR, H2, H3 | ideal loop, same input | model of the simulated circuit | model with dither | the ripple's bin (8.75 kHz) |
+  |---|---|---|---|---|---|
+  | RR-3, tt, 50 mV at 8.75 kHz on the supply | 82.6 dB, -114.5 dBc, -82.7 dBc | 83.8 dB, -84.0 dBc | 85.2 dB, -85.3 dBc | 80.6 to 86.9 dB, -88.9 to -80.9 dBc | -120.5 dBc |
+  | LR-6, tt, no ripple | 82.7 dB, H3 -83.0 dBc | 83.4 dB, -83.8 dBc | 83.1 dB, -83.7 dBc | 80.3 to 86.4 dB | - |
+
+  The ripple leaves its bin at -120.5 dBc, among the bitstream's other noise bins from
+  8 to 13 (-127.9 to -111.7 dBc) and under the -97.8 dBc that the ideal loop, which has no
+  supply, puts in the same bin on the same input (read from RR-3's record with
+  benches/long_post.py's functions): no supply tone shows through, and the SNDR is within
+  0.1 dB of LR-6's at tt without ripple. The model of the simulated circuit (which has no
+  supply input) reads 2.6 dB over the transistors on this record, as at ss_cold in LR-6,
+  with the transistors inside its dithered range; the model as the sndr row runs it (noise
+  and the sampled comparator offset) reads 83.3 dB. This adds to long_record_agreement in
+  `signoff/pending`.
 
 - **Run LR-5 and LR-6**: `make long-record` (three corners side by side, one thread each)
   before any change of the third review's work (LR-5, commit 2b00eb1's circuit) and after
