@@ -20,17 +20,22 @@ tables:
 	$(PYTHON) tools/delay.py
 	$(PYTHON) tools/ron.py
 
-# The first integrator's drawing (build/gds/hosta_int1.gds) and its plot
-# (build/plots/hosta_int1_layout.png).
-layout: deps
-	$(PYTHON) layout/hosta_int1.py
+# The drawn leaves (build/gds/hosta_<leaf>.gds) and their plots
+# (build/plots/hosta_<leaf>_layout.png).
+LEAVES := int1 int2
+layout: $(foreach l,$(LEAVES),build/gds/hosta_$(l).gds)
+build/gds/hosta_%.gds: deps
+	$(PYTHON) layout/hosta_$*.py
 
-# Extract the drawing and merge its parallel fingers: the netlist that signoff/hosta.toml
-# simulates, about four times faster than one device a finger. The extraction goes through
-# int1.toml, since hosta.toml names the merged file and refuses to run without it.
-extract: layout
-	$(SIGNOFF) extract signoff/int1.toml hosta_int1
-	$(PYTHON) tools/merge_fingers.py build/extracted/hosta_int1.spice build/extracted/hosta_int1_merged.spice
+# Extract each drawing and merge its parallel fingers: the netlists that signoff/hosta.toml
+# simulates, about four times faster than one device a finger. Each extraction goes through
+# the leaf's own configuration, since hosta.toml names the merged files and refuses to run
+# without them.
+EXTRACTED := $(foreach l,$(LEAVES),build/extracted/hosta_$(l)_merged.spice)
+extract: $(EXTRACTED)
+build/extracted/hosta_%_merged.spice: build/gds/hosta_%.gds
+	$(SIGNOFF) extract signoff/$*.toml hosta_$*
+	$(PYTHON) tools/merge_fingers.py build/extracted/hosta_$*.spice $@
 
 # Unit tests of the measurement code, the post scripts and the ideal loop.
 test: deps
@@ -47,7 +52,7 @@ tone: extract
 
 # The whole sign-off, as CI runs it.
 signoff: all
-	$(SIGNOFF) run signoff/int1.toml
+	@for l in $(LEAVES); do $(SIGNOFF) run signoff/$$l.toml || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 # Each block's own decks through signoff sim, at the three corners (no row reads them; their

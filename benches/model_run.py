@@ -36,6 +36,7 @@ def step_figures(work):
     found = deck.post("benches/ota1_step_post.py", os.path.join(d, "ota1_step.dat"))
     names = [f"{k}{t}_{u}" for t in params.STEP_TAGS
              for k, u in (("residue", "ppm"), ("tau", "ns"), ("slew", "ns"))]
+    names += ["v1_max_v", "v1_min_v"]
     return dict(zip(names, deck.need(found, names, "ota1_step")))
 
 
@@ -128,14 +129,15 @@ def transfer_figures(work):
     found = deck.post("benches/int1_transfer_post.py", os.path.join(d, "int1_transfer.dat"))
     names = [f"{name}{s}{unit}" for name, unit, _ in params.TRANSFER_TERMS
              for s in ("", "_se")]
+    names += ["transfer_cubic_ppm", "transfer_cubic_se_ppm"]
     return dict(zip(names, deck.need(found, names, "int1_transfer")))
 
 
 def block_figures(work, with_transfer=True, with_samples=True):
     """Run the block decks at the corner; returns (figures, netlist capacitors).
 
-    The charge-transfer bench, the longest deck, runs beside the others (the step bench
-    first): two ngspice runs at a time, each on one thread in a folder of its own. Without
+    The charge-transfer bench and the step bench, the longest decks, each run beside the
+    others: three ngspice runs at a time, each on one thread in a folder of its own. Without
     samples the comparator's mismatch samples are left out (a model of the nominal circuit)."""
 
     # Read the capacitors
@@ -145,15 +147,12 @@ def block_figures(work, with_transfer=True, with_samples=True):
     with open(os.environ["SIGNOFF_NETLIST"]) as f:
         caps = params.loop_caps(params.subcircuit_caps(f.read(), mim))
 
-    # Run the decks, two at a time
-    def rest():
-        fig = step_figures(work)
-        fig.update(other_figures(work, with_samples))
-        return fig
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Run the decks, three at a time
+    with ThreadPoolExecutor(max_workers=3) as pool:
         transfer = pool.submit(transfer_figures, work) if with_transfer else None
-        fig = pool.submit(rest).result()
+        step = pool.submit(step_figures, work)
+        fig = pool.submit(other_figures, work, with_samples).result()
+        fig.update(step.result())
         if transfer is not None:
             fig.update(transfer.result())
     return fig, caps
@@ -255,6 +254,9 @@ def main():
            "offset_mv": 1e3 * e.offset, "comparator_sigma_mv": fig["comparator_sigma_mv"],
            "hysteresis_mv": 1e3 * e.hysteresis,
            "transfer_cubic_ppm": 1e6 * (e.a3x - 2 * e.a3u),
+           "int1_transfer_cubic_ppm": fig["transfer_cubic_ppm"],
+           "int1_transfer_cubic_se_ppm": fig["transfer_cubic_se_ppm"],
+           "step_v1_max_v": fig["v1_max_v"], "step_v1_min_v": fig["v1_min_v"],
            "transfer_delay1_ns": 1e9 * e.delay1, "transfer_delay2_ns": 1e9 * e.delay2,
            "clip1_v": e.clip1, "clip2_v": e.clip2, "k1": e.k1, "g_ppm": 1e6 * e.g,
            "int1_rms_shift_pct": swing_shift_pct(e)}

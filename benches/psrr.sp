@@ -35,8 +35,9 @@ save v(xint1.gp) v(xint1.gn) v(xf1p.m) v(xf1n.m)
 * at their t = 0 values, P1 and P1D high), not from an operating point: started from one,
 * 2 of 30 mismatch samples of psrr stopped in the first femtoseconds with 'timestep too
 * small' (design notes, "Benches"). The 64 cycles settle the bias, the CM levels and both
-* CMFB loops from there (the DAC starts at cycle 16).
-tran 0.5n 12.5u uic
+* CMFB loops from there (the DAC starts at cycle 16). A 1 ns step limit settles them as
+* 0.5 ns does, in two thirds of the time (design notes, "Simulation time").
+tran 1n 12.5u uic
 * A transient that stopped early fails the bench.
 let tend = time[length(time) - 1]
 if tend lt 12.49u

@@ -42,16 +42,4 @@ XSRPP BP P2DB VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd
 XSRNN BN P2D VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSRNP BN P2DB VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Load with the estimated wiring
-* 10 fF a local net and 10% of each MIM at its bottom plate, while the cell is undrawn.
-CWBP BP VSS 10f
-CWBN BN VSS 10f
-CWTP TP VSS 10f
-CWTN TN VSS 10f
-CWGP GP VSS 10f
-CWGN GN VSS 10f
-CBPCSP BP VSS 25f
-CBPCSN BN VSS 25f
-CBPCIP V2P VSS 50f
-CBPCIN V2N VSS 50f
 .ends hosta_int2

@@ -70,23 +70,4 @@ XSD1P CBP P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd
 XSD2N CBN P2 VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSD2P CBN P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Load the undrawn cell's nets
-* 10 fF of wire on each local net, and 10% of each MIM on its bottom plate.
-CWTAIL TAIL VSS 10f
-CWFP FP VSS 10f
-CWFN FN VSS 10f
-CWSP SP VSS 10f
-CWSN SN VSS 10f
-CWCMC CMC VSS 10f
-CWCMR CMR VSS 10f
-CWRS RS VSS 10f
-CWRF RF VSS 10f
-CWCAP CAP VSS 10f
-CWCAN CAN VSS 10f
-CWCBP CBP VSS 10f
-CWCBN CBN VSS 10f
-CBPCCP OUTP VSS 25f
-CBPCCN OUTN VSS 25f
-CBPCSP CBP VSS 10f
-CBPCSN CBN VSS 10f
 .ends hosta_ota2

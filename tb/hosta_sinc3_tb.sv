@@ -8,13 +8,15 @@ module hosta_sinc3_tb;
 
   logic               clk = 1'b0;
   logic               rst_n;
+  logic [1:0]         mode;
   logic               bit_in;
-  logic [21:0]        word_out;
+  logic [24:0]        word_out;
   logic               word_valid;
 
   hosta_sinc3 dut (
     .clk       (clk),
     .rst_n     (rst_n),
+    .mode      (mode),
     .bit_in    (bit_in),
     .word_out  (word_out),
     .word_valid(word_valid)
@@ -25,8 +27,8 @@ module hosta_sinc3_tb;
   string       stimulus_path, expected_path;
   int          stimulus_file, expected_file;
   int          expected_count, checked, failures, extra, reported;
-  logic [1:0]  stimulus;
-  logic [21:0] expected;
+  logic [3:0]  stimulus;
+  logic [24:0] expected;
   bit          armed;
 
   // Compare the word of the last edge with the next expected word
@@ -64,11 +66,13 @@ module hosta_sinc3_tb;
 
     // Drive each cycle at the falling edge, after checking the last rising edge
     rst_n  = 1'bx;
+    mode   = 2'bxx;
     bit_in = 1'bx;
     while ($fscanf(stimulus_file, "%h\n", stimulus) == 1) begin
       @(negedge clk);
       check_output();
-      rst_n  = stimulus[1];
+      rst_n  = stimulus[3];
+      mode   = stimulus[2:1];
       bit_in = stimulus[0];
       if (!rst_n) armed = 1'b1;
     end

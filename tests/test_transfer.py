@@ -1,6 +1,7 @@
 """Tests of benches/int1_transfer_post.py: the charge-transfer fit on points with a known
 gain, cubic term and state terms, a synthetic waveform record of the bench, and bad input."""
 import os
+import re
 import subprocess
 import sys
 
@@ -259,7 +260,7 @@ def test_steps_file_is_the_generators():
 def test_deck_runs_past_the_last_point():
     with open(os.path.join(ROOT, "benches", "blocks", "int1_transfer.sp")) as f:
         text = f.read()
-    stop = float(text.split("tran 0.05n ")[1].split("u")[0]) * 1e-6
+    stop = float(re.search(r"^tran \S+ (\S+)u uic", text, re.M).group(1)) * 1e-6
     assert steps.STOP_S <= stop < steps.STOP_S + 100e-9
 
 

@@ -13,21 +13,13 @@ sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "model"),
 import loop  # noqa: E402
 import measure as m  # noqa: E402
 import modulator  # noqa: E402
-import sinc3_ref  # noqa: E402
+import words_sndr  # noqa: E402
+from words_sndr import errors  # noqa: E402
 
 N = loop.SWEEP_SAMPLES
 BAND = int(loop.BAND_HZ / loop.FS_HZ * N)
 AMPLITUDE = 10 ** (-3 / 20)
-WORDS, WORDS_SKIP = 2048, 8
-WORD_TONES_HZ = (997.0, 2.4e3, 4e3, 6.25e3, 9.9e3, 14e3, 18.8e3)
 LEVELS_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
-
-
-def errors(run):
-    e = dict(run["errors"])
-    for k in ("settle_sizes", "settle_residues"):
-        e[k] = tuple(e[k])
-    return modulator.Errors(**e)
 
 
 def spectrum_db(y):
@@ -35,19 +27,6 @@ def spectrum_db(y):
     w = m.blackman_harris(y.size)
     p = np.abs(np.fft.rfft(y * w)) ** 2 / (np.sum(w) ** 2 / 4)
     return 10 * np.log10(np.maximum(p, 1e-30))
-
-
-def decimated(e, f_hz):
-    """The decimator's words (FS) for a -3 dBFS tone at the coherent bin of 2048 words
-    nearest f_hz, and that bin: the model's bitstream through the bit-exact reference."""
-    r = sinc3_ref.RATIO
-    n = (WORDS + WORDS_SKIP) * r
-    b = int(round(f_hz / (loop.FS_HZ / r / WORDS)))
-    b = b if b % 2 else b + 1
-    y = modulator.modulate(loop.tone(n, AMPLITUDE, b / (WORDS * r)), e)[0]
-    raw = np.convolve(((y + 1) // 2).astype(np.int64), sinc3_ref.impulse_response())[:n]
-    words = (raw[r - 1::r] - sinc3_ref.OFFSET) / sinc3_ref.OFFSET
-    return words[WORDS_SKIP:WORDS_SKIP + WORDS], b
 
 
 def main(argv):
@@ -148,23 +127,19 @@ def main(argv):
     # Plot the decimator's words
     print("plot_model: decimated words", file=sys.stderr, flush=True)
     fig, ax = plt.subplots(figsize=(6.4, 3.4))
-    rate = loop.FS_HZ / sinc3_ref.RATIO
-    w, b = decimated(e, WORD_TONES_HZ[0])
-    freq = np.arange(WORDS // 2 + 1) * rate / WORDS
+    bits, b = words_sndr.tone_bits(e, words_sndr.TONES_HZ[0])
+    w = words_sndr.decimated(bits, 128)
+    rate = loop.FS_HZ / 128
+    freq = np.arange(w.size // 2 + 1) * rate / w.size
+    sndr = m.sndr_db(w, b, words_sndr.band_bins(128, 20e3))
     ax.plot(freq[1:] / 1e3, spectrum_db(w)[1:], lw=0.6,
-            label=f"{b * rate / WORDS:.0f} Hz, SNDR {m.sndr_db(w, b, WORDS // 2 - 1):.1f} dB")
+            label=f"{b * rate / w.size:.0f} Hz, SNDR {sndr:.1f} dB")
 
-    # Tabulate the words' SNDR across the band at every corner
-    table = ["| tone | " + " | ".join(r["corner"] for r in runs) + " |",
-             "|---|" + "---|" * len(runs)]
-    for f_hz in WORD_TONES_HZ:
-        cells = []
-        for r in runs:
-            w, b = decimated(errors(r), f_hz)
-            cells.append(f"{m.sndr_db(w, b, WORDS // 2 - 1):.1f} dB")
-        table.append(f"| {b * rate / WORDS:.0f} Hz | " + " | ".join(cells) + " |")
-    print("words' SNDR in 20 kHz, -3 dBFS, 2048 words at 40 kS/s:")
-    print("\n".join(table))
+    # Tabulate the words' SNDR across the band in every mode at every corner
+    table = words_sndr.words_sndr(runs)
+    print("words' SNDR, -3 dBFS, %d modulator cycles, %s:" % (
+        words_sndr.RECORD_BITS, " / ".join(r["corner"] for r in runs)))
+    print("\n".join(words_sndr.markdown(table)))
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("dBFS")
     ax.set_title(f"decimator words, 40 kS/s, model {worst['corner']}, -3 dBFS", fontsize=9)

@@ -60,12 +60,13 @@ RDNB dnbs dnb 50
 * Tighten the tolerances
 * The departure sought is microvolts of V1 a cycle, where ngspice's default reltol of 1e-3
 * leaves millivolts. 1e-4 reads the same cubic terms as 1e-5 within a fraction of their
-* standard errors, in half the time (design notes, "First-integrator charge transfer").
+* standard errors, in half the time (design notes, "First-integrator charge transfer"). A
+* 0.2 ns step limit reads the same cubic as 0.05 ns (design notes, "Simulation time").
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-16
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(v2p) v(v2n) v(p1) v(p1d) v(dp) v(dn) v(inp) v(inn) v(xps) v(xns) v(vrefp) v(vrefn) v(vdd)
-tran 0.05n 29.91u uic
+tran 0.2n 29.91u uic
 let tend = time[length(time) - 1]
 if tend lt 29.9u
   echo "ERROR: int1_transfer: the transient did not finish"

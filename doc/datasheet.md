@@ -2,10 +2,10 @@
 
 Hosta is a 20 kHz audio and sensor ADC for a microcontroller on SKY130 (sky130A). A fully
 differential second-order input-feedforward switched-capacitor delta-sigma modulator with a
-one-bit quantizer runs at 5.12 MHz (OSR 128), and a sinc3 decimator by 128 turns its
-bitstream into 22-bit words at 40 kS/s. The input is summed passively at the quantizer, so
-the integrators carry only quantization error and the first OTA keeps its headroom near
-full scale.
+one-bit quantizer runs at 5.12 MHz (OSR 128), and a sinc3 decimator by 64, 128 or 256
+turns its bitstream into words at 80, 40 or 20 kS/s. The input is summed passively at the
+quantizer, so the integrators carry only quantization error and the first OTA keeps its
+headroom near full scale.
 
 The first integrator (hosta_int1 with OTA1) is drawn, and every figure marked "extracted"
 simulates its extraction with the other blocks as transistor schematics with estimated wire
@@ -21,10 +21,14 @@ Runs named here:
 
 - **CI-8**: `.ci/run` on a clean clone of commit 009a404 (8 cores, empty HOME), which runs
   `signoff run signoff/int1.toml` and `signoff run signoff/hosta.toml`. It gives every
-  figure of the electrical characteristics and the decimator's, unless a row names another
-  run.
+  figure of the electrical characteristics, unless a row names another run.
 - **PL-1**: `make plots` on commit bb5d37b (the same circuit, model and benches): the
-  curves and the decimator words' table.
+  curves.
+- **DM-1**: the decimator with its modes, on commit f1ff30f's circuit and model:
+  `signoff sim signoff/hosta.toml decim_bench`, `decim_reset` and `decim_flow`, and
+  `python3 tools/words_sndr.py` on the model.json at tt, ss_cold and ff_hot of CI-9's model
+  bench (commit d382429, the same circuit and model). It gives the decimator's figures and
+  the words' table.
 - **PS-1**: `signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30` on
   commit 009a404: OTA1's supply rejection and the op common-mode error at input common
   modes 0.8, 0.9 and 1.0 V, 30 samples each (at 0.8 and 1.0 V the same as CI-8).
@@ -47,7 +51,8 @@ Runs named here:
   ss_cold over the input common-mode range (extracted, CI-8)
 - NTF zero pair in band from a capacitive resonator in the first integrator
 - Modulator power 1.06 mW at 1.8 V, typical (extracted, CI-8)
-- Sinc3 decimator in synthesisable SystemVerilog, 22-bit two's-complement words, sky130_fd_sc_hd
+- Sinc3 decimator by 64, 128 or 256 in synthesisable SystemVerilog, sky130_fd_sc_hd: 19, 22
+  or 25-bit two's-complement words aligned to the top of a 25-bit word
 
 ## Pins
 
@@ -60,8 +65,9 @@ Runs named here:
 | IBIAS | bias in | 10 uA into the pin |
 | YOUT | digital out | the modulator's bit, high = +1, valid from the fall of P1D to the next, read during P2 |
 | clk, rst_n | decimator in | the modulator's clock (its rising edge), synchronous active-low reset |
+| mode[1:0] | decimator in | decimation ratio: 00 by 128, 01 by 64, 10 by 256, 11 as 00 (see "Decimator") |
 | bit_in | decimator in | YOUT, sampled on the rising edge of clk |
-| word_out[21:0], word_valid | decimator out | the 22-bit word and its one-cycle strobe (see "Decimator") |
+| word_out[24:0], word_valid | decimator out | the word, aligned to the top, and its one-cycle strobe (see "Decimator") |
 
 ## Block pins
 
@@ -73,7 +79,7 @@ Runs named here:
 | hosta_clkgen | non-overlapping phases, delayed phases, comparator clock | VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB PC |
 | hosta_bias | cascode bias from IBIAS, VCMO (0.80 V) and VCMI (0.55 V) from a poly string between the references | VDD VSS IBIAS VREFP VREFN VCMO VCMI VBP VCP VCN VBN |
 | hosta_mod | the modulator (the blocks above) | VDD VSS INP INN VREFP VREFN CLK IBIAS YOUT V1P V1N V2P V2N |
-| hosta_sinc3 | the decimator | clk rst_n bit_in word_out[21:0] word_valid |
+| hosta_sinc3 | the decimator | clk rst_n mode[1:0] bit_in word_out[24:0] word_valid |
 
 ## Operating conditions
 
@@ -242,8 +248,8 @@ with its command and its other figures).
 
 ![The decimator's words at 40 kS/s for a -3 dBFS tone at 996 Hz: the model's bitstream at the worst corner through the decimator's bit-exact reference](plots/words.png)
 
-(tools/plot_model.py on PL-1's model parameters; the words' SNDR at seven tones and three
-corners is in "Decimator".)
+(tools/plot_model.py on PL-1's model parameters, by 128; the words' SNDR in every mode at
+seven tones and three corners is in "Decimator".)
 
 ![Overload: 1.2 FS held for 0.8 ms between two stretches of a 0.5 FS sine, with the bitstream after a sinc^3 average and the first integrator's output, model at the worst corner](plots/overload.png)
 
@@ -270,67 +276,96 @@ row's worst mismatch sample is in the table above.)
 
 ## Decimator
 
-rtl/hosta_sinc3.sv takes the bit as 0 or 1, integrates it in three 22-bit registers at
-5.12 MHz in modular arithmetic, and differentiates in three combs at 40 kHz. The DC gain is
-128^3 = 2^21, and the word is the result minus 2^20, a 22-bit two's-complement number from
--2^20 (all zeros) to +2^20 (all ones).
+rtl/hosta_sinc3.sv takes the bit as 0 or 1, integrates it in three 25-bit registers at
+5.12 MHz in modular arithmetic, and differentiates in three combs at the word rate. The
+mode input selects the decimation ratio R of 64, 128 or 256, for words at 80, 40 or
+20 kS/s. The DC gain is R^3, so the filter's result has 3 log2(R) + 1 bits (19, 22 or 25).
+It is aligned to the top of the 25-bit word_out and offset by half of full scale, so the
+word is a two's-complement number from -2^23 (all zeros) to +2^23 (all ones) in every
+mode, and the bits below the mode's width read 0.
 
 | port | direction | width | function |
 |---|---|---|---|
 | clk | in | 1 | 5.12 MHz, the modulator's clock |
 | rst_n | in | 1 | synchronous reset, active low |
+| mode | in | 2 | decimation ratio (table below), sampled on every rising edge of clk |
 | bit_in | in | 1 | the modulator's bit, 1 = +FS |
-| word_out | out | 22 | two's complement, held between strobes |
-| word_valid | out | 1 | high for one clock cycle every 128 |
+| word_out | out | 25 | two's complement, full scale +-2^23 in every mode, held between strobes |
+| word_valid | out | 1 | high for one clock cycle every R |
 
-Count cycle 0 as the first rising edge of clk with rst_n high. The word is latched at
-cycle n = 128 m + 127 and covers the bits up to cycle n - 3 (the integrators are
-registers); word_valid is high in the cycle after. The first two words after reset are the
-filter's partial responses to a zero history.
+| mode | ratio R | word rate | bits of the result | the result in word_out | low bits at 0 |
+|---|---|---|---|---|---|
+| 00 | 128 | 40 kS/s | 22 | [24:3] | [2:0] |
+| 01 | 64 | 80 kS/s | 19 | [24:6] | [5:0] |
+| 10 | 256 | 20 kS/s | 25 | [24:0] | none |
+| 11 | 128 | 40 kS/s | 22 | [24:3] | [2:0] |
+
+Code 11 is unused and reads as 00. Count cycle 0 as the first rising edge of clk with rst_n
+high. The word is latched at cycle n = R m + R - 1 and covers the bits up to cycle n - 3
+(the integrators are registers); word_valid is high in the cycle after. The first three
+words after reset are the filter's partial responses to a zero history (the third lacks
+only its oldest tap, of weight 1).
+
+A mode change restarts the decimation. The rising edge of clk that first samples a mode of
+another ratio clears the decimator as a synchronous reset does and takes the new ratio, so
+the bit sampled at that edge is lost, the next edge is cycle 0 of the new mode, and the
+words that follow are exactly those after a reset. A word of the old mode that was not yet
+latched is dropped, and word_valid stays low until the first word of the new mode, R
+cycles after the change. A change between 00 and 11 restarts nothing. Set mode while rst_n
+is low and hold it through the last edge of the reset.
 
 The sndr row's 80 dB is the bitstream's: the SNDR in 20 kHz of the modulator's bit before
-any decimation. The words come at twice the band's width, so the sinc3 response is the only
-filter ahead of the rate's fall: it droops by 0.43 dB at 4 kHz, 2.7 dB at 10 kHz and
-11.8 dB at 20 kHz, and the modulator's shaped noise between 20 and 60 kHz, which rises
+any decimation. By 128 the words come at twice the band's width, so the sinc3 response is
+the only filter ahead of the rate's fall. It droops by 0.43 dB at 4 kHz, 2.7 dB at 10 kHz
+and 11.8 dB at 20 kHz, and the modulator's shaped noise between 20 and 60 kHz, which rises
 toward the band edge, folds into the band. The words' SNDR therefore falls toward the top
-of the band (table "The decimator's words"). A sensor path below a few kHz can use the
-words as they are. A path that needs the band up to 20 kHz cannot repair the folded noise
-after the words: it must take the bitstream at a higher rate, for example a sinc3 by 64
-(80 kS/s, 2.2 dB of droop at 18 kHz) followed by a half-band FIR that decimates by 2 with
-its passband to 18 kHz (droop corrected there) and its stopband from 22 kHz, deep enough
-to hold the shaped noise of 22 to 40 kHz under the in-band noise. The decimator has no
-such output mode yet; the words' table gives what the sinc3 by 128 keeps.
+of the band (table below). A sensor path below a few kHz can use these words as they are,
+and mode 10 (by 256) serves a path that needs 10 kHz or less.
 
-The decimator's words: SNDR in 20 kHz of 2048 words at 40 kS/s for a -3 dBFS tone at the
-coherent bin nearest each frequency, the model's bitstream at each corner through the
-decimator's bit-exact reference (tools/plot_model.py, run PL-1). The bitstream's own SNDR at
-the same corners is in "Conversion".
+A following half-band filter that decimates by 2 must be paired with mode 01 (by 64), which
+gives 40 kS/s after the filter. The sinc3 by 64 droops by only 2.2 dB at 18 kHz, and its
+80 kS/s words keep the shaped noise of 20 to 40 kHz apart from the band instead of folding
+it, so the half-band filter can remove that noise before it halves the rate. Its passband
+must reach 18 kHz (with the droop corrected there) and its stopband start at 22 kHz, deep
+enough to hold the shaped noise under the in-band noise.
 
-| tone | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 996 Hz | 85.7 dB | 83.4 dB | 86.1 dB |
-| 2402 Hz | 87.2 dB | 84.5 dB | 86.9 dB |
-| 4004 Hz | 87.6 dB | 87.1 dB | 87.6 dB |
-| 6270 Hz | 86.8 dB | 86.9 dB | 86.3 dB |
-| 9902 Hz | 85.6 dB | 85.8 dB | 85.4 dB |
-| 14004 Hz | 82.8 dB | 82.5 dB | 82.4 dB |
-| 18809 Hz | 77.9 dB | 78.0 dB | 77.6 dB |
+The decimator's words: SNDR of the words for a -3 dBFS tone at the coherent bin nearest
+each frequency in 2^18 modulator cycles (4096, 2048 and 1024 words by 64, 128 and 256), the
+model's bitstream at each corner through the decimator's bit-exact reference (run DM-1).
+Each cell gives tt / ss_cold / ff_hot. By 64, the SNDR in 20 kHz is what a half-band filter
+can keep, and the SNDR in the whole 40 kHz Nyquist band shows the shaped noise of 20 to
+40 kHz that the words still carry. By 256, the band is its 10 kHz Nyquist band, and higher
+tones do not fit. The bitstream's own SNDR at the same corners is in "Conversion".
 
-Up to 14 kHz the words keep 82 dB or more; at 18.8 kHz the folded noise leaves 77.6 to
-78.0 dB, under the bitstream's 80 dB.
+| tone | by 64, in 20 kHz | by 64, in 40 kHz | by 128, in 20 kHz | by 256, in 10 kHz |
+|---|---|---|---|---|
+| 996 Hz | 84.9 / 82.9 / 85.0 dB | 76.4 / 76.6 / 76.5 dB | 85.7 / 83.4 / 86.2 dB | 87.3 / 84.5 / 87.8 dB |
+| 2402 Hz | 86.0 / 83.5 / 85.8 dB | 76.9 / 76.9 / 76.7 dB | 87.2 / 84.5 / 86.9 dB | 89.7 / 87.4 / 89.5 dB |
+| 4004 Hz | 86.8 / 85.8 / 86.5 dB | 76.8 / 77.5 / 77.4 dB | 87.6 / 87.1 / 87.6 dB | 89.0 / 89.1 / 89.0 dB |
+| 6270 Hz | 84.5 / 86.1 / 83.9 dB | 76.9 / 76.7 / 76.9 dB | 86.7 / 86.9 / 86.3 dB | 86.5 / 86.4 / 86.2 dB |
+| 9902 Hz | 86.5 / 86.8 / 86.2 dB | 75.0 / 75.3 / 74.6 dB | 85.5 / 85.8 / 85.5 dB | 79.1 / 79.5 / 79.3 dB |
+| 14004 Hz | 85.8 / 85.5 / 85.3 dB | 74.5 / 74.3 / 73.5 dB | 82.8 / 82.5 / 82.4 dB | - |
+| 18809 Hz | 84.8 / 85.1 / 84.3 dB | 74.0 / 74.8 / 74.4 dB | 77.9 / 78.1 / 77.6 dB | - |
+
+By 64 the words keep 82.9 dB or more in 20 kHz at every tone and corner, while the whole
+Nyquist band holds 73.5 to 77.5 dB, so the half-band filter is needed. By 128 the words keep
+82 dB or more up to 14 kHz, and at 18.8 kHz the folded noise leaves 77.6 to 78.1 dB, under
+the bitstream's 80 dB. By 256 the words read 84.5 dB or more up to 6.3 kHz, and 79.1 to
+79.5 dB at 9.9 kHz, where the sinc3 droops by 11.5 dB.
 
 | quantity | condition | value | run |
 |---|---|---|---|
-| words differing from the bit-exact reference | random, all-ones and all-zeros held, 0101, model bitstreams up to +-0.95 FS | 0 of 1368 | CI-8 (decim_bench) |
-| unknown output bits after reset | unknown inputs before reset | 0 | CI-8 (decim_reset) |
-| detailed-route violations | ORFS on sky130_fd_sc_hd | 0 | CI-8 (decim_flow) |
-| worst setup / hold slack, ss_100C_1v60 | 5.12 MHz, 5% derate | 153.4 / 0.81 ns | CI-8 (decim_flow) |
-| worst setup / hold slack, ff_n40C_1v95 | 5.12 MHz, 5% derate | 155.0 / 0.23 ns | CI-8 (decim_flow) |
-| cells after synthesis | 162 flip-flops | 1286 cells, 10,294 um^2 | CI-8 (decim_flow) |
-| placed design | | 11,332 um^2 at 68% utilization, die 133.0 x 133.0 um | CI-8 (decim_flow) |
+| words differing from the bit-exact reference | every mode and every change between them, random, all-ones and all-zeros held, 0101, model bitstreams up to +-0.95 FS | 0 of 1500 | DM-1 (decim_bench) |
+| unknown output bits after reset and mode changes | unknown inputs before reset, then each code in turn | 0 | DM-1 (decim_reset) |
+| detailed-route violations | ORFS on sky130_fd_sc_hd | 0 | DM-1 (decim_flow) |
+| worst setup / hold slack, ss_100C_1v60 | 5.12 MHz, 5% derate | 151.6 / 0.81 ns | DM-1 (decim_flow) |
+| worst setup / hold slack, ff_n40C_1v95 | 5.12 MHz, 5% derate | 154.5 / 0.23 ns | DM-1 (decim_flow) |
+| cells after synthesis | 186 flip-flops | 1563 cells, 12,215 um^2 | DM-1 (decim_flow) |
+| placed design | | 13,339 um^2 at 68% utilization, die 144.7 x 144.7 um | DM-1 (decim_flow) |
 
 The timing constraints give a fifth of the period to the input and output paths outside the
-block, 0.5 ns of setup and 0.05 ns of hold uncertainty, and a 5% derate on every path.
+block (mode among the inputs), 0.5 ns of setup and 0.05 ns of hold uncertainty, and a 5%
+derate on every path.
 
 ## Integration notes
 
