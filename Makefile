@@ -22,20 +22,21 @@ tables:
 
 # The drawn leaves (build/gds/hosta_<leaf>.gds) and their plots
 # (build/plots/hosta_<leaf>_layout.png).
-LEAVES := int1 int2
+LEAVES := int1 int2 quant clkgen bias
 layout: $(foreach l,$(LEAVES),build/gds/hosta_$(l).gds)
 build/gds/hosta_%.gds: deps
 	$(PYTHON) layout/hosta_$*.py
 
-# Extract each drawing and merge its parallel fingers: the netlists that signoff/hosta.toml
-# simulates, about four times faster than one device a finger. Each extraction goes through
-# the leaf's own configuration, since hosta.toml names the merged files and refuses to run
-# without them.
+# Extract each drawing, merge its parallel fingers and move couplings under 0.1 fF to ground:
+# the netlists that signoff/hosta.toml simulates, about four times faster than one device a
+# finger. Each extraction goes through the leaf's own configuration, since hosta.toml names
+# the merged files and refuses to run without them.
 EXTRACTED := $(foreach l,$(LEAVES),build/extracted/hosta_$(l)_merged.spice)
 extract: $(EXTRACTED)
 build/extracted/hosta_%_merged.spice: build/gds/hosta_%.gds
 	$(SIGNOFF) extract signoff/$*.toml hosta_$*
 	$(PYTHON) tools/merge_fingers.py build/extracted/hosta_$*.spice $@
+	$(PYTHON) tools/reduce_caps.py $@ $@ --threshold-ff 0.1
 
 # Unit tests of the measurement code, the post scripts and the ideal loop.
 test: deps
@@ -104,11 +105,12 @@ crossings: extract
 	$(call record,crossings,$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(b):$(c))),sweeps/crossings.toml,)
 
 # The long record at tt, ss_cold and ff_hot side by side (4128 cycles, -3 dBFS at 6.25 kHz,
-# third harmonic in band) beside the model, with its block decks run at the same corner, and
+# third harmonic in band; LONG_CORNERS=ss_cold for one corner) beside the model, with its block decks run at the same corner, and
 # the ideal loop, both fed the same sampled input (run times in the design notes).
+LONG_CORNERS := tt ss_cold ff_hot
 long-record: JOBS = 3
 long-record: extract
-	$(call record,long,long:tt long:ss_cold long:ff_hot,$(CONFIG),)
+	$(call record,long,$(foreach c,$(LONG_CORNERS),long:$(c)),$(CONFIG),)
 
 # The same record with 50 mV of supply ripple at 8.75 kHz, in band (design review R20).
 ripple-record: extract

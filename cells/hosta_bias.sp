@@ -60,8 +60,4 @@ XCI5 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCI6 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCI7 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCI8 VCMI VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
-
-* Load the undrawn cell's nets
-CWNP2 NP2 VSS 10f
-CWNP4 NP4 VSS 10f
 .ends hosta_bias

@@ -87,29 +87,4 @@ XC2N C2 C1B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 XC2P C2 C1B VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3N PC C2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3P PC C2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Estimated wire loads of the undrawn cell: 10 fF on each local net (ports get theirs above).
-CWA1 A1 VSS 10f
-CWA2 A2 VSS 10f
-CWA2B A2B VSS 10f
-CWA3 A3 VSS 10f
-CWA3B A3B VSS 10f
-CWA4 A4 VSS 10f
-CWA4B A4B VSS 10f
-CWA5 A5 VSS 10f
-CWA5B A5B VSS 10f
-CWB1 B1 VSS 10f
-CWB2 B2 VSS 10f
-CWB2B B2B VSS 10f
-CWB3 B3 VSS 10f
-CWB3B B3B VSS 10f
-CWB4 B4 VSS 10f
-CWB4B B4B VSS 10f
-CWB5 B5 VSS 10f
-CWB5B B5B VSS 10f
-CWC1B C1B VSS 10f
-CWC2 C2 VSS 10f
-CWCK CK VSS 10f
-CWCKB CKB VSS 10f
-CWNAS NAS VSS 10f
-CWNBS NBS VSS 10f
 .ends hosta_clkgen

@@ -81,14 +81,6 @@ XSTPP SP P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=
 XSTNN SN P2 VCMO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSTNP SN P2B VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Load each bottom plate with 10% of its MIM
-CPXP BXP VSS 4f
-CP1P B1P VSS 40f
-CP2P B2P VSS 40f
-CPXN BXN VSS 4f
-CP1N B1N VSS 40f
-CP2N B2N VSS 40f
-
 * Evaluate on PC's rise
 XMT T PC VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Keep the pair lvt, so the 0.8 V common mode still overdrives it at ss_cold (table
@@ -164,34 +156,4 @@ XDNN DN GN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XDNP DN GN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDNBN DNB GNB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDNBP DNB GNB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Load the undrawn cell's nets
-CWB1N B1N VSS 10f
-CWB1P B1P VSS 10f
-CWB2N B2N VSS 10f
-CWB2P B2P VSS 10f
-CWBXN BXN VSS 10f
-CWBXP BXP VSS 10f
-CWGN GN VSS 10f
-CWGNB GNB VSS 10f
-CWGNS GNS VSS 10f
-CWGP GP VSS 10f
-CWGPB GPB VSS 10f
-CWGPS GPS VSS 10f
-CWLBS LBS VSS 10f
-CWLQS LQS VSS 10f
-CWON ON VSS 10f
-CWOND OND VSS 10f
-CWONI ONI VSS 10f
-CWOP OP VSS 10f
-CWOPD OPD VSS 10f
-CWOPI OPI VSS 10f
-CWSN SN VSS 10f
-CWSP SP VSS 10f
-CWT T VSS 10f
-CWXN XN VSS 10f
-CWXP XP VSS 10f
-CWY Y VSS 10f
-CWYB YB VSS 10f
-CWYO YO VSS 10f
 .ends hosta_quant

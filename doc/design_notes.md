@@ -295,6 +295,58 @@ first integrator with and without the resistors.
 - **Wire loads in the schematic**: LVS refuses ideal capacitors, so the estimated wire
   loads left hosta_int1 and hosta_ota once drawn; hosta_ota2 keeps its own.
 
+## The other leaves drawn
+
+Every leaf is now drawn by its own script on the primitives of layout/draw.py, and checked
+by its own configuration (signoff/<leaf>.toml). The move of hosta_int1's primitives into
+draw.py left its drawing unchanged: every layer's polygons and labels of the new GDS, sorted,
+equal the old ones (38,969 polygons, 28 labels), and a KLayout XOR of the two is empty.
+
+- **Wire loads in the schematics**: LVS refuses ideal capacitors, so hosta_int2,
+  hosta_ota2, hosta_quant (its wire loads and the 10% bottom-plate loads), hosta_clkgen and
+  hosta_bias lost their estimated loads once drawn. hosta_ota2's own block was missed at
+  first and failed int2's LVS ("the schematic holds ideal elements").
+- **Second integrator, a sparse first floorplan**: one row a device group, as in hosta_int1,
+  left most rows a third of the cell's width (132 x 255 um). Rows of one device type merged
+  give 136 x 220 um. The sinks' 28.125 um has no even split on the 5 nm grid, so each of its
+  four fingers is 7.03 um and LVS reads W = 28.12 um (0.02% under).
+- **Quantizer, clock coupling into one comparator output**: the extraction put 16.4 fF from
+  PC into ON and 8.0 fF into OP, because PC's gate line and exit ran beside ON's alone.
+  Fix: PC's gate line and bus line run between OP's and ON's (15.8 / 16.2 fF). The tail T,
+  which coupled 5.8 fF into OP and 0.4 fF into ON from a track beside OP alone, now runs
+  between them too (5.8 / 6.4 fF).
+- **Quantizer, a denser floorplan made it worse**: merging the logic rows and moving the
+  top-plate resets into the switch rows raised the coupling between the summing nodes from
+  16 to 23 fF and the comparator outputs' loads from 66 / 69 to 78 / 85 fF, because the
+  resets' SP and SN wires then ran side by side for about 47 um. The first floorplan was kept.
+- **Quantizer's summer units**: draw.cap_array's bottom-plate lines fit 11 um units only, so
+  hosta_quant.py draws its 4.32 um units (40.6 fF at tt with the kit's perimeter term) in
+  an array of its own: 42 units in a ring of 30 dummies, C1 and C2 of each side and Cx of
+  both sides on the array's centre but Cx half a unit off. Cx : C1 : C2 is within 0.5% of
+  1 : 10 : 10 on the extraction.
+- **Clock generator, three times the wiring**: drawn with draw.mos_row and the bus field,
+  its inner nets carried 24 to 46 fF against the 10 fF estimated, and the block bench at tt
+  read gaps of 4.67 / 5.60 ns (1.96 / 2.47 ns on the schematic), CLK to P1 15.0 ns (7.0) and
+  P1 to P1D 4.98 ns (1.37), because every gate line ran the whole row and every exit ran
+  over the bus. Fix: a column of an nfet under a pfet on one poly line a stage, sources to
+  their rails on li and each other net on a met2 track only as long as its pins (187 fF in
+  all, 664 before). At tt the gaps are then 1.52 / 2.02 ns and CLK to P1 6.42 ns.
+- **Clock generator, slower P2D edges**: P2D carries 15 fF of wire from the P2 strip to
+  NOR A, and its edges in the block bench read 4.15 / 4.39 ns at tt and 4.71 / 4.25 ns at
+  ss_cold (3.43 / 3.52 and 3.81 / 3.41 ns on the schematic). No row moves past its limit.
+- **Bias, model bins**: the first drawing split the mirrors and replicas into fingers of
+  3.75 to 5 um, under the kit's 7 um bin edge where the OTAs' fingers sit, and VBN read
+  0.6879 V instead of 0.6807 V at tt, the replica currents 108.8 / 48.6 uA instead of
+  99.4 / 51.8 uA. Fix: single-finger islands of 7.5, 10 and 8 um in common centroid, which
+  read VBN 0.6813 V and 100.2 / 52.0 uA on the extraction.
+- **Bias, the divider string**: twenty equal 43.17 um res_high_po units (12, 5 and 3 to the
+  taps) with dummies at both ends. Each unit's contacts add their own resistance, so the
+  string reads about 204 kohm (4.89 uA), and VCMO and VCMI read 0.80001 and 0.55003 V.
+- **Faults of drawn leaves**: the planted faults that patched a schematic alone
+  (ota2_cascode_length, quant_c1_units, quant_weak_pair) no longer reached the benches once
+  hosta.toml simulated the extractions. Each now patches the schematic and the drawing
+  alike and remakes the extractions (`make extract`).
+
 ## On the extraction (CI-2)
 
 - **Charge-transfer records refused**: on the extracted first integrator ngspice wrote two
@@ -321,6 +373,38 @@ first integrator with and without the resistors.
   the merged netlist gives the same operating point to the last printed digit. The
   int1_transfer deck cut to 3 us at tt took 585 s on Magic's netlist and 162 s merged.
 
+
+## Simulation time with every leaf drawn
+
+Runs ST-1 to ST-5 ran the decks of run folders that `signoff sim` had written, in plain
+ngspice on one thread each, with at most three other runs beside them; the times are user
+CPU seconds.
+
+- **The whole modulator** (ST-4, the dc deck at tt, xin = +0.5, 289 cycles): with all five
+  leaves extracted and their fingers merged it took 413 s, 1.43 s a cycle, the same as the
+  first integrator alone extracted (CPU-3). Moving every coupling under 0.1 fF to ground on
+  both of its nets (tools/reduce_caps.py, which also sums parallel capacitors) took 381 s,
+  1.32 s a cycle, and under 1 fF 387 s. The density error read 0 in all three and the DC
+  offset -1.866, -1.857 and -1.914 mV, so `make extract` grounds the couplings under 0.1 fF
+  and keeps the others. The KLU solver took 372 s with the same offset, but on the psrr
+  deck it had not finished one sample in four minutes (Sparse: 42 s), so it is not used.
+  A 2 ns step limit in place of 1 ns gained nothing (434 s): the clock edges set the step.
+- **The psrr deck** (ST-1, one sample at tt): a step limit of 0.5, 1 and 2 ns took 49.5,
+  33.1 and 25.1 s and read 67.2728, 67.2728 and 67.2737 dB with an op CM error of 3.488,
+  3.418 and 2.468 mV. The deck runs at 1 ns. Forty settling cycles in place of 64 (ST-5,
+  ss_cold, input CM 0.8 V, six samples) left the CM error at 24 to 30 mV against 6 to 11,
+  so the 64 cycles stay.
+- **The charge-transfer deck** (ST-2, tt): a 0.2 ns step limit read the cubic 47.65 ppm/V^2
+  (standard error 11.65) in 292 s, where 0.05 ns read 47.55 (11.7, CI-10). At 0.05 ns the
+  deck had used 544 s when a loaded run stopped it at its 40-minute time-out. It runs at
+  0.2 ns.
+- **The step deck** (ST-3, tt): 0.1, 0.25 and 0.5 ns took 310, 237 and 246 s, and the
+  residue of the 0.3 V step read 206.5, 211.2 and 219.6 ppm. It stays at 0.1 ns.
+- **The model bench** runs the charge-transfer deck, the step deck and the others (gains,
+  noise, the comparator's ramp and ten samples, the clip sweep) three at a time; at tt
+  with every leaf extracted it took about 9 minutes of wall time. The project rows
+  int1_transfer, dac_kick_high and dac_kick_low read the same decks' figures from it, so
+  the separate int1_transfer and ota1_step benches no longer run in CI.
 
 ## The model and the DAC resistors
 
