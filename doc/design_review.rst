@@ -313,8 +313,13 @@ transistor records at the corners. Its findings and their state:
      - moderate to major (product claim)
      - The datasheet says that the 80 dB row is the bitstream's and tabulates the words'
        SNDR across the band at each corner; its integration notes name the filter that a
-       full 20 kHz band needs. The decimator's modes come with the next block of work.
-     - tools/plot_model.py (``make plots``, run PL-1): the words' table in the datasheet.
+       full 20 kHz band needs. hosta_sinc3 takes a mode input for decimation by 64, 128
+       or 256, and the datasheet tabulates the words' SNDR in every mode and names mode 01
+       (by 64) as the one to pair with a half-band filter.
+     - decim_bench (every word of every mode against the bit-exact reference, mode changes
+       included) and decim_reset in CI, the ORFS flow with the mode logic (decim_flow), the
+       planted faults decim_comb_delay and decim_mode_decode, which must fail
+       decim_bench; tools/words_sndr.py (run DM-1): the words' table in every mode.
    * - R26
      - The model's comparator offset is a typed constant and quant_offset allows
        +-1000 mV, so a weaker comparator moves no row.

@@ -341,29 +341,14 @@ def array_width(array, unit, gap=3.5):
     return (len(array[0]) + 2) * (unit + gap) - gap + 2.0
 
 
-def cap_array(d, x0, y_base, array, unit_nets, channel, unit, gap=3.5):
-    """Matched array of square units with a ring of dummies; wires drop to a met3 channel.
-
-    array: rows of unit kinds, top to bottom; unit_nets: kind -> (top plate, bottom plate);
-    channel: met3 lines under the array, nearest first. A column may hold units of two
-    top-plate nets and three bottom-plate nets. Returns the top y and the right edge.
-    """
+def dummy_ring(d, x0, ring_y0, rows, cols, unit, gap):
+    """A ring of dummy MIM units around a rows x cols array, on one met3 plate tied to VSS,
+    each top plate shorted to the plate outside its capm. Returns the array's unit corners
+    (ax(column), ay(row)), its top y and its right edge."""
     pitch = unit + gap
-    rows, cols = len(array), len(array[0])
-    tops, bottoms = {}, {}
-    for c in range(cols):
-        kinds = sorted({array[r][c] for r in range(rows)})
-        tops[c] = list(dict.fromkeys(unit_nets[k][0] for k in kinds))
-        bottoms[c] = list(dict.fromkeys(unit_nets[k][1] for k in kinds))
-        assert len(tops[c]) <= 2 and len(bottoms[c]) <= 3, f"column {c}: {kinds}"
-    lines = [(n, y_base + 0.5 + 1.3 * t) for t, n in enumerate(reversed(channel))]
-    channel_y = {n: cy for n, cy in lines if n != "VSS"}
-
-    # Draw the dummy ring on one met3 plate tied to VSS
-    ring_y0 = max(cy for n, cy in lines) + 2.2
     dummy_y = ring_y0 + 2.0
-    ax = lambda c: x0 + (c + 1) * pitch
-    ay = lambda r: dummy_y + (rows - r) * pitch
+    ax = lambda c: x0 + (c + 1) * pitch  # noqa: E731
+    ay = lambda r: dummy_y + (rows - r) * pitch  # noqa: E731
     width = (cols + 2) * pitch - gap
     height = (rows + 2) * pitch - gap
     d.rect(MET3, x0 - 2.0, ring_y0, x0 + width + 2.0, dummy_y + unit + 0.2)
@@ -389,6 +374,30 @@ def cap_array(d, x0, y_base, array, unit_nets, channel, unit, gap=3.5):
             d.rect(MET4, min(sx, ux + unit / 2) - 0.5, min(sy, uy + unit / 2) - 0.5,
                    max(sx, ux + unit / 2) + 0.5, max(sy, uy + unit / 2) + 0.5)
             d.square(VIA3, sx, sy, 0.2)
+    return ax, ay, dummy_y + height + 2.0, x0 + width + 2.0
+
+
+def cap_array(d, x0, y_base, array, unit_nets, channel, unit, gap=3.5):
+    """Matched array of square units with a ring of dummies; wires drop to a met3 channel.
+
+    array: rows of unit kinds, top to bottom; unit_nets: kind -> (top plate, bottom plate);
+    channel: met3 lines under the array, nearest first. A column may hold units of two
+    top-plate nets and three bottom-plate nets. Returns the top y and the right edge.
+    """
+    pitch = unit + gap
+    rows, cols = len(array), len(array[0])
+    tops, bottoms = {}, {}
+    for c in range(cols):
+        kinds = sorted({array[r][c] for r in range(rows)})
+        tops[c] = list(dict.fromkeys(unit_nets[k][0] for k in kinds))
+        bottoms[c] = list(dict.fromkeys(unit_nets[k][1] for k in kinds))
+        assert len(tops[c]) <= 2 and len(bottoms[c]) <= 3, f"column {c}: {kinds}"
+    lines = [(n, y_base + 0.5 + 1.3 * t) for t, n in enumerate(reversed(channel))]
+    channel_y = {n: cy for n, cy in lines if n != "VSS"}
+
+    # Draw the dummy ring
+    ring_y0 = max(cy for n, cy in lines) + 2.2
+    ax, ay, ring_top, x1 = dummy_ring(d, x0, ring_y0, rows, cols, unit, gap)
 
     # Draw the active units
     line_x = {}
@@ -423,7 +432,6 @@ def cap_array(d, x0, y_base, array, unit_nets, channel, unit, gap=3.5):
             d.rect(MET2, lx - 0.5, cy - 0.4, lx + 0.5, ay(0) - 0.4)
             d.square(VIA2, lx - 0.2, cy, 0.2)
             d.square(VIA2, lx + 0.2, cy, 0.2)
-    x1 = x0 + width + 2.0
     for net, cy in lines:
         d.rect(MET3, x0, cy - 0.4, x1, cy + 0.4)
         if net == "VSS":
@@ -431,7 +439,7 @@ def cap_array(d, x0, y_base, array, unit_nets, channel, unit, gap=3.5):
             d.shields.append((cy, x1))
         else:
             d.exit_to_bus(net, MET3, cy, x1 if net in d.sensitive else x0)
-    return dummy_y + height + 2.0, x1
+    return ring_top, x1
 
 
 # Bus lines: one met4 line a net, every exit joined to it through a via stack

@@ -472,36 +472,9 @@ def summer_array(d, x0, y_base, axis, switch_axis):
     lines = [(n, y_base + 0.5 + 1.3 * t) for t, n in enumerate(reversed(CHANNEL))]
     channel_y = {n: cy for n, cy in lines if n != "VSS"}
 
-    # Draw the dummy ring on one met3 plate tied to VSS
+    # Draw the dummy ring
     ring_y0 = max(cy for n, cy in lines) + 2.2
-    dummy_y = ring_y0 + 2.0
-    ax = lambda c: x0 + (c + 1) * pitch
-    ay = lambda r: dummy_y + (rows - r) * pitch
-    width = (cols + 2) * pitch - GAP
-    height = (rows + 2) * pitch - GAP
-    d.rect(MET3, x0 - 2.0, ring_y0, x0 + width + 2.0, dummy_y + UNIT + 0.2)
-    d.rect(MET3, x0 - 2.0, dummy_y + height - UNIT - 0.2, x0 + width + 2.0, dummy_y + height + 2.0)
-    d.rect(MET3, x0 - 2.0, ring_y0, x0 + UNIT + 0.2, dummy_y + height + 2.0)
-    d.rect(MET3, x0 + width - UNIT - 0.2, ring_y0, x0 + width + 2.0, dummy_y + height + 2.0)
-    d.exit_to_bus("VSS", MET3, ring_y0 + 0.5, x0 - 2.0)
-    for r in range(-1, rows + 1):
-        for c in range(-1, cols + 1):
-            if 0 <= r < rows and 0 <= c < cols:
-                continue
-            ux, uy = ax(c), ay(r)
-            draw.mim(d, ux, uy, UNIT, UNIT)
-            # short the top plate to the ring plate outside the capm
-            if r == rows:
-                sx, sy = ux + UNIT / 2, uy - 1.2
-            elif r == -1:
-                sx, sy = ux + UNIT / 2, uy + UNIT + 1.2
-            elif c == -1:
-                sx, sy = ux - 1.2, uy + UNIT / 2
-            else:
-                sx, sy = ux + UNIT + 1.2, uy + UNIT / 2
-            d.rect(MET4, min(sx, ux + UNIT / 2) - 0.5, min(sy, uy + UNIT / 2) - 0.5,
-                   max(sx, ux + UNIT / 2) + 0.5, max(sy, uy + UNIT / 2) + 0.5)
-            d.square(VIA3, sx, sy, 0.2)
+    ax, ay, ring_top, x1 = draw.dummy_ring(d, x0, ring_y0, rows, cols, UNIT, GAP)
 
     # Place the column lines
     gap_x = [ax(k) - GAP / 2 for k in range(cols + 1)]
@@ -559,7 +532,6 @@ def summer_array(d, x0, y_base, axis, switch_axis):
     # SN's as far beyond as it starts later, so the two are of one length and each crosses
     # the other's drop. Twin plates' lines share one extent over their columns and drops from
     # the switches, and the inputs' lines run from the bus field past their drops.
-    x1 = x0 + width + 2.0
     reach = axis - SUMMING_X + 0.5
     ends = {net: reach + span[net][0] - span[SENSITIVE[0]][0] for net in SENSITIVE}
     inputs_end = switch_axis - min(SWITCH_X.values()) + 0.5
@@ -579,7 +551,7 @@ def summer_array(d, x0, y_base, axis, switch_axis):
             d.rect(MET3, x0, cy - 0.4, inputs_end, cy + 0.4)
             d.exit_to_bus(net, MET3, cy, x0)
     assert max(ends.values()) < x1
-    return dummy_y + height + 2.0, x1, lines
+    return ring_top, x1, lines
 
 
 def summing_lines(d, axis, lines, y_low, y_block):
@@ -616,6 +588,8 @@ def build():
     x_right = max([draw.row_width(d, items) for name, items in LOGIC_ROWS] + [summer_width()])
     width = summer_width()
     pitch = UNIT + GAP
+
+    # Centre the comparator on the array's last column and the switches on its middle one
     axis = draw.snap(x_right - width + len(ARRAY[0]) * pitch + UNIT / 2)
     switch_axis = draw.snap(x_right - width + (len(ARRAY[0]) + 1) // 2 * pitch + UNIT / 2)
     y = 0.0

@@ -3,7 +3,7 @@
 Hosta is a 20 kHz audio and sensor ADC for a microcontroller on SKY130 (sky130A): a fully
 differential, second-order, input-feedforward switched-capacitor delta-sigma modulator with a
 one-bit quantizer, clocked at 5.12 MHz with an oversampling ratio of 128, followed by a sinc3
-decimator by 128 (40 kS/s). It runs from a noisy 1.62 to 1.98 V supply shared with the CPU,
+decimator by 64, 128 or 256 (80, 40 or 20 kS/s). It runs from a noisy 1.62 to 1.98 V supply shared with the CPU,
 at -40 to 85 C. The bench (or the chip) gives the clock, a 1.0 V differential reference
 (VREFP - VREFN, the full scale) and a 10 uA bias current.
 
@@ -18,7 +18,7 @@ quantization error and the first OTA keeps its headroom near full scale.
                           ^-                    +--------------------(C1)------------^                       |
                           +------ DAC: Cs1's bottom plate to VREFP / VREFN (DP, DN) <-------------------------+
  CLK -> hosta_clkgen (P1, P2, delayed phases, PC)      IBIAS, VREFP/VREFN -> hosta_bias (cascode bias, VCMO, VCMI)
- YOUT, CLK -> hosta_sinc3 (three integrators at 5.12 MHz, three combs at 40 kHz) -> word_out[21:0], word_valid
+ YOUT, CLK, mode[1:0] -> hosta_sinc3 (three integrators at 5.12 MHz, three combs at the word rate) -> word_out[24:0], word_valid
 ```
 
 Loop: V1[n+1] = V1[n] + k1 (X[n] - Y[n]) - g1 V2[n], V2[n+1] = V2[n] + k2 V1[n],
@@ -28,64 +28,80 @@ the NTF's two zeros sit inside the band instead of at DC.
 
 ## Results
 
-Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `signoff/int1.toml`
-(the drawn first integrator: DRC in Magic and the kit's KLayout deck, LVS in netgen,
-OTA1's phase margin on its own extraction, its planted layout fault) ends `SIGNOFF PASS`,
-and so does `signoff/hosta.toml`, the whole modulator: every row met at every corner (run
-CI-8). What is still open outside the rows (the long records' agreement with the ideal loop
-and the model, and CI's time), with its reasons and attempts, stands in `signoff/pending`.
+Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. Every leaf is drawn by
+its own gdstk script (layout/) and has its own configuration, which runs DRC in Magic and
+the kit's KLayout deck, LVS in netgen, its row on its own extraction and its planted layout
+fault: `signoff/int1.toml` (OTA1's phase margin), `int2.toml` (OTA2's), `quant.toml` (the
+bitstream's density with the drawn quantizer alone), `clkgen.toml` (the whole modulator's
+gain error with the drawn clock generator alone) and `bias.toml` (start-up with the drawn
+bias alone). `signoff/hosta.toml` judges the whole modulator.
 
-The first integrator (hosta_int1 with OTA1) is drawn by layout/hosta_int1.py and every
-bench of `signoff/hosta.toml` simulates its extraction (Magic, capacitance only, parallel
-fingers merged by tools/merge_fingers.py). The other blocks are transistor schematics with
-estimated wire loads. "Extracted" below means that netlist, "model" the Python model with
-its parameters from block decks run on it at the same corner.
+In `signoff/hosta.toml` every bench simulates the extractions of the first and second
+integrators, the clock generator and the bias (Magic, capacitance only, parallel fingers
+merged by tools/merge_fingers.py and couplings under 0.1 fF moved to ground by
+tools/reduce_caps.py). The quantizer runs there as its schematic, without wire loads: on
+its extraction the comparator's offset spreads past the quant_offset row, and its input
+pair needs a larger area (`signoff/pending`, quant_extracted_in_loop). "Extracted" below
+means those netlists, "model" the Python model with its parameters from block decks run
+on them at the same corner. What is still open, with its reasons and attempts, stands in
+`signoff/pending`.
 
-Every figure, at each corner, is in the datasheet (doc/datasheet.md, "Electrical
-characteristics"); this table gives each row's verdict, its worst figure and the run that
-made it. The sign-off's own table (build/signoff/hosta/spec/table.md) says "met on the
-schematic" for the transistor rows: `signoff help spec` says that until a cell's layout
-exists the row holds its schematic to the limit, and four of the five leaves have none yet.
-The first integrator in those benches is its extraction.
+Every figure of run SO-3, at each corner, is in the datasheet (doc/datasheet.md,
+"Electrical characteristics"); this table gives each row's verdict, its worst figure and the
+run that made it. The sign-off's own table (build/signoff/hosta/spec/table.md) says "met on
+the schematic" for the rows whose cell is the quantizer, the one leaf that runs there as its
+schematic.
 
 | row | limit | verdict | worst figure | netlist | run |
 |---|---|---|---|---|---|
-| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | met | 0.0249 dB, tt | extracted | CI-8 |
-| function: the same at every corner | at most 0.1 dB | met | 0.0266 dB, ff_hot | extracted | CI-8 |
-| int1_swing: sampled V1, share of VREF | at most 50% | met | 32.8%, tt | extracted | CI-8 |
-| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | met | 0%, every corner and input | extracted | CI-8 |
-| power at 1.8 V | at most 2 mW | met | 1.055 mW, tt | extracted | CI-8 |
-| ota1_gain: OTA1 DC gain | at least 60 dB | met | 66.7 dB, ff_hot | extracted | CI-8 |
-| ota1_pm: OTA1 phase margin in its integrator | at least 55 deg | met | 75.3 deg, ff_hot | extracted | CI-8 |
-| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | met | 75.3 deg, ff_hot | extracted | CI-8 |
-| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | met | 57.8 dB, tt sample 20 | extracted | CI-8 |
-| ota1_psrr_stretch (stretch) | at least 50 dB | met | 57.8 dB, tt sample 20 | extracted | CI-8 |
-| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | met | 81.8 deg, ff_hot | extracted | CI-8 |
-| startup: cycles to settled common modes and a toggling bitstream | at most 64 | met | 29, ss_cold | extracted | CI-8 |
-| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | met | 8.4 mV, ff_hot | extracted | CI-8 |
-| sndr: SNDR in 20 kHz at -3 dBFS, worst of the tone set | at least 80 dB | met | 81.66 dB, tt (82.68 at ss_cold, 81.82 at ff_hot) | model | CI-8 |
-| sndr_stretch (stretch) | at least 86 dB | missed (printed, gates nothing) | 81.66 dB, tt | model | CI-8 |
-| swing_agreement: model with its full errors at the corner against the transistors, rms of the sampled V1 | at most 15% | met | 6.0%, ff_hot | model against extracted | CI-8 |
-| decimator_bench, decimator_checked: words against the bit-exact reference | 0 failures, at least 1000 words | met | 0 of 1368 | RTL | CI-8 |
-| decimator_reset: unknown output bits after reset | 0 | met | 0 | RTL | CI-8 |
-| decimator_route, decimator_setup/hold_slow/fast | 0 violations, no negative slack | met | hold 0.232 ns at the fast corner | routed layout | CI-8 |
-| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | met | 10.4 mV, sample 28 | extracted | CI-8 |
-| density_input_cm (project row): DC +-0.5 FS at input CM 0.8 and 1.0 V, ss_cold | at most 2% of FS | met | 0.78%, 0.8 V and -0.5 FS | extracted | CI-8 |
-| ota1_psrr_input_cm (project row): OTA1 PSRR at input CM 0.8 and 1.0 V, 30 samples at ss_cold | at least 40 dB | met | 48.0 dB, 0.8 V, sample 20 | extracted | CI-8 |
-| op_cm_error_input_cm (project row): op CM error at input CM 0.8 and 1.0 V, 30 samples at ss_cold | at most 50 mV | met | 13.0 mV, 0.8 V, sample 18 | extracted | CI-8 |
-| int1_peak, int1_low (project rows): OTA1 outputs over the tone | 0.35 to 1.25 V | met | 1.062 V at ss_cold, 0.584 V at ff_hot | extracted | CI-8 |
-| dac_kick_high, dac_kick_low (project rows): OTA1 outputs in 1.7 V DAC steps | 0.35 to 1.25 V | met | 1.021 V at ff_hot, 0.563 V at ss_cold | extracted | CI-8 |
-| int1_transfer (project row): in-band cubic of the charge transfer, 120 random points | at most 250 ppm/V^2 | met | 47.6 ppm/V^2 (standard error 11.7), tt | extracted | CI-8 |
-| quant_offset (project row): comparator offset at X, 30 samples of the search deck at tt | within +-500 mV | met | -488.1 mV, sample 5 | schematic | CI-8 |
+| function_tt: \|gain error\| of the -3 dBFS tone, Hann fit | at most 0.1 dB | met | 0.0323 dB, tt | extracted, quantizer schematic | SO-3 |
+| function: the same at every corner | at most 0.1 dB | met | 0.0323 dB, tt | extracted, quantizer schematic | SO-3 |
+| int1_swing: sampled V1, share of VREF | at most 50% | met | 32.7%, ff_hot | extracted, quantizer schematic | SO-3 |
+| density: DC inputs -0.5, 0, +0.5 FS, 256 cycles | at most 2% of FS | met | 0.78%, ss_cold, -0.5 FS | extracted, quantizer schematic | SO-3 |
+| power at 1.8 V | at most 2 mW | met | 1.06 mW, tt | extracted, quantizer schematic | SO-3 |
+| ota1_gain: OTA1 DC gain | at least 60 dB | met | 66.7 dB, ff_hot | extracted | SO-3 |
+| ota1_pm: OTA1 phase margin | at least 55 deg | met | 75.5 deg, ss_cold | extracted | SO-3 |
+| ota1_psrr: OTA1 PSRR at 100 kHz, worst of 30 mismatch samples | at least 40 dB | met | 57.4 dB, tt sample 4 | extracted | SO-3 |
+| ota1_psrr_stretch (stretch) | at least 50 dB | met | 57.4 dB, tt sample 4 | extracted | SO-3 |
+| ota2_pm: OTA2 phase margin in its integrator | at least 55 deg | met | 85.6 deg, ff_hot | extracted | SO-3 |
+| startup: cycles to settled common modes and a toggling bitstream | at most 64 | met | 29, ss_cold | extracted, quantizer schematic | SO-3 |
+| cm_error: worst output common-mode error, last 64 cycles | at most 50 mV | met | 14.0 mV, ss_cold | extracted, quantizer schematic | SO-3 |
+| sndr: SNDR in 20 kHz at -3 dBFS, worst of the tone set | at least 80 dB | met | 82.13 dB, ff_hot (82.54 at tt, 82.72 at ss_cold) | model | SO-3 |
+| sndr_stretch (stretch) | at least 86 dB | missed (printed, gates nothing) | 82.13 dB, ff_hot | model | SO-3 |
+| swing_agreement: model with its full errors at the corner against the transistors, rms of the sampled V1 | at most 15% | met | 1.96%, ss_cold | model against extracted, quantizer schematic | SO-3 |
+| decimator_bench, decimator_checked: words of every mode against the bit-exact reference | 0 failures, at least 1000 words | met | 0 of 1500 | RTL | SO-3 |
+| decimator_reset: unknown output bits after reset and mode changes | 0 | met | 0 | RTL | SO-3 |
+| decimator_route, decimator_setup/hold_slow/fast | 0 violations, no negative slack | met | hold 0.226 ns at the fast corner | routed layout | SO-3 |
+| op_cm_error (project row): op CM error, worst of 30 samples at ss_cold | at most 50 mV | met | 16.5 mV, sample 25 | extracted | SO-3 |
+| density_input_cm (project row): DC +-0.5 FS at input CM 0.8 and 1.0 V, ss_cold | at most 2% of FS | met | 0.78%, 1.0 V and -0.5 FS | extracted, quantizer schematic | SO-3 |
+| ota1_psrr_input_cm (project row): OTA1 PSRR at input CM 0.8 and 1.0 V, 30 samples at ss_cold | at least 40 dB | met | 48.8 dB, 0.8 V, sample 25 | extracted | SO-3 |
+| op_cm_error_input_cm (project row): op CM error at input CM 0.8 and 1.0 V, 30 samples at ss_cold | at most 50 mV | met | 16.9 mV, 0.8 V, sample 25 | extracted | SO-3 |
+| int1_peak, int1_low (project rows): OTA1 outputs over the tone | 0.35 to 1.25 V | met | 1.052 V at ss_cold, 0.590 V at ff_hot | extracted, quantizer schematic | SO-3 |
+| dac_kick_high, dac_kick_low (project rows): OTA1 outputs in 1.7 V DAC steps, step deck in the model bench | 0.35 to 1.25 V | met | 1.020 V at ff_hot, 0.564 V at ss_cold | extracted | SO-3 |
+| int1_transfer (project row): in-band cubic of the charge transfer, 120 random points, deck in the model bench | at most 250 ppm/V^2 | met | 44.6 ppm/V^2, tt | extracted | SO-3 |
+| quant_offset (project row): comparator offset at X, 30 samples of the search deck at tt | within +-500 mV | met | -196 mV, sample 5 | schematic | SO-3 |
+| ota1_pm_drawn (signoff/int1.toml) | at least 55 deg | met | 75.0 deg, ff_hot | extracted | DR-1 |
+| ota2_pm_drawn (signoff/int2.toml) | at least 55 deg | met | 85.5 deg, ff_hot | extracted | DR-2 |
+| density_drawn (signoff/quant.toml), the drawn quantizer alone | at most 2% of FS | met | 0%, every corner and input | extracted quantizer | DR-3 |
+| function_drawn (signoff/clkgen.toml), the drawn clock generator alone | at most 0.1 dB | met | 0.0407 dB, tt | extracted clock generator | DR-4 |
+| startup_drawn (signoff/bias.toml), the drawn bias alone | at most 64 cycles | met | 30, ss_cold | extracted bias | DR-5 |
 
-The planted faults are caught in CI-8: a slip in the capacitor array's pattern fails LVS of
-the drawn first integrator, OTA2's cascodes drawn at L = 4 um fail ota2_pm, the summer's C1
-at five units a side fails the model's sndr row, the model's second-integrator ratio read
-upside down fails swing_agreement, a comparator input pair of a quarter of the area fails
-quant_offset, and the decimator's third comb loading its own output fails decim_bench.
+The planted faults of `signoff/hosta.toml`: the summer's C1 with five of its units on C2's
+plate must fail the model's sndr row, the model's second-integrator ratio read upside down
+swing_agreement, and the decimator's third comb loading its own output and its mode
+decoder's swapped codes decim_bench (both caught in SO-3). Two are not caught and stand in
+`signoff/pending` as listed misses: OTA2's cascodes drawn at L = 4 um (schematic and
+drawing) leave ota2_pm at 60.7 deg at worst on the drawn second integrator (SO-3), and the
+comparator pair at half its area passes quant_offset while the quantizer runs as its
+schematic.
+Each leaf's planted layout fault fails its own LVS (DR-1 to DR-5): a slip in the first
+integrator's capacitor pattern, a top-plate switch of the second integrator drawn onto the
+wrong virtual ground, summer units left floating by a trimmed channel line, a P2D pull-up
+drawn without its lvt implant, and the VCMI tap one divider unit off.
 
-The long transistor records, which no row reads (`make long-record`, LR-6; design notes,
-"Records outside CI"), read 82.7 / 83.6 / 80.9 dB at tt / ss_cold / ff_hot, each 80 dB or
+The long transistor records, which no row reads (`make long-record`, LR-6 on commit
+8b56282's circuit, before the other four leaves were drawn; design notes, "Records outside
+CI"), read 82.7 / 83.6 / 80.9 dB at tt / ss_cold / ff_hot, each 80 dB or
 more. Two of the asks on them are not met and stand in `signoff/pending`
 (long_record_agreement): at ff_hot the transistors' third harmonic lies 6.3 dB over the
 ideal loop's on the same input (3 dB asked), and the model of the simulated circuit reads
@@ -97,13 +113,23 @@ reads 2.6 dB over the transistors on that record too.
 
 Runs named here:
 
-- **CI-8**: `.ci/run` on a clean clone of commit 009a404 with an empty HOME and the shared
-  folder beside it, 8 cores, with the supply-ripple record (RR-2) on one thread and, for its
-  last 35 minutes, PS-1 on 3 cores beside it: `make all`, `make test` (268 passed and the
-  one listed miss, tests/test_loop.py's Hann-fit case, failing as listed), `signoff run
-  signoff/hosta.toml` and `signoff run signoff/int1.toml`, both `SIGNOFF PASS`. Its
-  sign-off gives the table above, every figure of the datasheet's electrical
-  characteristics and the decimator's, and its tt tone run the datasheet's tone plot.
+- **SO-3**: `signoff run signoff/hosta.toml` on commit fd55a68 (the circuit of this
+  commit: every leaf drawn, all but the quantizer extracted in the loop), 8 cores, with a
+  long record and the corner crossings beside it on one thread each and a two-core run of
+  `quant.toml` for part of it: every row met (31 of
+  31, 3442 s for the rows). It gives the table above and the datasheet's "The drawn
+  modulator".
+- **DR-1** to **DR-5**: `signoff run` of `int1.toml`, `int2.toml`, `quant.toml`,
+  `clkgen.toml` and `bias.toml` on the drawings of commit fd55a68 (DR-3 on the quantizer
+  as this commit draws it), each `SIGNOFF PASS`, with its planted layout fault caught.
+- **DM-1**: the decimator's modes: `signoff sim signoff/hosta.toml decim_bench`,
+  `decim_reset` and `decim_flow`, and `tools/words_sndr.py` on CI-9's model runs
+  (datasheet, "Decimator").
+- **ST-1** to **ST-5**: the simulation-time trials (design notes, "Simulation time with
+  every leaf drawn").
+- **CI-8**: `.ci/run` on a clean clone of commit 009a404, the circuit with the first
+  integrator alone drawn, with an empty HOME and the shared folder beside it: both
+  configurations `SIGNOFF PASS`. Its figures stay in the datasheet's tables of that circuit.
 - **RR-3**: `make ripple-record` on commit 3a1214a (the circuit of CI-8), the long record
   at tt with 50 mV of supply ripple at 8.75 kHz: 87 minutes of transient on one thread;
   design notes, "Records outside CI". **RR-2**, the same on commit 009a404, stopped at the
@@ -111,14 +137,14 @@ Runs named here:
 - **CI-9**: the same on a clean clone of commit d382429 (CI-8's circuit, model and benches
   with the docs named by CI-8): green, both configurations `SIGNOFF PASS`; its time is in
   the CPU table.
-- **MT-1**: `make tone` on a fresh clone of commit 3a1214a with an empty HOME, the README's
-  main command as a new user runs it, beside one long record: 439 s wall; gain error
-  0.0249 dB, V1 swing 32.8% and power 1.055 mW, as in CI-8 at tt.
+- **MT-1**: `make tone` on a fresh clone of commit 3a1214a (CI-8's circuit) with an empty
+  HOME, the README's main command as a new user runs it, beside one long record: 439 s
+  wall; gain error 0.0249 dB, V1 swing 32.8% and power 1.055 mW, as in CI-8 at tt.
 - **PS-1**: OTA1's supply rejection at ss_cold, 30 samples at input common modes 0.8, 0.9
   and 1.0 V (`signoff sim signoff/hosta.toml psrr --corner ss_cold --samples 30`): 52.3 dB
   at worst at 0.9 V; design notes.
 - **PL-1**: `make plots` on commit bb5d37b (the same circuit, model and benches as CI-8):
-  the datasheet's curves and the decimator words' table.
+  the datasheet's curves.
 - **LR-6**, **CR-2**, **SL-2**, **MM-2**, **MD-2**: the records outside CI on commit
   8b56282's circuit; **LR-5**, the long records on commit 2b00eb1's circuit, before the
   third review's changes; and **TX-6**,
@@ -128,29 +154,44 @@ Runs named here:
   **RR-1** and the model runs **MO-1** to **MO-3**: records of earlier circuits in the
   design notes.
 
+## Layout
+
+Each leaf as its script draws it (`make layout`); the areas are the leaves' own sign-off
+figures (DR-1 to DR-5), and the datasheet ("Typical curves") says what each picture holds.
+
+| hosta_int1, 90,975 um^2 | hosta_int2, 30,187 um^2 | hosta_quant, 21,037 um^2 |
+|---|---|---|
+| ![hosta_int1](doc/plots/hosta_int1_layout.png) | ![hosta_int2](doc/plots/hosta_int2_layout.png) | ![hosta_quant](doc/plots/hosta_quant_layout.png) |
+
+| hosta_clkgen, 1,830 um^2 | hosta_bias, 24,506 um^2 |
+|---|---|
+| ![hosta_clkgen](doc/plots/hosta_clkgen_layout.png) | ![hosta_bias](doc/plots/hosta_bias_layout.png) |
+
 ## Using it
 
 Set-up and the main job, on a fresh machine with the tools below on PATH:
 
     make tone
 
-installs the Python packages the project imports, draws and extracts the first integrator
-(the netlist that the benches simulate), runs the whole transistor-level modulator on a
+installs the Python packages the project imports, draws and extracts the five leaves (the
+netlists that the benches simulate), runs the whole transistor-level modulator on a
 -3 dBFS 20 kHz tone at the typical corner through `signoff sim` beside the model's block
 decks, prints its figures (the swing agreement against the model among them), and writes
 `build/plots/tone_tt.png` (the sampled input, the bitstream after a short sinc^2 filter,
-and the sampled first-integrator output). It took 7.3 minutes (439 s, run MT-1).
+and the sampled first-integrator output). On CI-8's circuit it took 7.3 minutes (439 s, run
+MT-1).
 The tests:
 
     make test
 
 runs the unit tests of the measurement code, the post scripts, the model, the block-deck
 runner and the decimator's reference. CI (`.ci/run`) installs, checks on its clean clone that `make -n tone` builds every
-extraction that `signoff/hosta.toml` names, builds (`make all`: the sizing tables and the
-first integrator's drawing and extraction), runs `make test`, then
-`signoff run` on each configuration in `signoff/` (`hosta.toml`: the whole modulator with
-the extracted first integrator, the model and the decimator; `int1.toml`: the drawn first
-integrator's DRC, LVS and its own row), and prints `signoff/pending`.
+extraction that `signoff/hosta.toml` names, builds (`make all`: the sizing tables and every leaf's drawing and extraction), runs
+`make test`, then `signoff run` on each configuration in `signoff/` (`hosta.toml`: the
+whole modulator with the extracted leaves, the model and the decimator; `int1.toml`,
+`int2.toml`, `quant.toml`, `clkgen.toml` and `bias.toml`: each drawn leaf's DRC, LVS and
+its own row on its extraction, run one after another beside `hosta.toml`), and prints
+`signoff/pending`.
 
 Other targets:
 
@@ -159,7 +200,7 @@ Other targets:
 | `make decimator` | the decimator's bench, reset test and ORFS flow (build/decim*) |
 | `make plots` | the datasheet's curves in doc/plots/ from model, psrr and startup runs |
 | `make tables` | gm/ID, fT, delay and switch on-resistance tables in build/gmid/ |
-| `make layout`, `make extract` | build/gds/hosta_int1.gds with its plot, and its merged extraction |
+| `make layout`, `make extract` | build/gds/hosta_<leaf>.gds with its plot for each of the five leaves, and their reduced extractions |
 | `make signoff` | the whole sign-off |
 | `make blocks`, `make sweeps` | each block's own decks; OTA1's step and noise records |
 | `make crossings` | each block's shortest bench at the corner crossings of sweeps/crossings.toml |
@@ -182,7 +223,8 @@ The records write build/<target>.txt, failures included.
 
     cells/      one block a file: hosta_ota (OTA1), hosta_ota2, hosta_int1, hosta_int2,
                 hosta_quant, hosta_clkgen, hosta_bias, and hosta_mod (the top)
-    layout/     hosta_int1.py, the gdstk drawing of the first integrator
+    layout/     draw.py (the drawing primitives) and one gdstk script a leaf: hosta_int1.py,
+                hosta_int2.py, hosta_quant.py, hosta_clkgen.py, hosta_bias.py
     benches/    plain ngspice decks run by signoff (tone, dc, startup, ota1, ota2, psrr), their
                 post scripts, the model's and the long record's command benches
                 (model_run.py, long_run.py), and blocks/ with each block's own decks
@@ -190,30 +232,37 @@ The records write build/<target>.txt, failures included.
                 params.py (its parameters from block runs)
     rtl/ tb/ flow/  the sinc3 decimator, its Icarus benches and bit-exact reference, its
                 ORFS script
-    tools/      sizing tables (gmid.py, delay.py, ron.py), measurement code (measure.py), block
+    tools/      sizing tables (gmid.py, delay.py, ron.py), the extraction's finger merge and
+                capacitor reduction (merge_fingers.py, reduce_caps.py), measurement code (measure.py), block
                 decks inside a command bench (deck.py), corner headers for runs outside
                 signoff (corner.py), the plots
     tests/      pytest; tests/cases (own inputs, with their generator); tests/faults (the
                 planted faults' patches)
-    signoff/    hosta.toml, int1.toml, the locked limits' copies, pending
+    signoff/    hosta.toml, one configuration a drawn leaf (int1, int2, quant, clkgen, bias),
+                the locked limits' copies, pending
     sweeps/     crossings.toml, the corner crossings that make crossings runs
     doc/        datasheet.md, design_review.rst, design_notes.md, plots/ (the datasheet's
                 curves, written by `make plots`, `make tone` and `make layout`)
 
 ## CPU
 
-The budget: the whole modulator at 1.5 s a clock cycle or less on one ngspice thread, and
-CI at 30 minutes or less on 8 cores. CI on a clean clone took 108 minutes (CI-9), far over
-its aim (`signoff/pending`, cpu_extracted): the rows took 67 minutes and the planted faults
-38. The tone bench now runs the model's block decks at its corner, the model bench runs the
-charge-transfer bench and ten comparator samples at each corner, the input common-mode rows
-add 60 psrr samples and 4 dc runs, and the planted model fault reruns the tone and the
-model at three corners. CI-9 ran with the supply-ripple record RR-2 (one thread) beside it
-for its first 30 minutes and nothing else; CI-8 with RR-2 throughout and, for its last 35
-minutes, a 90-sample psrr run on 3 cores (PS-1).
+The budget: the whole modulator at 2 s a clock cycle or less on one ngspice thread with
+every leaf extracted, and CI at 45 minutes or less on 8 cores (aim 30). The whole modulator
+takes 1.43 s a cycle at tt with the five leaves extracted and their fingers merged, and
+1.32 s with the couplings under 0.1 fF grounded (ST-4), within its budget. CI is over its
+own (`signoff/pending`, cpu_extracted): the rows of `signoff/hosta.toml` alone took 57
+minutes in SO-3. Its largest parts are the 150 psrr runs (30 samples at three corners and
+60 at the input common-mode points), 13 whole-modulator dc runs, the tone and model
+benches at three corners and again under two planted faults, and the leaves' own
+whole-modulator rows (nine dc runs, three tones and three start-ups), which CI runs beside
+the whole modulator's faults. The psrr deck runs at a 1 ns step limit and the
+charge-transfer deck at 0.2 ns, which read the same figures as before (ST-1, ST-2), and the
+model bench runs its three longest decks side by side.
 
 | what | measured | budget | run |
 |---|---|---|---|
+| `signoff run signoff/hosta.toml`, rows only, every leaf drawn, two single-thread records and a two-core quant.toml run beside it | 3442 s (57 min) | | SO-3 |
+| whole modulator, five leaves extracted, dc deck (289 cycles), one thread, tt | 1.43 s a cycle (413 s); 1.32 s (381 s) with couplings under 0.1 fF grounded | 2 s | ST-4 |
 | CI on a clean clone (`.ci/run`), 8 cores, one long record beside it for 30 minutes | 6478 s (108 min): rows 3997 s, faults 2252 s | 30 min | CI-9 |
 | the same, one long record and PS-1 beside it | 7730 s (129 min): rows 4676 s, faults 2771 s, int1.toml's checks 218 s | 30 min | CI-8 |
 | whole modulator, extracted int1, tone bench (289 cycles), one thread, tt / ss_cold | 1.43 / 1.62 s a cycle (412 / 468 s user time) | 1.5 s | CPU-3 |
@@ -225,5 +274,5 @@ minutes, a 90-sample psrr run on 3 cores (PS-1).
 | CI before the fingers were merged | 3417 s (57 min) | 30 min | CI-2 |
 | the schematic before the drawing, tone at tt / ss_cold, one thread | 0.95 / 1.03 s a cycle | 1.5 s | CPU-1 |
 
-The per-cycle figures (CPU-3) are of commit c293859's circuit; the tone bench was not timed
-on its own since. The extraction's parasitic capacitors are not reduced.
+CI-9, CI-8 and the rows below them ran on earlier circuits with the first integrator alone
+drawn; CPU-3's per-cycle figures are of commit c293859's circuit.

@@ -7,21 +7,31 @@ turns its bitstream into words at 80, 40 or 20 kS/s. The input is summed passive
 quantizer, so the integrators carry only quantization error and the first OTA keeps its
 headroom near full scale.
 
-The first integrator (hosta_int1 with OTA1) is drawn, and every figure marked "extracted"
-simulates its extraction with the other blocks as transistor schematics with estimated wire
-loads. "Schematic" means every block as a schematic, and "model" means the Python model of
-the modulator's errors with its parameters from block simulations at the same corner. Only
-`SIGNOFF PASS` from the project's sign-off command is signed off. The drawn first
-integrator's configuration and the whole modulator's both end `SIGNOFF PASS` (CI-8). The
-project's pending list keeps two items that no row judges: on one long record at ff_hot the
-transistors' third harmonic stands 6.3 dB over the ideal loop's, and the model reads up to
-2.6 dB over the transistors (records outside CI, LR-6, RR-3); and CI's run time.
+Every leaf is drawn. Figures marked "extracted" in "The drawn modulator" simulate the
+extractions of both integrators, the clock generator and the bias, with the quantizer as its
+schematic (its extraction is out of the loop until its input pair grows, see "Records
+outside CI"). The tables after it are of the earlier circuit with the first integrator
+alone drawn (CI-8), where "extracted" means that integrator's extraction with the other
+blocks as schematics with estimated wire loads. "Schematic" means every block as a
+schematic, and "model" means the Python model of the modulator's errors with its
+parameters from block simulations at the same corner. Only `SIGNOFF PASS` from the
+project's sign-off command is signed off. Every leaf's own configuration ends `SIGNOFF
+PASS` (DR-1 to DR-5), and every row of the whole modulator's is met (SO-3). The project's
+pending list keeps the quantizer's extraction and its planted weak-pair fault, the planted
+OTA2 cascode fault that the drawn second integrator's margin absorbs, the long
+records' agreement with the model (records outside CI, LR-6, RR-3), and CI's run time.
 
 Runs named here:
 
-- **CI-8**: `.ci/run` on a clean clone of commit 009a404 (8 cores, empty HOME), which runs
-  `signoff run signoff/int1.toml` and `signoff run signoff/hosta.toml`. It gives every
-  figure of the electrical characteristics, unless a row names another run.
+- **SO-3**: `signoff run signoff/hosta.toml` on commit fd55a68, every leaf drawn: the
+  table "The drawn modulator".
+- **DR-1** to **DR-5**: `signoff run` of each leaf's own configuration (int1, int2,
+  quant, clkgen, bias) on the drawings of commit fd55a68: the drawn leaves' rows and the
+  layout areas.
+- **CI-8**: `.ci/run` on a clean clone of commit 009a404 (8 cores, empty HOME), the
+  circuit with the first integrator alone drawn, which runs `signoff run
+  signoff/int1.toml` and `signoff run signoff/hosta.toml`. It gives every figure of the
+  electrical characteristics after "The drawn modulator", unless a row names another run.
 - **PL-1**: `make plots` on commit bb5d37b (the same circuit, model and benches): the
   curves.
 - **DM-1**: the decimator with its modes, on commit f1ff30f's circuit and model:
@@ -100,8 +110,48 @@ and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 ## Electrical characteristics
 
-Run CI-8, unless a row names another. The sign-off's rows and limits are in the README
-("Results"); the figures are here.
+The sign-off's rows and limits are in the README ("Results"); the figures are here.
+
+### The drawn modulator (SO-3)
+
+Each row's worst figure at each corner, with the sample or point where more than one ran.
+
+| row | tt | ss_cold | ff_hot | unit | netlist |
+|---|---|---|---|---|---|
+| gain error, -3 dBFS 20 kHz tone | 0.0323 | 0.0206 | 0.0244 | dB | extracted |
+| first-integrator swing, sampled peak | 29.8 | 30.3 | 32.7 | % | extracted |
+| bitstream density error, DC -0.5, 0, +0.5 FS | 0 | 0.78 (-0.5 FS) | 0 | % | extracted |
+| power, supply and bias current | 1.06 | - | - | mW | extracted |
+| OTA1 DC gain | 67.1 | 66.8 | 66.7 | dB | extracted |
+| OTA1 phase margin | 76.5 | 75.5 | 76.0 | deg | extracted |
+| OTA1 PSRR at 100 kHz, worst of 30 samples | 57.4 (sample 4) | - | - | dB | extracted |
+| OTA2 phase margin | 85.9 | 88.3 | 85.6 | deg | extracted |
+| start-up | 27 | 29 | 27 | cycles | extracted |
+| output common-mode error, last 64 cycles | 8.6 | 14.0 | 13.3 | mV | extracted |
+| SNDR in 20 kHz, worst of the tone set | 82.54 | 82.72 | 82.13 | dB | model |
+| swing agreement, rms of sampled V1 | 0.59 | 1.96 | 0.56 | % | model against extracted |
+| op common-mode error, worst of 30 samples | - | 16.5 (sample 25) | - | mV | extracted |
+| density error at input CM 0.8 and 1.0 V, DC +-0.5 FS | - | 0.78 (1.0 V, -0.5 FS) | - | % | extracted |
+| OTA1 PSRR at input CM 0.8 and 1.0 V, worst of 30 samples | - | 48.8 (0.8 V, sample 25) | - | dB | extracted |
+| op common-mode error at input CM 0.8 and 1.0 V, worst of 30 samples | - | 16.9 (0.8 V, sample 25) | - | mV | extracted |
+| OTA1 outputs over the tone, highest / lowest | 0.987 / 0.606 | 1.052 / 0.618 | 1.000 / 0.590 | V | extracted |
+| OTA1 outputs in 1.7 V DAC steps, highest / lowest | 1.013 / 0.569 | 0.998 / 0.564 | 1.020 / 0.565 | V | extracted |
+| charge-transfer cubic, in band, 120 random points | 44.6 | 0.15 | 18.6 | ppm/V^2 | extracted |
+| comparator offset at X, 30 samples of the search deck | -196 (sample 5) | - | - | mV | schematic quantizer |
+
+The drawn leaves on their own, each with the other blocks as schematics (DR-1 to DR-5):
+
+| row | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| OTA1 phase margin, drawn first integrator | 76.3 | 75.4 | 75.0 | deg |
+| OTA2 phase margin, drawn second integrator | 85.7 | 88.2 | 85.5 | deg |
+| density error, drawn quantizer, DC -0.5, 0, +0.5 FS | 0 | 0 | 0 | % |
+| gain error, drawn clock generator | 0.0407 | 0.0350 | 0.0371 | dB |
+| start-up, drawn bias | 28 | 30 | 28 | cycles |
+
+### The earlier circuit (CI-8)
+
+Run CI-8, with the first integrator alone drawn, unless a row names another.
 
 ### Conversion
 
@@ -218,8 +268,10 @@ through the settling bandwidth 1/(4 tau) and folded into the band.
 
 ## Records outside CI
 
-Records of the circuit as built (the design notes, "Records outside CI", give each run
-with its command and its other figures).
+Records of commit 8b56282's circuit, with the first integrator alone drawn, unless the run
+is CR-3 or QX-1, which ran on the drawn modulator of commit fd55a68 (the design notes,
+"Records outside CI" and "The other leaves drawn", give each run with its command and its
+other figures).
 
 | quantity | condition | value | netlist | run |
 |---|---|---|---|---|
@@ -234,6 +286,8 @@ with its command and its other figures).
 | DC error of the modulator | xin = 0, input CM 0.9 V, 10 mismatch samples, tt | sigma 1.20 mV, -2.04 to +1.48 mV | extracted | MD-2 |
 | start-up, reference and bias 3 us after the supply | cycles from the supply's ramp, tt / ss_cold / ff_hot | 41 / 43 / 40 | extracted | SL-2 |
 | corner crossings | ss at 1.62 V and -40 C with low R and C; ff at 1.62 V and 85 C with high and with low R and C | every block works; every row met | extracted | CR-2 |
+| corner crossings, every leaf drawn | the same three crossings, each block's shortest bench | every block works; OTA1's gain and margin and OTA2's margin met; DAC-step extremes 0.558 to 1.020 V | extracted | CR-3 |
+| comparator offset at X, search deck, drawn quantizer | no mismatch, tt / ss_cold / ff_hot; 30 mismatch samples, tt | +1.5 mV at each corner; -621 to +425 mV, two searches beyond the deck's reach | extracted quantizer | QX-1 |
 
 ## Typical curves
 
@@ -273,6 +327,22 @@ row's worst mismatch sample is in the table above.)
 ![The drawn first integrator: capacitor array on top, OTA1 and its switches, the resonator, the CMFB, the DAC resistors](plots/hosta_int1_layout.png)
 
 (layout/hosta_int1.py, as `make layout` draws it; 213.4 x 426.3 um, 90,975 um^2.)
+
+![The drawn second integrator: the Cs2 and Ci2 array in a ring of dummies, OTA2 with its pair interdigitated and its sinks in common centroid, the switches and the CMFB](plots/hosta_int2_layout.png)
+
+(layout/hosta_int2.py; 30,187 um^2 by `signoff run signoff/int2.toml`, run DR-2.)
+
+![The drawn quantizer: the summer's 42 units in a ring of dummies, the StrongARM with its pair in common centroid, the SR latch and the DAC-select drivers](plots/hosta_quant_layout.png)
+
+(layout/hosta_quant.py; 21,037 um^2 by `signoff run signoff/quant.toml`, run DR-3.)
+
+![The drawn clock generator: the P1 path, the inputs and PC, the P2 path, each stage an nfet under a pfet on one poly line](plots/hosta_clkgen_layout.png)
+
+(layout/hosta_clkgen.py; 1,830 um^2 by `signoff run signoff/clkgen.toml`, run DR-4.)
+
+![The drawn bias: the IBIAS mirror, the replicas, the VCM divider's 20 poly units with dummies and the VCMO and VCMI decoupling](plots/hosta_bias_layout.png)
+
+(layout/hosta_bias.py; 24,506 um^2 by `signoff run signoff/bias.toml`, run DR-5.)
 
 ## Decimator
 

@@ -342,10 +342,40 @@ equal the old ones (38,969 polygons, 28 labels), and a KLayout XOR of the two is
 - **Bias, the divider string**: twenty equal 43.17 um res_high_po units (12, 5 and 3 to the
   taps) with dummies at both ends. Each unit's contacts add their own resistance, so the
   string reads about 204 kohm (4.89 uA), and VCMO and VCMI read 0.80001 and 0.55003 V.
+- **Quantizer, a systematic comparator offset on the extraction**: the search deck read
+  +138.7 / +92.8 / +193.4 mV at X at tt / ss_cold / ff_hot on the first drawing against
+  -0.5 mV on the schematic. Every comparator net (XP, XN, OP, ON, T) ran through the bus
+  field beside different neighbours (XP / XN 45.3 / 41.9 fF, OP / ON 66.4 / 68.9 fF), and
+  averaging each P / N pair of the extraction showed XP / XN alone worth about 146 mV
+  (about 40 mV at X a femtofarad). Fix: the comparator, its buffers and the summing-node
+  resets drawn as one mirrored block with local met3 risers, OP and ON crossing once
+  between VDD lines, SP and SN dropped on mirrored met4 lines with VSS between them
+  (XP / XN 10.64 fF each, OP / ON 15.12 fF each). The floating bottom plates proved as
+  sensitive: 0.01 fF of P / N difference to P1D or P1DB moves X by about 1 mV. The sampling
+  switches are a mirrored block on the array's centre column, the shorting switches rows
+  above it with full-width plate tracks under a supply shield, and XSH1 / XSH2 three
+  fingers at the same W, since two left the plates' gate neighbours unequal. Three
+  intermediate drawings failed on the way (a reordered switch row, 17 mV; plate tracks
+  under the next row's P1DB line, 10 mV; exit stubs beside XP's track, 2 mV). The
+  extraction then reads +1.5 mV at X at every corner, inside the search's 1.96 mV step
+  (run QX-1). The cell is 92.9 x 226.4 um.
+- **Quantizer, the offset spread on the extraction**: with mismatch, 30 samples at tt read
+  -621 to +425 mV at X and two searches end beyond the deck's reach (QX-1), against a
+  sigma of 70 mV on the schematic, which lost its estimated plate loads for LVS. With the
+  input pair's mismatch alone the extraction spreads with a sigma of 237 mV: the summing
+  nodes' real wiring capacitance raises the pair's weight in X about threefold, and the
+  pair's own threshold mismatch (about 10 mV at W = 4 um, L = 0.15 um) does the rest. The
+  quant_offset row and the model's ten samples fail on it, so signoff/hosta.toml runs the
+  quantizer as its schematic until the pair is about 2.5 times larger, and the planted
+  half-area pair is not caught meanwhile (`signoff/pending`).
 - **Faults of drawn leaves**: the planted faults that patched a schematic alone
   (ota2_cascode_length, quant_c1_units, quant_weak_pair) no longer reached the benches once
   hosta.toml simulated the extractions. Each now patches the schematic and the drawing
-  alike and remakes the extractions (`make extract`).
+  alike and remakes the extractions (`make extract`). On the drawn second integrator the OTA2
+  cascode slip (L = 4 um) then leaves ota2_pm at 60.7 / 63.9 / 61.2 deg (SO-3), above its
+  55 deg: the drawing's margin (85.6 deg at worst, 81.8 on the loaded schematic) absorbs
+  it, so the fault is a listed miss in `signoff/pending`, as is the half-area comparator
+  pair while the quantizer runs as its schematic.
 
 ## On the extraction (CI-2)
 
@@ -402,7 +432,7 @@ CPU seconds.
   residue of the 0.3 V step read 206.5, 211.2 and 219.6 ppm. It stays at 0.1 ns.
 - **The model bench** runs the charge-transfer deck, the step deck and the others (gains,
   noise, the comparator's ramp and ten samples, the clip sweep) three at a time; at tt
-  with every leaf extracted it took about 9 minutes of wall time. The project rows
+  with every leaf extracted it took about ten minutes of wall time. The project rows
   int1_transfer, dac_kick_high and dac_kick_low read the same decks' figures from it, so
   the separate int1_transfer and ota1_step benches no longer run in CI.
 
@@ -477,6 +507,20 @@ records on commit c293859 ran with the DAC resistors at 10 kohm, before the mode
 runs had them cut to 6 kohm. The records CR-2, SL-2, MM-2, MD-2 and LR-6 ran on commit
 8b56282's circuit, the one built (doubled input switches, symmetric drawing, OTA2 at
 37.5 uA).
+
+- **CR-3**: `make -o extract crossings JOBS=1` on commit fd55a68 (every leaf drawn, the
+  quantizer's schematic in the loop), beside SO-3: every block bench ran at the three
+  crossings without a failure; OTA1's gain and margin and OTA2's margin are met, the DAC
+  step's OTA1 extremes lie between 0.558 and 1.020 V, and the charge-transfer cubic reads
+  2.5 +- 19.0 ppm/V^2 at ss_cold_lowrc, 4.1 +- 95.3 at ff_hot_lowv_highrc and 21.5 +- 32.0
+  at ff_hot_lowv_lowrc.
+- **QX-1**: the quantizer's extraction through the search deck, on a copy of hosta.toml
+  that points hosta_quant at it: the nominal offset and the 30 samples above ("The other
+  leaves drawn").
+- **LR-7**: the long record at ss_cold on commit fd55a68 (`tools/record_one.sh long
+  long:ss_cold signoff/hosta.toml`, what `make long-record LONG_CORNERS=ss_cold JOBS=1`
+  runs) was started beside SO-3 and had not ended when these notes were written; it is
+  listed in `signoff/pending`.
 
 - **Run RR-2 stopped at the bench's time-out**: `make ripple-record` on commit 009a404
   (8b56282's circuit), the long record at tt with 50 mV of supply ripple at 8.75 kHz,
